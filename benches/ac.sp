@@ -1,0 +1,22 @@
+lpf3 differential frequency response
+.include benches/levels.spice
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpd pd 0 0
+
+* 1 V differential through 1 kohm a side, 0.9 V common mode
+vsp sp 0 dc 0.9 ac 0.5
+vsn sn 0 dc 0.9 ac 0.5 180
+rsp sp inp 1k
+rsn sn inn 1k
+xdut vdd 0 inp inn outp outn en pd lpf3
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+ac dec 50 1k 100meg
+write ac.raw v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,24 @@
+lpf3 input-referred noise
+.include benches/levels.spice
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpd pd 0 0
+
+* one differential source, split by ideal bench amplifiers so that .noise has a single input
+vd d 0 dc 0 ac 1
+vcm cm 0 0.9
+ep sp cm d 0 0.5
+en sn cm d 0 -0.5
+rsp sp inp 1k
+rsn sn inn 1k
+xdut vdd 0 inp inn outp outn en pd lpf3
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+set num_threads=1
+noise v(outp,outn) vd dec 20 1k 10meg
+setplot noise1
+write noise.raw inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,21 @@
+lpf3 harmonic distortion, 100 mVpp differential at 500 kHz
+.include benches/levels.spice
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpd pd 0 0
+
+vsp sp 0 dc 0.9 sin(0.9 0.025 500k 0 0 0)
+vsn sn 0 dc 0.9 sin(0.9 0.025 500k 0 0 180)
+rsp sp inp 1k
+rsn sn inn 1k
+xdut vdd 0 inp inn outp outn en pd lpf3
+clp outp 0 1p
+cln outn 0 1p
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 2n 10u 0 2n
+write thd.raw v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,57 @@
+* bias lines of the transconductors, from core unit currents and replica branches
+.subckt bias_cascode vdd vss vbn vcn vsr vcm vbp vcp vrefp vrefn ready ready_b release release_b
+* core currents enter at vbn (two units), vcn, vsr and vcm
+
+* tail line, two tail units
+xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* source line, one source unit
+xmbp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pmos cascode gate, long diode puts the fold node near vdd - 0.3 V
+xmcp vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos replica at 3/4 of the cascode width, so the real cascodes rest slightly reverse biased
+xrps vrefp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpc rpd vcp vrefp vrefp sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrpd rpd rpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nmos cascode gate, long diode puts the sink drain near 0.3 V
+xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nmos replica in its own p-well at 3/4 of the cascode width, so the cascodes rest reverse biased
+xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diode load, so only the sink sets the replica current
+xrnd rnd rnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdsr vsr vsr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* p-well to deep n-well junction as a capacitor estimate; the kit's pw2dn diode carries a
+* picohm series resistance in the combined models, which upsets ngspice
+cdwr vrefn vdd 10f
+
+* common-mode reference: a pair unit's vgs over 0.2 V, so the tails keep their headroom
+xdcm vcm vcm cmr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcm cmr vss vss sky130_fd_pr__res_high_po_0p35 l=18
+
+* well release: a narrow long pmos on the source line (about 0.5 uA) charges 0.2 pF of mim
+* once the core is ready, so the cascode wells go to their drivers only after the bias lines
+* have settled; a mos capacitor here was too small below threshold and released early at ff
+xtchg timer vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtcap timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xtrst timer ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1p release_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1n release_b timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2p release release_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n release release_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* lines held off until the core is ready, so its start-up kick never reaches the filter
+xoffn vbn ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp vbp ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffcp vcp ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffcn vcn ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffsr vsr ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffcm vcm ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends bias_cascode

@@ -1,0 +1,1 @@
+"""Raw-file reading and waveform measurements for the lpf3 testbenches."""

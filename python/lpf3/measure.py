@@ -1,0 +1,217 @@
+"""Measurements on ngspice waveforms: frequency responses, tones, settling and noise."""
+
+from collections.abc import Mapping
+
+import numpy as np
+
+HALF_POWER_DB = 10 * np.log10(2)
+
+# ngspice sweep ends can miss their nominal value by a few ulps
+_EDGE_TOLERANCE = 1e-9
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def gain_db(h):
+    return 20 * np.log10(np.abs(h))
+
+
+def dc_gain_db(frequency, h):
+    frequency, h = _sweep(frequency, h)
+    return float(gain_db(h[0]))
+
+
+def gain_db_at(frequency, h, f):
+    frequency, h = _sweep(frequency, h)
+    f = _inside(f, frequency[0], frequency[-1], "frequency", "sweep")
+    return float(np.interp(np.log10(f), np.log10(frequency), gain_db(h)))
+
+
+def f3db(frequency, h):
+    frequency, h = _sweep(frequency, h)
+    gain = gain_db(h)
+    target = gain[0] - HALF_POWER_DB
+
+    below = np.flatnonzero(gain < target)
+    if below.size == 0:
+        raise MeasurementError(
+            f"gain never falls {HALF_POWER_DB:.4f} dB below its DC value "
+            f"(lowest is {gain.min() - gain[0]:.3f} dB at {frequency[gain.argmin()]:.4g} Hz)"
+        )
+    k = below[0]
+    return _log_crossing(frequency, gain, k, target)
+
+
+def rejection_db(frequency, h, f):
+    return dc_gain_db(frequency, h) - gain_db_at(frequency, h, f)
+
+
+def phase_margin_deg(frequency, loop_gain):
+    frequency, loop_gain = _sweep(frequency, loop_gain)
+    magnitude = gain_db(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+
+    if magnitude[0] < 0:
+        raise MeasurementError(
+            f"loop gain is already below 1 at the lowest frequency ({magnitude[0]:.2f} dB)"
+        )
+    below = np.flatnonzero(magnitude < 0)
+    if below.size == 0:
+        raise MeasurementError(
+            f"loop gain never crosses 1 (lowest is {magnitude.min():.2f} dB at {frequency[-1]:.4g} Hz)"
+        )
+    k = below[0]
+
+    crossing = _log_crossing(frequency, magnitude, k, 0.0)
+    fraction = np.log(crossing / frequency[k - 1]) / np.log(frequency[k] / frequency[k - 1])
+    return float(180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
+
+
+def tone(time, x, f, periods, points_per_period=256):
+    """Amplitude and phase in radians of x = A cos(2 pi f t + phase) over the last periods."""
+    grid, samples = _last_periods(time, x, f, periods, points_per_period)
+    phasor = _phasor(grid, samples, f)
+    return float(abs(phasor)), float(np.angle(phasor))
+
+
+def thd_db(time, x, f0, periods, harmonics=9):
+    if harmonics < 2:
+        raise MeasurementError(f"THD needs at least the second harmonic, got harmonics={harmonics}")
+    grid, samples = _last_periods(time, x, f0, periods, 64 * harmonics)
+    amplitude = np.array([abs(_phasor(grid, samples, k * f0)) for k in range(1, harmonics + 1)])
+    if amplitude[0] == 0:
+        raise MeasurementError(f"no component at the fundamental {f0:.6g} Hz")
+    return float(20 * np.log10(np.sqrt(np.sum(amplitude[1:] ** 2)) / amplitude[0]))
+
+
+def settling_time(time, x, start, final, band):
+    time, x = _record(time, x)
+    start = _inside(start, time[0], time[-1], "start time", "record")
+
+    # clip the record at start
+    after = time > start
+    x = np.concatenate(([np.interp(start, time, x)], x[after]))
+    time = np.concatenate(([start], time[after]))
+    deviation = x - final
+
+    outside = np.abs(deviation) > band
+    if outside[-1]:
+        raise MeasurementError(
+            f"never settles: ends at {x[-1]:.6g}, outside {final:.6g} +/- {band:.3g}"
+        )
+    if not outside.any():
+        return 0.0
+
+    k = np.flatnonzero(outside)[-1]
+    edge = final + np.sign(deviation[k]) * band
+    fraction = (edge - x[k]) / (x[k + 1] - x[k])
+    return float(time[k] + fraction * (time[k + 1] - time[k]) - start)
+
+
+def mean_between(time, x, t0, t1):
+    time, x = _record(time, x)
+    if not t0 < t1:
+        raise MeasurementError(f"averaging window [{t0:.6g}, {t1:.6g}] s is empty")
+    t0 = _inside(t0, time[0], time[-1], "window start", "record")
+    t1 = _inside(t1, time[0], time[-1], "window end", "record")
+
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate(([t0], time[inside], [t1]))
+    y = np.concatenate(([np.interp(t0, time, x)], x[inside], [np.interp(t1, time, x)]))
+    return float(_trapezoid(t, y) / (t1 - t0))
+
+
+def integrated_noise(frequency, density, f_low, f_high):
+    frequency, density = _sweep(frequency, density)
+    if not f_low < f_high:
+        raise MeasurementError(f"noise band [{f_low:.6g}, {f_high:.6g}] Hz is empty")
+    f_low = _inside(f_low, frequency[0], frequency[-1], "band start", "sweep")
+    f_high = _inside(f_high, frequency[0], frequency[-1], "band end", "sweep")
+
+    power = np.abs(density) ** 2
+    inside = (frequency > f_low) & (frequency < f_high)
+    f = np.concatenate(([f_low], frequency[inside], [f_high]))
+    p = np.concatenate(([np.interp(f_low, frequency, power)], power[inside],
+                        [np.interp(f_high, frequency, power)]))
+    return float(np.sqrt(_trapezoid(f, p)))
+
+
+def largest(values: Mapping):
+    if not values:
+        raise MeasurementError("no values to compare")
+    peaks = {}
+    for name, value in values.items():
+        value = np.asarray(value, dtype=float)
+        if value.size == 0:
+            raise MeasurementError(f"'{name}' holds no values")
+        peaks[name] = float(value.max())
+        if np.isnan(peaks[name]):
+            raise MeasurementError(f"'{name}' holds values that are not numbers")
+    name = max(peaks, key=peaks.get)
+    return name, peaks[name]
+
+
+def _sweep(frequency, y):
+    frequency = np.asarray(frequency, dtype=float)
+    y = np.asarray(y)
+    if frequency.shape != y.shape or frequency.ndim != 1:
+        raise MeasurementError(f"frequency ({frequency.shape}) and data ({y.shape}) differ in shape")
+    if frequency.size < 2:
+        raise MeasurementError("sweep has fewer than two points")
+    if frequency[0] > frequency[-1]:
+        frequency, y = frequency[::-1], y[::-1]
+    if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
+        raise MeasurementError("sweep frequencies are not positive and increasing")
+    return frequency, y
+
+
+def _record(time, x):
+    time = np.asarray(time, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if time.shape != x.shape or time.ndim != 1:
+        raise MeasurementError(f"time ({time.shape}) and data ({x.shape}) differ in shape")
+    if time.size < 2:
+        raise MeasurementError("record has fewer than two points")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("record time is not increasing")
+    return time, x
+
+
+def _inside(value, low, high, what, span):
+    margin = _EDGE_TOLERANCE * max(abs(low), abs(high))
+    if value < low - margin or value > high + margin:
+        raise MeasurementError(
+            f"{what} {value:.6g} lies outside the {span} [{low:.6g}, {high:.6g}]"
+        )
+    return min(max(value, low), high)
+
+
+def _trapezoid(x, y):
+    return np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2)
+
+
+def _log_crossing(frequency, y, k, target):
+    fraction = (y[k - 1] - target) / (y[k - 1] - y[k])
+    log_f = np.log10(frequency[k - 1]) + fraction * np.log10(frequency[k] / frequency[k - 1])
+    return float(10**log_f)
+
+
+def _last_periods(time, x, f, periods, points_per_period):
+    time, x = _record(time, x)
+    if periods < 1 or int(periods) != periods:
+        raise MeasurementError(f"periods must be a whole number of at least 1, got {periods}")
+    span = periods / f
+    start = time[-1] - span
+    if start < time[0] - _EDGE_TOLERANCE * span:
+        raise MeasurementError(
+            f"record of {time[-1] - time[0]:.6g} s is shorter than {periods} periods of {f:.6g} Hz"
+        )
+    count = int(periods) * points_per_period
+    grid = start + span * np.arange(count) / count
+    return grid, np.interp(grid, time, x)
+
+
+def _phasor(grid, samples, f):
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * f * grid))

@@ -1,0 +1,239 @@
+"""Figures of the lpf3 testbenches, printed as 'name = value' lines.
+
+Run as ``python3 -m lpf3.post BENCH [options]``. The raw file is
+``$SIGNOFF_DIR/BENCH.raw`` unless ``--raw`` names another. On any error the
+reason goes to stderr, no figure is printed and the exit status is 1.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+from . import measure, rawfile
+
+
+class UsageError(ValueError):
+    pass
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def differential(plot):
+    return plot["v(outp)"] - plot["v(outn)"]
+
+
+def common_mode(plot):
+    return (plot["v(outp)"] + plot["v(outn)"]) / 2
+
+
+def ac(plots, options):
+    plot = rawfile.last_plot(plots, "AC")
+    frequency, h = plot["frequency"], differential(plot)
+    return {
+        "f3db_mhz": measure.f3db(frequency, h) / 1e6,
+        "dc_gain_db": measure.dc_gain_db(frequency, h),
+        "rejection_12mhz_db": measure.rejection_db(frequency, h, 12e6),
+    }
+
+
+def thd(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    return {"thd_db": measure.thd_db(plot["time"], differential(plot), options.f0, options.periods)}
+
+
+def function(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    time = plot["time"]
+    output = differential(plot)
+    source = plot["v(inp)"] - plot["v(inn)"]
+
+    gain = {}
+    for f in (options.f1, options.f2):
+        periods = _whole_periods(options.window, f)
+        output_amplitude, _ = measure.tone(time, output, f, periods)
+        input_amplitude, _ = measure.tone(time, source, f, periods)
+        if input_amplitude == 0:
+            raise measure.MeasurementError(f"input holds no tone at {f:.6g} Hz")
+        gain[f] = 20 * math.log10(output_amplitude / input_amplitude)
+    return {"gain_db": gain[options.f1], "rejection_db": gain[options.f1] - gain[options.f2]}
+
+
+def wakeup(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    time = plot["time"]
+    end = time[-1]
+    window_start = end - options.final_window
+
+    settled = []
+    for signal, band in ((differential(plot), None), (common_mode(plot), 10e-3)):
+        final = measure.mean_between(time, signal, window_start, end)
+        band = 0.01 * abs(final) if band is None else band
+        settled.append(measure.settling_time(time, signal, options.release, final, band))
+    return {"wake_us": max(settled) * 1e6}
+
+
+def power(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    delivered = -plot["i(vdd)"] * plot["v(vdd)"]
+    return {"supply_mw": measure.mean_between(plot["time"], delivered, options.start, options.stop) * 1e3}
+
+
+def powerdown(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    current = -plot["i(vdd)"]
+    return {"idd_ua": measure.mean_between(plot["time"], current, options.start, options.stop) * 1e6}
+
+
+def noise(plots, options):
+    plot = rawfile.last_plot(plots, "Noise Spectral")
+    total = measure.integrated_noise(plot["frequency"], plot["inoise_spectrum"], options.low, options.high)
+    return {"input_uvrms": total * 1e6}
+
+
+def bodybias(plots, options):
+    # fails when the file holds no transient plot at all
+    rawfile.last_plot(plots, "Transient")
+    cases = rawfile.plots_of_kind(plots, "Transient")
+
+    bodies = {}
+    for number, plot in enumerate(cases, start=1):
+        found = {name: values for name, values in plot.vectors.items() if name.startswith("fwd_")}
+        if not found:
+            raise rawfile.RawFileError(f"{plot.source}: plot '{plot.name}' has no fwd_ vectors")
+        bodies.update({f"case {number} {name}": values for name, values in found.items()})
+    worst, bias = measure.largest(bodies)
+    print(f"worst body: {worst} at {bias * 1e3:.2f} mV", file=sys.stderr)
+    return {"forward_mv": bias * 1e3}
+
+
+def startup(plots, options):
+    # fails when the file holds no transient plot at all
+    rawfile.last_plot(plots, "Transient")
+    cases = rawfile.plots_of_kind(plots, "Transient")
+
+    times = []
+    for number, plot in enumerate(cases, start=1):
+        running = _running_value(plot, options.running)
+        if running == 0:
+            raise measure.MeasurementError(f"case {number}: running value is zero")
+        try:
+            times.append(measure.settling_time(
+                plot["time"], plot[options.signal], options.start, running, 0.05 * abs(running)))
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"case {number}: {options.signal} {error}") from None
+    worst = max(range(len(times)), key=times.__getitem__)
+    print(f"slowest case: {worst + 1} of {len(times)}", file=sys.stderr)
+    return {"time_us": times[worst] * 1e6}
+
+
+def loop(plots, options):
+    plot = rawfile.last_plot(plots, "AC")
+    return {"phase_margin_deg": measure.phase_margin_deg(plot["frequency"], plot[options.signal])}
+
+
+BENCHES = {
+    "ac": ac,
+    "thd": thd,
+    "function": function,
+    "wakeup": wakeup,
+    "power": power,
+    "powerdown": powerdown,
+    "noise": noise,
+    "bodybias": bodybias,
+    "startup": startup,
+    "loop": loop,
+}
+
+
+def parser():
+    top = _Parser(prog="python3 -m lpf3.post", description="Print the figures of one testbench.")
+    benches = top.add_subparsers(dest="bench", required=True, parser_class=_Parser)
+    common = _Parser(add_help=False)
+    common.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/BENCH.raw)")
+
+    def bench(name, help):
+        return benches.add_parser(name, parents=[common], help=help)
+
+    bench("ac", "cutoff, DC gain and 12 MHz rejection")
+
+    options = bench("thd", "harmonic distortion of the differential output")
+    options.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
+    options.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+
+    options = bench("function", "gain and rejection from a two-tone transient")
+    options.add_argument("--f1", type=float, default=1e6, help="passband tone in Hz")
+    options.add_argument("--f2", type=float, default=12e6, help="stopband tone in Hz")
+    options.add_argument("--window", type=float, required=True,
+                         help="seconds at the end of the record, whole periods of both tones")
+
+    options = bench("wakeup", "settling of differential and common-mode output after release")
+    options.add_argument("--release", type=float, required=True, help="release time in s")
+    options.add_argument("--final-window", type=float, default=100e-9,
+                         help="seconds at the end of the record that give the final value")
+
+    for name, help in (("power", "supply power"), ("powerdown", "supply current in power-down")):
+        options = bench(name, help)
+        options.add_argument("--from", dest="start", type=float, required=True, help="window start in s")
+        options.add_argument("--to", dest="stop", type=float, required=True, help="window end in s")
+
+    options = bench("noise", "integrated input-referred noise")
+    options.add_argument("--low", type=float, default=1e3, help="band start in Hz")
+    options.add_argument("--high", type=float, default=4e6, help="band end in Hz")
+
+    bench("bodybias", "largest forward body bias over the fwd_ vectors of every transient plot")
+
+    options = bench("startup", "worst start-up time over every transient plot")
+    options.add_argument("--signal", required=True, help="vector that shows the core running")
+    options.add_argument("--running", required=True,
+                         help="running value in A, or a vector whose last value is the running value")
+    options.add_argument("--start", type=float, required=True, help="start time in s")
+
+    options = bench("loop", "phase margin of a loop gain")
+    options.add_argument("--signal", required=True, help="vector holding the loop gain")
+    return top
+
+
+def main(argv=None):
+    try:
+        options = parser().parse_args(argv)
+        path = options.raw or _default_raw(options.bench)
+        figures = BENCHES[options.bench](rawfile.read(path), options)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise measure.MeasurementError(f"{name} came out as {value}")
+    except ValueError as error:
+        print(f"lpf3.post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def _default_raw(bench):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise UsageError("no --raw given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, f"{bench}.raw")
+
+
+def _running_value(plot, running):
+    try:
+        return float(running)
+    except ValueError:
+        return float(plot[running][-1])
+
+
+def _whole_periods(window, f):
+    periods = round(window * f)
+    if periods < 1 or abs(window * f - periods) > 1e-6 * max(periods, 1):
+        raise UsageError(f"window of {window:.6g} s is not a whole number of periods of {f:.6g} Hz")
+    return periods
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,252 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lpf3 import post
+
+CASES = Path(__file__).parent / "cases"
+PACKAGE = Path(__file__).parent.parent / "python"
+
+
+def run(argv, capsys):
+    status = post.main([str(arg) for arg in argv])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, err
+
+
+def differential_pair(common, difference):
+    return {"v(outp)": common + difference / 2, "v(outn)": common - difference / 2}
+
+
+# benches on ngspice runs
+
+def test_ac_from_signoff_dir(simulate, tmp_path, monkeypatch, capsys):
+    simulate("rc_lowpass_ac.cir")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status, figures, _ = run(["ac"], capsys)
+
+    corner = 1 / (2 * math.pi * 1e3 * 40e-12)
+    low = 10 * math.log10(1 + (1e4 / corner) ** 2)
+    assert status == 0
+    assert list(figures) == ["f3db_mhz", "dc_gain_db", "rejection_12mhz_db"]
+    assert figures["f3db_mhz"] == pytest.approx(corner / 1e6, rel=1e-4)
+    assert figures["dc_gain_db"] == pytest.approx(-low, abs=1e-4)
+    assert figures["rejection_12mhz_db"] == pytest.approx(10 * math.log10(1 + (12e6 / corner) ** 2) - low, abs=1e-3)
+
+
+def test_thd_of_sine_with_second_harmonic(simulate, tmp_path, capsys):
+    simulate("sine_thd.cir")
+    status, figures, _ = run(["thd", "--raw", tmp_path / "thd.raw", "--f0", "500e3", "--periods", "4"], capsys)
+    assert status == 0
+    assert figures == {"thd_db": pytest.approx(-40.0, abs=0.01)}
+
+
+def test_noise_of_divider(simulate, tmp_path, capsys):
+    simulate("divider_noise.cir")
+    status, figures, _ = run(["noise", "--raw", tmp_path / "noise.raw"], capsys)
+
+    # ngspice evaluates at 27 C, 300.15 K
+    expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 2e3 * (4e6 - 1e3)) * 1e6
+    assert status == 0
+    assert figures == {"input_uvrms": pytest.approx(expected, rel=1e-4)}
+
+
+@pytest.mark.parametrize("running", ["1.0", "v(ref)"])
+def test_startup_takes_slowest_case(simulate, tmp_path, capsys, running):
+    simulate("startup_cases.cir")
+    status, figures, err = run(
+        ["startup", "--raw", tmp_path / "startup.raw", "--signal", "v(x)", "--running", running, "--start", "1e-6"],
+        capsys,
+    )
+
+    # the second case has tau = 2 us, and the step rises over 1 ns
+    assert status == 0
+    assert figures == {"time_us": pytest.approx(2 * math.log(20), abs=2e-3)}
+    assert "slowest case: 2 of 2" in err
+
+
+def test_module_entry(simulate, tmp_path):
+    simulate("rc_lowpass_ac.cir")
+    environment = dict(os.environ, PYTHONPATH=str(PACKAGE))
+    command = [sys.executable, "-m", "lpf3.post", "ac", "--raw"]
+
+    good = subprocess.run(command + [str(tmp_path / "ac.raw")], capture_output=True, text=True, env=environment)
+    assert good.returncode == 0, good.stderr
+    assert good.stdout.startswith("f3db_mhz = 3.97")
+
+    bad = subprocess.run(command + [str(tmp_path / "none.raw")], capture_output=True, text=True, env=environment)
+    assert bad.returncode == 1
+    assert bad.stdout == "" and "none.raw: no such file" in bad.stderr
+
+
+# benches on written waveforms
+
+def test_function_gain_and_rejection(write_raw, capsys, uneven_time):
+    time = uneven_time(5e-6, 40000)
+    tone1, tone2 = 2 * np.pi * 1e6 * time, 2 * np.pi * 12e6 * time
+    source = 0.1 * np.sin(tone1) + 0.1 * np.sin(tone2)
+    response = 0.09 * np.sin(tone1 - 0.8) + 0.005 * np.sin(tone2 - 2.5)
+    vectors = {
+        "time": time,
+        **differential_pair(0.9, response),
+        "v(inp)": 0.9 + source / 2,
+        "v(inn)": 0.9 - source / 2,
+    }
+    raw = write_raw("function.raw", [("Transient Analysis", vectors)])
+
+    status, figures, _ = run(["function", "--raw", raw, "--window", "2e-6"], capsys)
+    assert status == 0
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=2e-3)
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(0.9 / 0.05), abs=2e-3)
+
+    status, figures, err = run(["function", "--raw", raw, "--window", "2.5e-6"], capsys)
+    assert status == 1 and figures == {}
+    assert "not a whole number of periods of 1e+06 Hz" in err
+
+
+@pytest.mark.parametrize("tau_difference, tau_common, expected", [
+    (1e-6, 3e-6, 3e-6 * math.log(10)),
+    (2e-6, 1e-6, 2e-6 * math.log(100)),
+])
+def test_wakeup_takes_slower_of_difference_and_common_mode(
+    write_raw, capsys, uneven_time, tau_difference, tau_common, expected
+):
+    release = 1e-6
+    time = uneven_time(release + 60e-6, 20000)
+    after = np.clip(time - release, 0, None)
+    difference = 0.2 * (1 - np.exp(-after / tau_difference))
+    common = 0.9 - 0.1 * np.exp(-after / tau_common)
+    raw = write_raw("wakeup.raw", [("Transient Analysis", {"time": time, **differential_pair(common, difference)})])
+
+    status, figures, _ = run(["wakeup", "--raw", raw, "--release", release], capsys)
+    assert status == 0
+    assert figures == {"wake_us": pytest.approx(expected * 1e6, rel=1e-3)}
+
+
+def supply_record():
+    # 1 mA on many short steps, a step at 5 us, then 2 mA on few long steps
+    time = np.concatenate((np.linspace(0, 5e-6, 1001), np.linspace(5e-6, 10e-6, 11)))
+    current = np.where(np.arange(time.size) < 1001, -1e-3, -2e-3)
+    return {"time": time, "i(vdd)": current, "v(vdd)": np.full(time.size, 1.8)}
+
+
+def test_power_is_time_weighted(write_raw, capsys):
+    raw = write_raw("power.raw", [("Transient Analysis", supply_record())])
+    status, figures, _ = run(["power", "--raw", raw, "--from", "0", "--to", "10e-6"], capsys)
+    assert status == 0
+    assert figures == {"supply_mw": pytest.approx(1.8 * 1.5, rel=1e-6)}
+
+    status, figures, _ = run(["power", "--raw", raw, "--from", "6e-6", "--to", "8e-6"], capsys)
+    assert figures == {"supply_mw": pytest.approx(1.8 * 2, rel=1e-6)}
+
+
+def test_powerdown_current(write_raw, capsys):
+    raw = write_raw("powerdown.raw", [("Transient Analysis", supply_record())])
+    status, figures, _ = run(["powerdown", "--raw", raw, "--from", "2.5e-6", "--to", "7.5e-6"], capsys)
+    assert status == 0
+    assert figures == {"idd_ua": pytest.approx(1500, rel=1e-6)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bodybias_names_worst_body(write_raw, capsys, order):
+    time = np.linspace(0, 1e-6, 101)
+    bodies = {"fwd_xm1": 0.12 * np.sin(np.pi * time / 1e-6), "fwd_xm2": np.full(101, 0.05)}
+    vectors = {"time": time, "v(out)": np.full(101, 0.9), **dict(list(bodies.items())[::order])}
+    raw = write_raw("bodybias.raw", [("Transient Analysis", vectors)])
+
+    status, figures, err = run(["bodybias", "--raw", raw], capsys)
+    assert status == 0
+    assert figures == {"forward_mv": pytest.approx(120, rel=1e-9)}
+    assert "worst body: case 1 fwd_xm1" in err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bodybias_takes_worst_of_every_case(write_raw, capsys, order):
+    time = np.linspace(0, 1e-6, 101)
+    cases = [
+        ("Transient Analysis", {"time": time, "fwd_xm1": np.full(101, 0.04)}),
+        ("Transient Analysis", {"time": time, "fwd_xm1": np.full(101, 0.21)}),
+    ][::order]
+    raw = write_raw("bodybias.raw", cases)
+
+    status, figures, err = run(["bodybias", "--raw", raw], capsys)
+    assert status == 0
+    assert figures == {"forward_mv": pytest.approx(210, rel=1e-9)}
+    worst_case = 2 if order == 1 else 1
+    assert f"worst body: case {worst_case} fwd_xm1" in err
+
+
+def test_startup_core_that_never_starts(write_raw, capsys):
+    time = np.linspace(0, 20e-6, 2001)
+    started = {"time": time, "i(vcore)": 10e-6 * (1 - np.exp(-time / 1e-6))}
+    stuck = {"time": time, "i(vcore)": 0.2e-6 * (1 - np.exp(-time / 1e-6))}
+    raw = write_raw("startup.raw", [("Transient Analysis", started), ("Transient Analysis", stuck)])
+
+    status, figures, err = run(
+        ["startup", "--raw", raw, "--signal", "i(vcore)", "--running", "10e-6", "--start", "0"], capsys
+    )
+    assert status == 1 and figures == {}
+    assert "case 2" in err and "never" in err
+
+
+def test_loop_phase_margin(write_raw, capsys):
+    frequency = np.logspace(0, 10, 501)
+    s = 1j * frequency
+    loop_gain = 1000 / ((1 + s / 1e3) * (1 + s / 1e6))
+    raw = write_raw("loop.raw", [("AC Analysis", {"frequency": frequency, "t_cmfb": loop_gain})])
+
+    # analytic margin of this loop gain is 51.900 degrees
+    status, figures, _ = run(["loop", "--raw", raw, "--signal", "t_cmfb"], capsys)
+    assert status == 0
+    assert figures == {"phase_margin_deg": pytest.approx(51.900, abs=0.05)}
+
+
+# failures
+
+def truncated(path):
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda path: path.unlink(), "no such file"),
+    (lambda path: path.write_bytes(b""), "file is empty"),
+    (lambda path: path.write_bytes((CASES / "garbled_header.txt").read_bytes()), "is not 'Key: value'"),
+    (truncated, "but only"),
+])
+def test_bad_raw_file_exits_1(simulate, tmp_path, capsys, damage, reason):
+    simulate("rc_lowpass_ac.cir")
+    damage(tmp_path / "ac.raw")
+
+    status, figures, err = run(["ac", "--raw", tmp_path / "ac.raw"], capsys)
+    assert status == 1 and figures == {}
+    assert "ac.raw" in err and reason in err
+
+
+@pytest.mark.parametrize("argv, reason", [
+    (["thd", "--f0", "500e3", "--periods", "4"], "no plot of kind 'Transient'"),
+    (["loop", "--signal", "v(loop)"], "has no vector 'v(loop)'"),
+    (["thd", "--periods", "4"], "--f0"),
+    (["nonesuch"], "invalid choice"),
+])
+def test_bad_request_exits_1(simulate, tmp_path, capsys, argv, reason):
+    simulate("rc_lowpass_ac.cir")
+    status, figures, err = run([*argv, "--raw", tmp_path / "ac.raw"], capsys)
+    assert status == 1 and figures == {}
+    assert reason in err
+
+
+def test_no_raw_location(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    status, figures, err = run(["ac"], capsys)
+    assert status == 1 and figures == {}
+    assert "SIGNOFF_DIR" in err

@@ -1,0 +1,32 @@
+# Design failures of the filter core
+
+Each entry names the failure, its cause and the fix. Figures come from `signoff sim signoff/lpf3.toml BENCH --corner C` runs of the schematic on the cells as they stood at the time.
+
+## Deep n-well diodes broke the operating point
+
+The operating point of `bias_cascode` returned NaN on every node once the kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` was placed on the replica p-well. In the combined models that diode (and `diode_ps2dn`) carries `rs = 900e-12`, which the kit's 1e-6 scale turns into a few picohms, so ngspice fails to converge or puts about 1 uA of false current on the anode in transient (seen in the buffer too). The p-well to deep n-well junctions are now capacitor estimates from the kit's own junction parameters (0.38 fF/um2 and 0.37 fF/um at zero bias, derated to the operating reverse bias). Junction leakage is left out, which the plan puts below 0.01 uA at 85 C.
+
+## Replica cascode with two current sources
+
+The first NMOS replica was fed from above by a core unit current and sunk below by a mirrored unit, so its drain had no defined voltage and ran into the rail in the operating point (9.6 V against an ideal source). The replica now has a diode-connected PMOS load above it, and only the sink sets its current.
+
+## Body drivers that returned current to the cascode source
+
+The first body drivers kept the bias reverse by feeding each well through about 80 kohm to its cascode source. The well then has to move by i/gmb to pass the signal current, and that resistor sent about 28% of it around the cascode, so the node transconductance fell below the drivers' bandwidth. The -3 dB frequency read 2.26 MHz at tt against 3.33 MHz with the wells tied to the sources. The drivers now drive the wells directly, and at the frequencies of the passband the wells move only by the capacitor current over gmb (about 10 mV at 500 kHz).
+
+## Body drivers saturated at wake-up
+
+With plain drivers the body_bias bench read 747 mV of forward bias at tt, 73 ns after pd was released. The core's start-up kick pulled every bias line far past its final value, the PMOS cascode gate line dropped to 0.1 V, the fold nodes overshot, and the drivers, already handed their wells by the ready flag, drove them to their limits. Four changes closed it (86 mV at tt, 112 mV at ss, 52 mV at ff):
+
+- each driver reaches its well through a follower whose range ends one input threshold from the cascode's own source, which bounds the forward bias near 0.2 V in steady state;
+- the bias lines stay clamped off until the core reports ready, so the kick never reaches the filter;
+- the wells are handed to the drivers by a release timer, 0.2 pF of MIM charged from the source line, about 0.3 us after ready (a MOS capacitor there was too small below threshold and released in 40 ns at ff);
+- the followers draw their supply from the release signal, so they cannot move a well before the release even while a supply ramp leaves the hold gates undefined.
+
+## Supply ramp lifted the p-wells
+
+During a 1 us supply ramp the deep n-well capacitance lifted each p-well to about two thirds of vdd before any hold transistor conducted, 0.59 V of forward bias on the cascode drains at ss. Each p-well now has 0.1 pF of MIM to vss and each cascode n-well 0.1 pF to vdd, which outweighs that coupling.
+
+## Cutoff below the window
+
+With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junction and wire capacitance add about 6% to each node. The units are 31 x 31 um (1.94 pF), which gives 3.79 MHz at tt.
