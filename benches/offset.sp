@@ -2,7 +2,8 @@ lpf3 differential output offset, inputs at the common mode
 .include benches/levels.spice
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vpd pd 0 0
+* woken from power-down, so that the operating point is the running one
+vpd pd 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
 
 vsp sp 0 dc 0.9
 rsp sp inp 1k
@@ -13,8 +14,8 @@ cln outn 0 1p
 
 .control
 set num_threads=1
-op
-let offset = 1000*(v(outp)-v(outn))
-echo "output_offset_mv = $&offset"
+save v(outp) v(outn)
+tran 2n 4u 0 2n
+write offset.raw v(outp) v(outn)
 .endc
 .end

@@ -250,3 +250,16 @@ def test_no_raw_location(monkeypatch, capsys):
     status, figures, err = run(["ac"], capsys)
     assert status == 1 and figures == {}
     assert "SIGNOFF_DIR" in err
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_keeps_sign_and_averages_the_end(write_raw, capsys, sign):
+    time = np.concatenate([np.linspace(0, 1e-6, 50), np.linspace(1.001e-6, 2e-6, 400)])
+    settle = np.exp(-time / 0.1e-6)
+    outp = 0.35 + sign * (6e-3 + 0.2 * settle) / 2
+    outn = 0.35 - sign * (6e-3 + 0.2 * settle) / 2
+    raw = write_raw("offset.raw", [("Transient Analysis", {"time": time, "v(outp)": outp, "v(outn)": outn})])
+
+    status, figures, _ = run(["offset", "--raw", raw, "--window", "0.5e-6"], capsys)
+    assert status == 0
+    assert figures["output_offset_mv"] == pytest.approx(sign * 6.0, abs=1e-3)

@@ -76,6 +76,13 @@ def wakeup(plots, options):
     return {"wake_us": max(settled) * 1e6}
 
 
+def offset(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    time = plot["time"]
+    end = time[-1]
+    return {"output_offset_mv": measure.mean_between(time, differential(plot), end - options.window, end) * 1e3}
+
+
 def power(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
     delivered = -plot["i(vdd)"] * plot["v(vdd)"]
@@ -140,6 +147,7 @@ BENCHES = {
     "thd": thd,
     "function": function,
     "wakeup": wakeup,
+    "offset": offset,
     "power": power,
     "powerdown": powerdown,
     "noise": noise,
@@ -174,6 +182,9 @@ def parser():
     options.add_argument("--release", type=float, required=True, help="release time in s")
     options.add_argument("--final-window", type=float, default=100e-9,
                          help="seconds at the end of the record that give the final value")
+
+    options = bench("offset", "differential output offset at the end of the record")
+    options.add_argument("--window", type=float, required=True, help="seconds at the end of the record to average")
 
     for name, help in (("power", "supply power"), ("powerdown", "supply current in power-down")):
         options = bench(name, help)

@@ -46,6 +46,7 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 | `make test` | installs the Python package and runs the measurement tests |
 | `make signoff` | runs the whole sign-off (all corners, mismatch and planted faults) |
 | `make core` | runs the bias-core design testbench at the corners, crossings and supply ends |
+| `make buffer` | runs the buffer design testbench at the corners and crossings |
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
@@ -59,7 +60,7 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
-The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails until a release timer has run about 0.3 us after that.
+The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails until a release timer has run 0.4 to 0.75 us after that.
 
 ## Layout of the repository
 

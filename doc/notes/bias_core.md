@@ -62,7 +62,7 @@ A unit pmos copy is compared on `ready_sense` with a replica of M2 (four units o
 
 ## Measured figures
 
-All figures below come from `benches/startup_core.sp`, run by `make core` (`benches/core_bench.py`) with the corner and supply of each row. The running current is the `op` value of the mirror output `ibias1` through `vcore`, taken with a `.nodeset` that forces conduction and checked to be above 1 uA. R is the resistor voltage over the summed M2 drain currents.
+All figures below come from `benches/startup_core.sp`, run by `make core` (`benches/design_bench.py`) with the corner and supply of each row. The running current is the `op` value of the mirror output `ibias1` through `vcore`, taken with a `.nodeset` that forces conduction and checked to be above 1 uA. R is the resistor voltage over the summed M2 drain currents.
 
 | corner | vdd (V) | temp (C) | gm of M1 (uS) | unit current (uA) | R (kohm) | gm*R | loop gain at dc |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -118,4 +118,4 @@ In the 20 us ramps `ready` rises for the last time when the core current is 52 %
 
 During the 20 us ramps `ready` pulses high for 15 ns to 40 ns when the core first conducts, at vdd between 0.88 V and 1.34 V, with the core current at 1 % to 42 % of its running value. The pulse lies below the operating range of 1.62 V, and firmware should not read `ready` before the supply is good. Below about 0.9 V the outputs of the logic are not defined.
 
-The gm tracks 1/R within 1.5 % over the corners, but the absolute gm*R is 0.86 rather than the square-law value of 1, because M1 runs in moderate inversion. The compliance spread of 1.9 % to 2.0 % at ff is close to the 2 % allowed at tt. The corner runs used the plain-ngspice headers, so Monte Carlo mismatch of M1 against the filter pairs has not been run.
+The gm tracks 1/R within 1.5 % over the corners, but the absolute gm*R is 0.86 rather than the square-law value of 1, because M1 runs in moderate inversion. The compliance spread of 1.9 % to 2.0 % at ff is close to the 2 % allowed at tt. Monte Carlo mismatch of M1 against the filter pairs has not been run.

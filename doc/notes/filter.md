@@ -20,7 +20,7 @@ With plain drivers the body_bias bench read 747 mV of forward bias at tt, 73 ns 
 
 - each driver reaches its well through a follower whose range ends one input threshold from the cascode's own source, which bounds the forward bias near 0.2 V in steady state;
 - the bias lines stay clamped off until the core reports ready, so the kick never reaches the filter;
-- the wells are handed to the drivers by a release timer, 0.2 pF of MIM charged from the source line, about 0.3 us after ready (a MOS capacitor there was too small below threshold and released in 40 ns at ff);
+- the wells are handed to the drivers by a release timer, 0.2 pF of MIM charged from the source line, 0.40 us (ff) to 0.75 us (ss) after ready in the wake-up case of the bodybias testbench (a MOS capacitor there was too small below threshold and released in 40 ns at ff); the timer restarts whenever ready falls, so the short ready pulses of a slow supply ramp do not release the wells;
 - the followers draw their supply from the release signal, so they cannot move a well before the release even while a supply ramp leaves the hold gates undefined.
 
 ## Supply ramp lifted the p-wells
