@@ -16,23 +16,18 @@ tt: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-# bias core design testbench, outside the sign-off: corners, crossings and supply ends
-core:
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp tt tt 1.8 27
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp ss ss 1.62 -40 high
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp ff ff 1.98 85 low
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp ss_85c ss 1.62 85 high
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp ff_m40c ff 1.98 -40 low
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp ff_1v62 ff 1.62 85 low
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp tt_1v62 tt 1.62 27
-	$(PYTHON) benches/design_bench.py benches/startup_core.sp tt_1v98 tt 1.98 27
-
-# output buffer design testbench, outside the sign-off
+# design testbenches outside the sign-off, at the corners and crossings: name,process,vdd,temp[,res and cap]
+CORNERS := tt,tt,1.8,27 ss,ss,1.62,-40,high ff,ff,1.98,85,low \
+           ss_85c,ss,1.62,85,high ff_m40c,ff,1.98,-40,low ff_1v62,ff,1.62,85,low
 BUFFER_POST := --post "ac" --post "thd --f0 500e3 --periods 8"
+
+# bias core, also at the supply ends
+core:
+	@for corner in $(CORNERS) tt_1v62,tt,1.62,27 tt_1v98,tt,1.98,27; do \
+		$(PYTHON) benches/design_bench.py benches/startup_core.sp $$(echo $$corner | tr , ' ') || exit 1; \
+	done
+
 buffer:
-	$(PYTHON) benches/design_bench.py benches/buffer_bench.sp tt tt 1.8 27 $(BUFFER_POST)
-	$(PYTHON) benches/design_bench.py benches/buffer_bench.sp ss ss 1.62 -40 high $(BUFFER_POST)
-	$(PYTHON) benches/design_bench.py benches/buffer_bench.sp ff ff 1.98 85 low $(BUFFER_POST)
-	$(PYTHON) benches/design_bench.py benches/buffer_bench.sp ss_85c ss 1.62 85 high $(BUFFER_POST)
-	$(PYTHON) benches/design_bench.py benches/buffer_bench.sp ff_m40c ff 1.98 -40 low $(BUFFER_POST)
-	$(PYTHON) benches/design_bench.py benches/buffer_bench.sp ff_1v62 ff 1.62 85 low $(BUFFER_POST)
+	@for corner in $(CORNERS); do \
+		$(PYTHON) benches/design_bench.py benches/buffer_bench.sp $$(echo $$corner | tr , ' ') $(BUFFER_POST) || exit 1; \
+	done

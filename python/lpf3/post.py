@@ -62,15 +62,17 @@ def function(plots, options):
     return {"gain_db": gain[options.f1], "rejection_db": gain[options.f1] - gain[options.f2]}
 
 
+def final_mean(time, signal, window):
+    return measure.mean_between(time, signal, time[-1] - window, time[-1])
+
+
 def wakeup(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
     time = plot["time"]
-    end = time[-1]
-    window_start = end - options.final_window
 
     settled = []
     for signal, band in ((differential(plot), None), (common_mode(plot), 10e-3)):
-        final = measure.mean_between(time, signal, window_start, end)
+        final = final_mean(time, signal, options.final_window)
         band = 0.01 * abs(final) if band is None else band
         settled.append(measure.settling_time(time, signal, options.release, final, band))
     return {"wake_us": max(settled) * 1e6}
@@ -78,9 +80,7 @@ def wakeup(plots, options):
 
 def offset(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
-    time = plot["time"]
-    end = time[-1]
-    return {"output_offset_mv": measure.mean_between(time, differential(plot), end - options.window, end) * 1e3}
+    return {"output_offset_mv": final_mean(plot["time"], differential(plot), options.window) * 1e3}
 
 
 def power(plots, options):
