@@ -1,5 +1,5 @@
-* shared folded-cascode output stage of one node, cascodes regulated through their bodies
-.subckt fold_stage vdd vss foldp foldn outp outn vbp vbn vcp vcn vrefp vrefn vsink release release_b run_b
+* shared folded-cascode output stage of one node; the body drivers sit beside it in the node
+.subckt fold_stage vdd vss foldp foldn outp outn vbp vcp vcn vsink sinkp sinkn wellp welln pwellp pwelln run_b
 * branch sources, 10 uA a side
 xbp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -16,25 +16,11 @@ xnn outn vcn sinkn pwelln sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 xsp sinkp vsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsn sinkn vsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* body drivers
-xap vdd vss foldp vrefp wellp vbn vbp release release_b aux_p
-xan vdd vss foldn vrefp welln vbn vbp release release_b aux_p
-xbnp vdd vss sinkp vrefn pwellp vbn vbp release release_b aux_n
-xbnn vdd vss sinkn vrefn pwelln vbn vbp release release_b aux_n
-
-* p-wells of 7 x 6 um in a deep n-well on vdd
-* p-well to deep n-well junction as a capacitor estimate; the kit's pw2dn diode carries a
-* picohm series resistance in the combined models, which upsets ngspice
-cdwp pwellp vdd 17f
-cdwn pwelln vdd 17f
 * 0.1 pF to vss outweighs the deep n-well coupling, so a fast supply ramp cannot lift
 * the p-wells before their holds conduct
 xcwp pwellp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcwn pwelln vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* n-well of each pmos cascode, 10 x 6 um, to substrate (estimate)
-cwp wellp vss 19f
-cwn welln vss 19f
 * 0.1 pF to vdd makes the n-wells follow a supply ramp before their holds conduct
 xcvp wellp vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcvn welln vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7

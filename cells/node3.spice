@@ -4,6 +4,20 @@ xfwd vdd vss v2p v2n foldp foldn vbp vbn pair
 * termination, inputs crossed for -G
 xterm vdd vss v3n v3p foldp foldn vbp vbn pair
 
-xfold vdd vss foldp foldn v3p v3n vbp vbn vcp vcn vrefp vrefn vsink release release_b run_b fold_stage
+xfold vdd vss foldp foldn v3p v3n vbp vcp vcn vsink sinkp sinkn wellp welln pwellp pwelln run_b fold_stage
 xcm vdd vss v3p v3n vcm vsink vbn run_b cmfb
+
+* body drivers of the four cascodes
+xap vdd vss foldp vrefp wellp vbn vbp release release_b aux_p
+xan vdd vss foldn vrefp welln vbn vbp release release_b aux_p
+xbnp vdd vss sinkp vrefn pwellp vbn vbp release release_b aux_n
+xbnn vdd vss sinkn vrefn pwelln vbn vbp release release_b aux_n
+
+* well junctions (estimate): p-wells of 7 x 6 um to the deep n-well on vdd, n-wells of
+* 10 x 6 um to substrate; the kit's pw2dn diode carries a picohm series resistance in the
+* combined models, which upsets ngspice
+cdwp pwellp vdd 17f
+cdwn pwelln vdd 17f
+cwp wellp vss 19f
+cwn welln vss 19f
 .ends node3
