@@ -4,9 +4,9 @@ xctl vdd vss en pd run run_b control
 xcore vdd vss run run_b nbias ibn icn isr icm ibn ibuf ready ready_b bias_core
 xbias vdd vss ibn icn isr icm vbp vcp vrefp vrefn ready ready_b release release_b bias_cascode
 
-xn1 vdd vss inp inn v2p v2n v1p v1n vbp ibn vcp icn vrefp vrefn icm release release_b run_b node1
-xn2 vdd vss v1p v1n v3p v3n v2p v2n vbp ibn vcp icn vrefp vrefn icm release release_b run_b node2
-xn3 vdd vss v2p v2n v3p v3n vbp ibn vcp icn vrefp vrefn icm release release_b run_b node3
+xn1 vdd vss inp inn v2p v2n v1p v1n vbp ibn vcp icn vrefp vrefn icm release release_b run_b vsink1 vsink1 wellp1 wellp1 welln1 welln1 pwellp1 pwellp1 pwelln1 pwelln1 node1
+xn2 vdd vss v1p v1n v3p v3n v2p v2n vbp ibn vcp icn vrefp vrefn icm release release_b run_b vsink2 vsink2 wellp2 wellp2 welln2 welln2 pwellp2 pwellp2 pwelln2 pwelln2 node2
+xn3 vdd vss v2p v2n v3p v3n vbp ibn vcp icn vrefp vrefn icm release release_b run_b vsink3 vsink3 wellp3 wellp3 welln3 welln3 pwellp3 pwellp3 pwelln3 pwelln3 node3
 xbuf vdd vss v3p v3n outp outn ibuf run run_b buffer
 
 * ladder capacitors, 31 um mim units of 1.94 pF sized from the typical response, bottom plate on vss
