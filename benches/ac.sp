@@ -15,6 +15,12 @@ cln outn 0 1p
 
 .control
 set num_threads=1
+set appendwrite
+
+* the flags at the operating point show that the filter runs
+op
+write ac.raw v(vdd) v(xdut.ready) v(xdut.release)
+
 save v(outp) v(outn)
 ac dec 50 1k 100meg
 write ac.raw v(outp) v(outn)

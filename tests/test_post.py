@@ -43,6 +43,33 @@ def test_ac_from_signoff_dir(simulate, tmp_path, monkeypatch, capsys):
     assert figures["rejection_12mhz_db"] == pytest.approx(10 * math.log10(1 + (12e6 / corner) ** 2) - low, abs=1e-3)
 
 
+def test_ac_with_running_flags(simulate, tmp_path, capsys):
+    simulate("rc_lowpass_ready.cir")
+    status, figures, _ = run(["ac", "--raw", tmp_path / "ac.raw", "--running", "v(ready)"], capsys)
+    assert status == 0
+    assert figures["f3db_mhz"] == pytest.approx(1 / (2 * math.pi * 1e3 * 40e-12) / 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("flags", [["v(release)"], ["v(ready)", "v(release)"], ["v(release)", "v(ready)"]])
+def test_ac_refused_when_a_flag_is_low(simulate, tmp_path, capsys, flags):
+    simulate("rc_lowpass_ready.cir")
+    argv = ["ac", "--raw", tmp_path / "ac.raw"]
+    for flag in flags:
+        argv += ["--running", flag]
+    status, figures, err = run(argv, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "v(release) is 0.9 V" in err and "not running" in err
+
+
+def test_ac_refused_without_operating_point(simulate, tmp_path, capsys):
+    simulate("rc_lowpass_ac.cir")
+    status, figures, err = run(["ac", "--raw", tmp_path / "ac.raw", "--running", "v(ready)"], capsys)
+    assert status == 1
+    assert figures == {}
+    assert "Operating Point" in err
+
+
 def test_thd_of_sine_with_second_harmonic(simulate, tmp_path, capsys):
     simulate("sine_thd.cir")
     status, figures, _ = run(["thd", "--raw", tmp_path / "thd.raw", "--f0", "500e3", "--periods", "4"], capsys)

@@ -159,3 +159,34 @@ def test_bad_point_count(simulate, tmp_path):
     bad.write_bytes(data.replace(b"No. Points: 401", b"No. Points: 4o1"))
     with pytest.raises(RawFileError, match=r"bad\.raw: .*'No. Points: 4o1' is not a count"):
         rawfile.read(bad)
+
+
+def test_operating_point_with_its_first_vector_twice(simulate, tmp_path):
+    simulate("rc_lowpass_ready.cir")
+    plot = rawfile.read_plot(tmp_path / "ac.raw", "Operating Point")
+    assert list(plot.vectors) == ["v(vdd)", "v(ready)", "v(release)"]
+    assert plot["v(ready)"][0] == pytest.approx(1.71)
+
+
+def _second_variable_renamed(data, old, new):
+    head, tail = data.split(b"Binary:", 1)
+    return head.replace(old, new, 1) + b"Binary:" + tail
+
+
+def test_repeated_name_other_than_the_first(simulate, tmp_path):
+    simulate("rc_lowpass_ready.cir")
+    data = (tmp_path / "ac.raw").read_bytes()
+    bad = tmp_path / "bad.raw"
+    bad.write_bytes(_second_variable_renamed(data, b"\t3\tv(release)", b"\t3\tv(ready)"))
+    with pytest.raises(RawFileError, match="repeats a name"):
+        rawfile.read(bad)
+
+
+def test_first_vector_twice_with_different_values(simulate, tmp_path):
+    simulate("rc_lowpass_ready.cir")
+    data = (tmp_path / "ac.raw").read_bytes()
+    bad = tmp_path / "bad.raw"
+    bad.write_bytes(_second_variable_renamed(data, b"\t1\tv(vdd)", b"\t1\tv(vdd)").replace(
+        np.float64(1.8).tobytes() * 2, np.float64(1.8).tobytes() + np.float64(1.7).tobytes(), 1))
+    with pytest.raises(RawFileError, match="twice with different values"):
+        rawfile.read(bad)

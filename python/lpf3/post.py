@@ -13,6 +13,9 @@ import sys
 from . import measure, rawfile
 
 
+RUNNING_SHARE = 0.9
+
+
 class UsageError(ValueError):
     pass
 
@@ -31,6 +34,8 @@ def common_mode(plot):
 
 
 def ac(plots, options):
+    if options.running:
+        _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
     plot = rawfile.last_plot(plots, "AC")
     frequency, h = plot["frequency"], differential(plot)
     return {
@@ -166,7 +171,10 @@ def parser():
     def bench(name, help):
         return benches.add_parser(name, parents=[common], help=help)
 
-    bench("ac", "cutoff, DC gain and 12 MHz rejection")
+    options = bench("ac", "cutoff, DC gain and 12 MHz rejection")
+    options.add_argument("--running", action="append", default=[],
+                         help="operating-point vector that must sit near the supply, repeatable")
+    options.add_argument("--supply", default="v(vdd)", help="operating-point vector of the supply")
 
     options = bench("thd", "harmonic distortion of the differential output")
     options.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
@@ -230,6 +238,17 @@ def _default_raw(bench):
     if not folder:
         raise UsageError("no --raw given and SIGNOFF_DIR is not set")
     return os.path.join(folder, f"{bench}.raw")
+
+
+def _check_running(plot, names, supply):
+    # a small-signal run is only worth reading about a filter that runs
+    level = float(plot[supply][0])
+    for name in names:
+        value = float(plot[name][0])
+        if not value >= RUNNING_SHARE * level:
+            raise measure.MeasurementError(
+                f"{name} is {value:.4g} V at the operating point, below {RUNNING_SHARE:g} of "
+                f"{supply} ({level:.4g} V), so the filter is not running")
 
 
 def _running_value(plot, running):

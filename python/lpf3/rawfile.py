@@ -125,6 +125,8 @@ def _read_plot(data: bytes, offset: int, path: Path, number: int):
     else:
         table, offset = _read_values(data, offset, points, variables, complex_data, where)
 
+    if len(names) > 1 and names[1] == names[0] and not np.array_equal(table[:, 0], table[:, 1]):
+        raise RawFileError(f"{where}: vector '{names[0]}' is written twice with different values")
     vectors = {vector: table[:, column].copy() for column, vector in enumerate(names)}
     # frequency of an AC plot is written as complex with zero imaginary part
     if complex_data:
@@ -163,7 +165,9 @@ def _read_variables(data: bytes, offset: int, count: int, where: str):
         if len(words) < 2 or words[0] != str(index):
             raise RawFileError(f"{where}: variable line {line.strip()[:60]!r} is not 'index name type'")
         names.append(words[1].lower())
-    if len(set(names)) != len(names):
+    # ngspice writes the first vector of a plot without a scale (an operating point) twice
+    rest = names[1:] if len(names) > 1 and names[1] == names[0] else names
+    if len(set(rest)) != len(rest):
         raise RawFileError(f"{where}: variable list repeats a name")
     return names, offset
 
