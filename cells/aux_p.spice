@@ -12,8 +12,12 @@ x4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 * so the well stays within that vgs less this follower's own vgs (about 0.2 V) of forward bias
 * its drain is release_b, so it cannot pull the well down before the release
 xf release_b x well well sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 uA follower current, a tenth of a source unit
-xi well vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* follower current about 2.4 uA at tt, which puts the well pole near 20 MHz
+xi well vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+* about 40 fF on x makes it the dominant pole. Without it the poles of x and of the well
+* sit together near the crossover and the loop keeps only about 23 degrees of margin.
+xcx x vdd sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * well held on vdd and follower off until the release; lvt so the hold works early in a supply ramp
 xh well release vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

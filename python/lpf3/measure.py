@@ -1,6 +1,7 @@
 """Measurements on ngspice waveforms: frequency responses, tones, settling and noise."""
 
 from collections.abc import Mapping
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -67,6 +68,108 @@ def phase_margin_deg(frequency, loop_gain):
     crossing = _log_crossing(frequency, magnitude, k, 0.0)
     fraction = np.log(crossing / frequency[k - 1]) / np.log(frequency[k] / frequency[k - 1])
     return float(180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1]))
+
+
+def double_injection_loop_gain(v_drive, v_load, i_load, injected=1.0):
+    """Loop gain at a break from one voltage-injection and one current-injection run.
+
+    The break is a series voltage source from the drive side to the load side and a current
+    source of `injected` amperes into the drive side, each run with the other source at zero.
+    v_drive and v_load are the two sides in the voltage run, i_load the current through the
+    series source towards the load in the current run. Middlebrook's combination of the two
+    ratios is exact for any finite impedance on either side of the break.
+    """
+    v_drive, v_load, i_load = (np.asarray(x, dtype=complex) for x in (v_drive, v_load, i_load))
+    if not v_drive.shape == v_load.shape == i_load.shape or v_drive.ndim != 1:
+        raise MeasurementError(
+            f"injection runs differ in shape ({v_drive.shape}, {v_load.shape}, {i_load.shape})")
+    if np.any(v_load == 0) or np.any(i_load == 0):
+        raise MeasurementError("an injection run carries no signal to the load side")
+
+    voltage_ratio = -v_drive / v_load
+    current_ratio = -(i_load - injected) / i_load
+    gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    if not np.all(np.isfinite(gain)):
+        raise MeasurementError("loop gain is not finite at some frequency")
+    return gain
+
+
+# a loop gain must be this close to real at the lowest frequency of its sweep
+_DC_PHASE_TOLERANCE_DEG = 10
+
+
+@dataclass(frozen=True)
+class LoopMargins:
+    # inf, with no unity frequency, for a loop gain that stays below 1
+    phase_margin_deg: float
+    unity_hz: float | None
+    # inf when the phase never reaches an odd multiple of 180 degrees inside the sweep
+    gain_margin_db: float
+    phase_crossing_hz: float | None
+    # the loop gain is negative at DC
+    open_loop_unstable: bool
+
+
+def loop_margins(frequency, loop_gain):
+    """Phase and gain margin of a loop gain T, where the loop closes as 1 + T.
+
+    The phase is followed up from the lowest frequency, where T must be real. A loop gain that
+    is positive there starts at 0 degrees. One that is negative there is taken to hold one
+    unstable open-loop pole, which the feedback makes stable only by circling -1 once
+    anticlockwise, so it starts at -180 degrees and must rise. Either way the phase margin at a
+    unity crossing is 180 - |phase|, negative for an unstable loop, and the worst crossing
+    counts. The gain margin is the smallest change of |T|, up or down, that puts T on -1 at a
+    phase of an odd multiple of 180 degrees, the lowest frequency included.
+    """
+    frequency, loop_gain = _sweep(frequency, loop_gain)
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasurementError("loop gain is not finite at some frequency")
+    magnitude = gain_db(loop_gain)
+
+    start = np.degrees(np.angle(loop_gain[0]))
+    open_loop_unstable = bool(abs(start) > 90)
+    reference = -180.0 if open_loop_unstable else 0.0
+    offset = (start - reference + 180) % 360 - 180
+    if abs(offset) > _DC_PHASE_TOLERANCE_DEG:
+        raise MeasurementError(
+            f"loop gain has a phase of {start:.1f} degrees at the lowest frequency, so the sweep "
+            f"starts above the loop's first poles")
+    if open_loop_unstable and magnitude[0] < 0:
+        raise MeasurementError(
+            f"loop gain is negative and below 1 at the lowest frequency ({magnitude[0]:.2f} dB), "
+            f"so the loop cannot hold its unstable open-loop pole")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain))) - start + reference + offset
+
+    unity = [(f, 180 - abs(p)) for f, p in _crossings(frequency, magnitude, phase, 0.0)]
+    if unity:
+        unity_hz, phase_margin = min(unity, key=lambda crossing: crossing[1])
+    elif magnitude.max() < 0:
+        unity_hz, phase_margin = None, np.inf
+    else:
+        raise MeasurementError(
+            f"loop gain stays above 1 over the whole sweep (lowest is {magnitude.min():.2f} dB "
+            f"at {frequency[-1]:.4g} Hz)")
+
+    candidates = [(frequency[0], magnitude[0])] if open_loop_unstable else []
+    lowest, highest = np.floor(phase.min() / 360) * 360 - 180, phase.max() + 360
+    for level in np.arange(lowest, highest, 360):
+        candidates += _crossings(frequency, phase, magnitude, level)
+    gain_margin, phase_crossing_hz = np.inf, None
+    for f, g in candidates:
+        if abs(g) < gain_margin:
+            gain_margin, phase_crossing_hz = abs(g), float(f)
+    return LoopMargins(float(phase_margin), unity_hz, float(gain_margin), phase_crossing_hz,
+                       open_loop_unstable)
+
+
+def smallest(values: Mapping):
+    if not values:
+        raise MeasurementError("no values to compare")
+    for name, value in values.items():
+        if np.isnan(value):
+            raise MeasurementError(f"'{name}' is not a number")
+    name = min(values, key=values.get)
+    return name, float(values[name])
 
 
 def tone(time, x, f, periods, points_per_period=256):
@@ -196,6 +299,17 @@ def _log_crossing(frequency, y, k, target):
     fraction = (y[k - 1] - target) / (y[k - 1] - y[k])
     log_f = np.log10(frequency[k - 1]) + fraction * np.log10(frequency[k] / frequency[k - 1])
     return float(10**log_f)
+
+
+def _crossings(frequency, y, other, level):
+    """(frequency, other) wherever y passes level, both linear in log frequency."""
+    above = y >= level
+    found = []
+    for k in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        fraction = (y[k - 1] - level) / (y[k - 1] - y[k])
+        log_f = np.log10(frequency[k - 1]) + fraction * np.log10(frequency[k] / frequency[k - 1])
+        found.append((float(10**log_f), float(other[k - 1] + fraction * (other[k] - other[k - 1]))))
+    return found
 
 
 def _last_periods(time, x, f, periods, points_per_period):

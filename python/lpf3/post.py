@@ -10,6 +10,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from . import measure, rawfile
 
 
@@ -147,6 +149,36 @@ def loop(plots, options):
     return {"phase_margin_deg": measure.phase_margin_deg(plot["frequency"], plot[options.signal])}
 
 
+def loops(plots, options):
+    _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
+    margins = {name: measure.loop_margins(*_loop_gain(plots, name)) for name in options.loop}
+
+    worst, phase_margin = measure.smallest({name: margin.phase_margin_deg for name, margin in margins.items()})
+    figures = {"phase_margin_deg": phase_margin}
+    crossed = {name: margin.gain_margin_db for name, margin in margins.items()
+               if math.isfinite(margin.gain_margin_db)}
+    if crossed:
+        figures["gain_margin_db"] = measure.smallest(crossed)[1]
+    if margins[worst].unity_hz is not None:
+        figures["unity_mhz"] = margins[worst].unity_hz / 1e6
+    print(f"worst loop: {worst}", file=sys.stderr)
+
+    for name, margin in margins.items():
+        if margin.unity_hz is None:
+            print(f"{name}: loop gain stays below 1, so the loop has no phase margin to judge", file=sys.stderr)
+        else:
+            figures[f"{name}_phase_margin_deg"] = margin.phase_margin_deg
+            figures[f"{name}_unity_mhz"] = margin.unity_hz / 1e6
+        if math.isfinite(margin.gain_margin_db):
+            figures[f"{name}_gain_margin_db"] = margin.gain_margin_db
+        else:
+            print(f"{name}: the phase never reaches an odd multiple of 180 degrees, so no gain margin",
+                  file=sys.stderr)
+        if margin.open_loop_unstable:
+            print(f"{name}: loop gain negative at DC, judged as one unstable open-loop pole", file=sys.stderr)
+    return figures
+
+
 BENCHES = {
     "ac": ac,
     "thd": thd,
@@ -159,6 +191,8 @@ BENCHES = {
     "bodybias": bodybias,
     "startup": startup,
     "loop": loop,
+    "cmfb": loops,
+    "auxloop": loops,
 }
 
 
@@ -213,6 +247,13 @@ def parser():
 
     options = bench("loop", "phase margin of a loop gain")
     options.add_argument("--signal", required=True, help="vector holding the loop gain")
+    for name, help in (("cmfb", "common-mode loops"), ("auxloop", "body-drive loops")):
+        options = bench(name, f"worst phase and gain margin of the {help}, each broken by double injection")
+        options.add_argument("--loop", action="append", required=True,
+                             help="break name: its runs hold v(NAME_vdrive), v(NAME_vload) and i(NAME_iload)")
+        options.add_argument("--running", action="append", required=True,
+                             help="operating-point vector that must sit near the supply, repeatable")
+        options.add_argument("--supply", default="v(vdd)", help="operating-point vector of the supply")
     return top
 
 
@@ -249,6 +290,27 @@ def _check_running(plot, names, supply):
             raise measure.MeasurementError(
                 f"{name} is {value:.4g} V at the operating point, below {RUNNING_SHARE:g} of "
                 f"{supply} ({level:.4g} V), so the filter is not running")
+
+
+def _loop_gain(plots, name):
+    # the voltage run holds both sides of the break and the current run the current through
+    # it, each exactly once
+    runs = rawfile.plots_of_kind(plots, "AC")
+    found = []
+    for vectors in ((f"v({name}_vdrive)", f"v({name}_vload)"), (f"i({name}_iload)",)):
+        holding = [plot for plot in runs if all(vector in plot for vector in vectors)]
+        if len(holding) != 1:
+            raise rawfile.RawFileError(
+                f"{plots[0].source}: {len(holding)} AC plots hold {' and '.join(vectors)}, expected one")
+        found.append(holding[0])
+    voltage_run, current_run = found
+
+    frequency = voltage_run["frequency"]
+    if not np.array_equal(frequency, current_run["frequency"]):
+        raise measure.MeasurementError(f"{name}: the two injection runs use different frequencies")
+    gain = measure.double_injection_loop_gain(
+        voltage_run[f"v({name}_vdrive)"], voltage_run[f"v({name}_vload)"], current_run[f"i({name}_iload)"])
+    return frequency, gain
 
 
 def _running_value(plot, running):

@@ -1,0 +1,45 @@
+lpf3 loop gain of each cascode body driver
+.include benches/levels.spice
+.include benches/lpf3_loops.spice
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpd pd 0 0
+
+* 0.9 V common mode through 1 kohm a side
+vsp sp 0 0.9
+vsn sn 0 0.9
+rsp sp inp 1k
+rsn sn inn 1k
+clp outp 0 1p
+cln outn 0 1p
+
+* KLU, because with the break sources in place the Sparse solver needs the transient
+* fallback for the operating point at tt
+.option klu
+
+.control
+set num_threads=1
+set appendwrite
+
+* the flags at the operating point show that the filter runs
+op
+write auxloop.raw v(vdd) v(ready) v(release)
+
+* voltage and then current injected at each break, the others closed
+foreach loop wellp1 welln1 pwellp1 pwelln1 wellp2 welln2 pwellp2 pwelln2 wellp3 welln3 pwellp3 pwelln3
+  save v({$loop}_drive) v($loop) i(vb_$loop)
+  alter vb_$loop acmag = 1
+  ac dec 30 1 10g
+  let {$loop}_vdrive = v({$loop}_drive)
+  let {$loop}_vload = v($loop)
+  write auxloop.raw {$loop}_vdrive {$loop}_vload
+  alter vb_$loop acmag = 0
+
+  alter ib_$loop acmag = 1
+  ac dec 30 1 10g
+  let {$loop}_iload = i(vb_$loop)
+  write auxloop.raw {$loop}_iload
+  alter ib_$loop acmag = 0
+end
+.endc
+.end

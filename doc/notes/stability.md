@@ -1,0 +1,72 @@
+# Loop stability
+
+The filter holds fifteen local loops. Each node has one common-mode loop, from its CMFB amplifier through the fold-stage sinks to the node outputs, and four body-drive loops, one for each cascode, from its aux_p or aux_n driver through the cascode body back to the cascode source that the driver senses. Every loop leaves the node cell at a drive port and returns at the port it drives, and lpf3 joins the two, so a testbench can break any loop at the cell boundary with the real loads on both sides.
+
+| Loop (node N) | Leaves at | Returns at | Load on the returning side |
+|---|---|---|---|
+| vsinkN | vsink_drive, the CMFB output diode | vsink, the sink gates | both sinks' gates |
+| wellpN, wellnN | wellp_drive, welln_drive, the aux_p followers | wellp, welln | cascode n-well, 0.1 pF MIM to vdd |
+| pwellpN, pwellnN | pwellp_drive, pwelln_drive, the aux_n followers | pwellp, pwelln | cascode p-well, 0.1 pF MIM to vss, deep n-well junction |
+
+## Testbenches
+
+The cmfb and auxloop testbenches build the whole filter from its cells, with lpf3's top wiring, ladder MIM and wire-load estimates repeated, the input through 1 kohm a side at 0.9 V and 1 pF on each output. Each break is a 0 V source from the drive port to the returning net and a current source into the drive port. One loop at a time gets two AC runs, the first with 1 V on the series source and the second with 1 A from the current source, while every other break stays closed. The loop gain follows Middlebrook's double injection,
+
+    T = (Tv Ti - 1) / (Tv + Ti + 2),   Tv = -v_drive / v_load,   Ti = -(i_load - 1) / i_load,
+
+which is exact for any finite impedance on either side of the break. The sweep runs from 1 Hz to 10 GHz at 30 points a decade. The operating point is written before the AC runs, and the figures are refused unless ready and release sit above 0.9 of vdd there.
+
+The node1_cmfb testbench measures node 1's common-mode loop on node 1 alone, so that the extracted node can replace the schematic. Its body-drive loops are closed in the testbench, and it carries its own ladder MIM and wire load, the next stage's input (a pair cell whose fold nodes are held by a branch source and a PMOS cascode as in node 2), the input through 1 kohm at 0.9 V, the v2 inputs on the common-mode reference through 1 kohm each, and the real control, bias_core and bias_cascode cells.
+
+Each loop is judged by the phase followed up from 1 Hz, where the loop gain must be real. A loop gain that is positive there starts at 0 degrees. One that is negative there is taken to hold one unstable open-loop pole, which the loop makes stable only by circling -1 once anticlockwise, so its phase starts at -180 degrees and must rise. The phase margin is 180 degrees less the magnitude of that phase at the worst unity crossing, and it turns negative for an unstable loop. The gain margin is the smallest change of loop gain, up or down, that puts the loop gain on -1. A loop whose gain stays below 1 at every frequency cannot circle -1, so it has no phase margin, is left out of the worst and is named in the post log.
+
+| Figure | Meaning |
+|---|---|
+| phase_margin_deg | worst phase margin of the loops measured (the row) |
+| gain_margin_db | worst gain margin |
+| unity_mhz | unity-gain frequency of the loop with the worst phase margin |
+| LOOP_phase_margin_deg, LOOP_gain_margin_db, LOOP_unity_mhz | each loop's own figures |
+
+## Results
+
+Schematic at the five locked corners, from `signoff sim signoff/lpf3.toml cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0` and `signoff sim signoff/node1.toml cmfb --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, whose post line was run by hand on each corner's raw file. Every operating point converged directly.
+
+| Corner | Common mode, worst (loop) | Its gain margin | Its unity gain | Body drive, worst (loop) | Its gain margin | Its unity gain | Node 1 alone |
+|---|---|---|---|---|---|---|---|
+| tt | 88.3 deg (vsink2) | 36.7 dB | 1.38 MHz | 75.8 deg (wellp3) | 29.8 dB | 9.3 MHz | 89.1 deg |
+| ss | 88.5 deg (vsink2) | 39.6 dB | 0.95 MHz | 105.9 deg (pwellp1) | 35.6 dB | 15.3 MHz | 89.9 deg |
+| ff | 88.0 deg (vsink2) | 34.3 dB | 1.96 MHz | 67.0 deg (wellp3) | 26.8 dB | 15.0 MHz | 88.3 deg |
+| ss_hot | 88.4 deg (vsink2) | 37.9 dB | 1.15 MHz | 80.6 deg (wellp3) | 31.5 dB | 6.9 MHz | 89.2 deg |
+| ff_cold | 88.4 deg (vsink2) | 36.9 dB | 1.55 MHz | 73.0 deg (wellp3) | 28.5 dB | 12.4 MHz | 89.7 deg |
+
+The loop gain at 1 Hz and the unity-gain frequency of each kind of loop in node 1, from the same runs (nodes 2 and 3 differ by up to 1.6 dB):
+
+| Corner | Common mode, nodes 1 and 3 | Common mode, node 2 | PMOS body drive | PMOS unity gain | NMOS body drive | NMOS unity gain |
+|---|---|---|---|---|---|---|
+| tt | 29.2 dB | 52.2 dB, negative | 15.0 dB | 9.6 MHz | 1.8 dB | 18.2 MHz |
+| ss | 27.3 dB | 49.1 dB, negative | 6.0 dB | 4.1 MHz | 4.0 dB | 15.3 MHz |
+| ff | 30.4 dB | 54.6 dB, negative | 17.4 dB | 15.8 MHz | -3.9 dB | none |
+| ss_hot | 29.0 dB | 52.1 dB, negative | 12.9 dB | 7.0 MHz | 0.3 dB | 5.5 MHz |
+| ff_cold | 28.4 dB | 51.1 dB, negative | 16.1 dB | 12.9 MHz | 1.4 dB | 18.9 MHz |
+
+Mismatch samples, the crossings and supply steps were not run on the loops.
+
+## Design failures
+
+### PMOS body-drive loops at 23 degrees
+
+The first auxloop runs gave the twelve loops 23 degrees of phase margin at tt and 20 degrees at ff_cold, with unity gain at 50 to 62 MHz. The aux_p output node x (about 2 Mohm and a few fF) and the well (the follower's 1/gm on 0.1 pF of MIM and the junctions) put two poles near 20 and 30 MHz (estimated from the operating point), below a crossover set by 16 dB of loop gain. A 4.5 x 4.5 um MIM (about 40 fF) from x to vdd now makes x the dominant pole, and the well current source is 1.2 um wide instead of 0.8 um (about 2.4 uA at tt instead of 1.8 uA), which moves the well pole up. Raising the follower current further lowers the loop gain at ss, because the follower's own vgs takes the headroom of the amplifier's input device, so with a 2.4 um current source the loop gain at ss fell below unity.
+
+The slower body drive moves the cutoff up by 1.3 to 1.8%, measured with the ac testbench at the five corners against copies of the same netlists with the first aux_p (tt 3.792 to 3.855 MHz, ss_hot 3.008 to 3.057 MHz, ff_cold 4.871 to 4.957 MHz). The spread between ss_hot and ff_cold grows from 1.620 to 1.622, so the ladder MIM needs re-centring on the typical. A faster variant (follower current source 4.8 um wide with a 6 um follower and a 3 x 3 um MIM) kept 62 degrees at ff with unity gain at 21 MHz at tt and moved the tt cutoff by 0.8% only, at 28 uA more supply current than the first aux_p, and was not adopted.
+
+### Node 2's common mode is unstable without its CMFB
+
+The loop gain of node 2's common-mode loop is negative at DC, about -400, while nodes 1 and 3 are positive. With the sinks held, node 2's common mode sees only the cascodes' output conductance of its own and the path through the gyrator pairs of nodes 1 and 3, whose common-mode transconductance inverts twice and so feeds back positively. Nodes 1 and 3 have their termination pairs, which give them a positive common-mode conductance, and node 2 has none. A transient of the tt testbench netlist with node 2's sink gates held by a source at their operating-point value (run by hand, not kept as a testbench) moved node 2's common mode from 0.922 V to 0.974 V in 300 us and to 1.45 V by 600 us, a growth time of about 50 us. The CMFB holds this pole with 88 degrees of margin and at least 49 dB of loop gain at DC, so no change was made. The figure depends on that DC gain, and any state in which node 2's CMFB loses its gain, such as a saturated amplifier during wake-up, lets the common mode run until the cascodes leave saturation.
+
+### Operating point with the break sources
+
+With the fifteen 0 V break sources in place, the Sparse solver found the tt operating point only through the transient fallback, and the plain lpf3 netlist converges directly. The loop testbenches select KLU, with which all five corners converge directly. A sweep of this testbench's operating point at ff over 1.62 to 1.98 V and -40 to 85 C still fell back in a few cases with either solver, so the margin is thin.
+
+### NMOS body drive below unity loop gain
+
+The aux_n loops have 1.8 dB of loop gain at tt and fall below unity at ff (-3.9 dB) and at ss_hot in nodes 2 and 3. The input pair's drains sit about 0.33 V from its tail, the amplifier gives about 10, and the lvt cascode's gmb/gm is about 0.16. These loops are stable, but they raise the NMOS cascodes' output resistance by a factor of 1.6 to 2.6 only. This is left open.
