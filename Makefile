@@ -1,8 +1,14 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/lpf3.toml
-BENCHES := ac thd wakeup power powerdown noise bodybias function startup
+CROSSINGS := crossings/lpf3.toml
+BENCHES := ac thd wakeup power powerdown noise bodybias function offset startup cmfb auxloop
+LOCKED := tt,ss,ff,ss_hot,ff_cold
+CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c
+CROSSING_COMMAND := signoff sim $(CROSSINGS) $(BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 8 --out build/crossings
+DESIGN_COMMAND := signoff sim $(CROSSINGS) core buffer --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/crossings_design
 
-.PHONY: setup test tt signoff core buffer
+.PHONY: setup test tt signoff layout picture crossings core buffer
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -10,24 +16,29 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-tt: setup
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt | head -n 1 || exit 1; done
+tt: setup layout
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j 8 --out build/tt
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/node1.toml
 
-# design testbenches outside the sign-off, at the corners and crossings: name,process,vdd,temp[,res and cap]
-CORNERS := tt,tt,1.8,27 ss,ss,1.62,-40,high ff,ff,1.98,85,low \
-           ss_85c,ss,1.62,85,high ff_m40c,ff,1.98,-40,low ff_1v62,ff,1.62,85,low
-BUFFER_POST := --post "ac" --post "thd --f0 500e3 --periods 8"
+layout:
+	$(PYTHON_EXE) layout/node1.py build/layout/node1.gds
 
-# bias core, also at the supply ends
-core:
-	@for corner in $(CORNERS) tt_1v62,tt,1.62,27 tt_1v98,tt,1.98,27; do \
-		$(PYTHON) benches/design_bench.py benches/startup_core.sp $$(echo $$corner | tr , ' ') || exit 1; \
-	done
+picture: layout
+	$(PYTHON_EXE) layout/png.py
 
-buffer:
-	@for corner in $(CORNERS); do \
-		$(PYTHON) benches/design_bench.py benches/buffer_bench.sp $$(echo $$corner | tr , ' ') $(BUFFER_POST) || exit 1; \
-	done
+# outside CI: every bench at the crossings, and the two block testbenches
+crossings: setup layout
+	$(CROSSING_COMMAND)
+	$(DESIGN_COMMAND)
+	$(PYTHON) crossings/table.py build/crossings/spec --command "$(CROSSING_COMMAND)" \
+		--design core buffer --design-run build/crossings_design/spec --design-command "$(DESIGN_COMMAND)" > doc/crossings.md.new
+	mv doc/crossings.md.new doc/crossings.md
+
+core: setup
+	signoff sim $(CROSSINGS) core --corner $(LOCKED),$(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/core
+
+buffer: setup
+	signoff sim $(CROSSINGS) buffer --corner $(LOCKED),$(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/buffer

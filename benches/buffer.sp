@@ -1,6 +1,4 @@
-* output buffer alone, fed by the bias core, small signal and distortion
-.include corner.spice
-.include cells.spice
+lpf3 output buffer alone, fed by the bias core: small signal and distortion
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -36,10 +34,10 @@ let sink_current = @m.xbuffer.xsink_p1.msky130_fd_pr__nfet_01v8[id]
 print output_cm sink_vdsat sink_current follower_gm follower_gds
 
 ac dec 50 1k 10g
-write buffer_bench.raw v(outp) v(outn)
+write buffer.raw v(outp) v(outn)
 
 tran 2n 20u 0 2n
-write buffer_bench.raw v(outp) v(outn)
+write buffer.raw v(outp) v(outn)
 let sink_margin = vecmin(v(outp)) - op1.sink_vdsat
 print sink_margin
 .endc
