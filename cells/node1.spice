@@ -21,12 +21,4 @@ xbnn vdd vss sinkn vrefn pwelln_drive vbn vbp release release_b aux_n
 * cannot charge node 1 while the terminations are still off below their common mode.
 xshn v1p release_b v1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshp v1p release v1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* well junctions (estimate): p-wells of 7 x 6 um to the deep n-well on vdd, n-wells of
-* 10 x 6 um to substrate; the kit's pw2dn diode carries a picohm series resistance in the
-* combined models, which upsets ngspice
-cdwp pwellp vdd 17f
-cdwn pwelln vdd 17f
-cwp wellp vss 19f
-cwn welln vss 19f
 .ends node1
