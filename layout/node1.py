@@ -16,13 +16,14 @@ INSTANCES = {"xin": "pair_in", "xterm": "pair", "xgyr": "pair", "xfold": "fold_s
              "xap": "aux_p", "xan": "aux_p", "xbnp": "aux_n", "xbnn": "aux_n"}
 PAIRED_NETS = [("foldp", "foldn"), ("v1p", "v1n"), ("sinkp", "sinkn"), ("wellp", "welln"), ("pwellp", "pwelln"),
                ("wellp_drive", "welln_drive"), ("pwellp_drive", "pwelln_drive"), ("inp", "inn"), ("v2p", "v2n"),
-               ("xcm.taila", "xcm.tailb"), ("xap.*", "xan.*"), ("xbnp.*", "xbnn.*")]
+               ("xcm.taila", "xcm.tailb"), ("xap.*", "xan.*"), ("xbnp.*", "xbnn.*"),
+               *((f"{pair}.tailb", f"{pair}.taila") for pair in ("xin", "xterm", "xgyr"))]
 
 LAYERS = {"nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
           "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
           "met2.label": (69, 5), "met2.pin": (69, 16), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-          "met4": (71, 20), "capm": (89, 44), "boundary": (235, 4)}
+          "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "poly.res": (66, 13), "boundary": (235, 4)}
 
 GRID = 0.005
 SD = 0.34           # source/drain region between gates, one contact column
@@ -31,6 +32,7 @@ ENDCAP = 0.15
 TRACK = 0.5
 COLUMN = 0.5
 PIECE = 20.0        # longest strip between body taps
+RESISTOR_PITCH = 0.83  # 0.35 um strips 0.48 um apart, as the kit's generator draws them
 
 
 def fail(message):
@@ -119,6 +121,9 @@ def flatten(cells):
         for name, element_nets, model, values in elements[instance]:
             if not model.startswith("sky130_fd_pr__"):
                 fail(f"{cell}.{name} is a {model}; only kit devices are drawn")
+            fixed = re.fullmatch(r"sky130_fd_pr__res_\w+_(\d+)p(\d+)", model)
+            if fixed and "w" not in values:
+                values["w"] = f"{fixed[1]}.{fixed[2]}"
             if "w" not in values or "l" not in values:
                 fail(f"{cell}.{name} has no w and l")
             if "m" in values or "nf" in values:
@@ -169,9 +174,9 @@ class Floorplan:
         self.devices = devices
         self.used = set()
 
-    def take(self, pattern):
+    def take(self, pattern, required=True):
         chosen = [d for name, d in sorted(self.devices.items()) if fnmatch.fnmatchcase(name, pattern)]
-        if not chosen:
+        if not chosen and required:
             fail(f"no device {pattern} in the netlists")
         for device in chosen:
             if device.name in self.used:
@@ -260,6 +265,51 @@ def common_centroid(a_devices, b_devices):
     return Strip(diffusion, vt, snap(a.w), sd, [(g, length) for g in gates])
 
 
+def split_pair(a_devices, b_devices):
+    """Pair on a tail a side, one strip a finger: b on the left and a on the right for one instance
+    a side, and for more each half holds half of the b fingers beside the axis and half of the a
+    fingers outside them (ABBA, AABBBBAA)."""
+    devices = a_devices + b_devices
+    if len({(d.model, round(d.w, 3), round(d.l, 3), d.nets[3]) for d in devices}) > 1 \
+            or any(len({d.nets[:3] for d in group}) > 1 for group in (a_devices, b_devices)) \
+            or len(a_devices) != len(b_devices):
+        fail(f"{', '.join(d.name for d in devices)} do not form a pair")
+    count = len(a_devices)
+    if count == 1:
+        return [(chain(b_devices), chain(a_devices))]
+    if count % 2:
+        fail(f"no common-centroid arrangement for {count} instances a side in {a_devices[0].name}")
+    half = count // 2
+    left = b_devices[:half] + a_devices[:half]
+    right = b_devices[half:] + a_devices[half:]
+    return [(chain([one]), chain([other])) for one, other in zip(left, right)]
+
+
+@dataclass
+class Resistors:
+    left: str
+    right: str
+    l: float
+    count: int
+
+
+def resistor_group(devices):
+    """Parallel strips, each centred on the axis with the head of the left half's net on the left."""
+    names = ", ".join(d.name for d in devices)
+    if len({(d.model, round(d.w, 3), round(d.l, 3), frozenset(d.nets[:2]), d.nets[2]) for d in devices}) > 1:
+        fail(f"{names} are not one set of parallel strips")
+    device = devices[0]
+    if device.model != "res_high_po_0p35":
+        fail(f"no drawing for {device.model} ({device.name}); resistors are drawn as res_high_po_0p35 strips")
+    if device.nets[2] != "vss":
+        fail(f"{device.name} has its body on {device.nets[2]}; the strips lie on the vss substrate")
+    one, other = device.nets[:2]
+    if partner(one) != other:
+        fail(f"{device.name} joins {one} and {other}, which are no mirrored pair; a strip must cross the axis")
+    left, right = (one, other) if side_of(one) < 0 else (other, one)
+    return Resistors(left, right, snap(device.l), len(devices))
+
+
 @dataclass
 class Row:
     name: str
@@ -287,7 +337,11 @@ def floorplan(devices):
             strip = chain(plan.take(left), True, dummies)
             strips = [strip, Strip(strip.diffusion, strip.vt, strip.h, strip.sd, strip.gates, body=strip.body)]
         else:
-            strips = [chain(plan.take(pattern), False, dummies) for pattern in (left, right)]
+            groups = [plan.take(pattern) for pattern in (left, right)]
+            if len(groups[0]) != len(groups[1]):
+                fail(f"{left} has {len(groups[0])} instances and {right} {len(groups[1])}; "
+                     "mirrored strips need the same count")
+            strips = [chain(group, False, dummies) for group in groups]
         for index, strip in enumerate(strips):
             strip.well = well_key(well, index)
         return list(zip(*(pieces(strip) for strip in strips)))
@@ -380,12 +434,26 @@ def floorplan(devices):
         mos("xgyr.xsp", "xgyr.xsn", well=vdd_well),
         tap("vdd", "n", vdd_well)]))
 
-    # input pairs with their tails split between the halves, dummies at the row ends
+    # input pairs with their tails, dummies at the row ends
+    # a shared tail is split between the halves; tails of their own put the b side, which drains
+    # into foldp, on the left, and the degeneration strips go in a group of their own
+    resistors = []
     for instance in ("xin", "xterm", "xgyr"):
-        rows.append(Row(f"{instance} pair", "n", pair(f"{instance}.xa*", f"{instance}.xb*"), [
-            tap("vss", "p"),
-            mos(f"{instance}.xt*", dummies=True),
-            tap("vss", "p")]))
+        a, b = plan.take(f"{instance}.xa*"), plan.take(f"{instance}.xb*")
+        if a[0].nets[2] == b[0].nets[2]:
+            rows.append(Row(f"{instance} pair", "n", common_centroid(a, b), [
+                tap("vss", "p"),
+                mos(f"{instance}.xt*", dummies=True),
+                tap("vss", "p")]))
+        else:
+            rows.append(Row(f"{instance} pair", "n", None, [
+                split_pair(a, b),
+                tap("vss", "p"),
+                mos(f"{instance}.xtb*", f"{instance}.xta*", dummies=True),
+                tap("vss", "p")]))
+        strips = plan.take(f"{instance}.xr*", required=False)
+        if strips:
+            resistors.append(resistor_group(strips))
 
     # capacitors over the rows, each pair anchored to one row
     capacitors = []
@@ -397,7 +465,7 @@ def floorplan(devices):
         capacitors.append((pair_of, row))
 
     plan.check()
-    return rows, capacitors
+    return rows, capacitors, resistors
 
 
 # geometry
@@ -504,7 +572,7 @@ def place_row(row):
 
 def build(output):
     ports, devices = flatten(read_cells())
-    rows, capacitors = floorplan(devices)
+    rows, capacitors, resistors = floorplan(devices)
     out = Layout()
 
     # x placement of every row, whose y follows once its channels are known
@@ -526,6 +594,9 @@ def build(output):
         for kind, net, x, _ in terminals:
             channels.setdefault(net, set()).add(2 * r + (kind == "d"))
     top_channel = 2 * len(rows) + 1
+    for group in resistors:
+        channels.setdefault(group.left, set()).add(2 * len(rows))
+        channels.setdefault(group.right, set()).add(2 * len(rows))
 
     # capacitor columns, fixed before the other trunks
     # Each bottom-plate tab lands on its supply trunk and each top-plate pad on the trunk of its
@@ -568,6 +639,9 @@ def build(output):
     def free(column, low, high):
         return all(high < a or low > b for a, b in occupied.get(column, []))
 
+    # a resistor net's trunk lands on its heads or beyond them, so no track crosses the strips
+    least = {net: math.ceil((group.l / 2 + 1.0 - COLUMN / 2) / COLUMN)
+             for group in resistors for net in (group.left, group.right)}
     wanted = []
     for net in sorted(channels):
         if side_of(net) < 0:
@@ -587,9 +661,9 @@ def build(output):
             if not free(column, low, high):
                 fail(f"the capacitor column of {net} is taken")
         else:
-            start = max(0, round((centre - COLUMN / 2) / COLUMN))
+            start = max(least.get(net, 0), round((centre - COLUMN / 2) / COLUMN))
             column = next(c for step in range(400) for c in (start + step, start - step)
-                          if c >= 0 and free(c, low, high))
+                          if c >= least.get(net, 0) and free(c, low, high))
         occupied.setdefault(column, []).append((low, high))
         x = column * COLUMN + COLUMN / 2
         if mate:
@@ -691,6 +765,12 @@ def build(output):
             spans_y.setdefault(net, []).append(y_track)
         out.box("met1", x0 - 0.2, y_track - 0.145, x1 + 0.2, y_track + 0.145)
 
+    # resistor groups above the top row
+    level = snap(y + 0.3)
+    for group in resistors:
+        draw_resistors(out, group, level, trunks, spans_y)
+        level += RESISTOR_PITCH * group.count
+
     # capacitors, each footprint kept 1.3 um from the others
     centres = [bases[r] + bands[r] / 2 for _, _, r, _, _, _ in cap_sites]
     footprints = [db.DBox(tab - 0.4, y - left.l / 2 - 0.14, pad + 0.5, y + left.l / 2 + 0.14)
@@ -706,7 +786,9 @@ def build(output):
             spans_y.setdefault(device.nets[0], []).extend([centre_y - 0.25, centre_y + 0.25])
 
     # guard ring and boundary
-    extent = out.regions["met1"] + out.regions["diff"] + out.regions["met3"] + out.regions["nwell"]
+    extent = db.Region()
+    for name in ("met1", "diff", "met3", "nwell", "rpm"):
+        extent += out.regions[name]
     box = extent.bbox()
     left, bottom = box.left / 1000 - 1.5, box.bottom / 1000 - 1.5
     right, top = box.right / 1000 + 1.5, box.top / 1000 + 1.5
@@ -774,6 +856,33 @@ def draw_row_layers(out, row, edges, y0, band):
                                                         y0 + band + 0.34 + 1.03)))
         out.regions["dnwell"].insert(deep)
         out.regions["nwell"] += db.Region(deep.enlarged(400, 400)) - islands
+
+
+def draw_resistors(out, group, bottom, trunks, spans_y):
+    """Strips from the centre y bottom upwards, drawn as the kit's res_high_po_0p35 cell; the heads of
+    each side are joined on metal 1 and led to their trunk."""
+    half = group.l / 2
+    ys = [bottom + RESISTOR_PITCH * i for i in range(group.count)]
+    for y in ys:
+        out.box("poly", -half - 2.08, y - 0.175, half + 2.08, y + 0.175)
+        out.box("poly.res", -half, y - 0.175, half, y + 0.175)
+        out.box("npc", -half - 2.175, y - 0.27, half + 2.175, y + 0.27)
+        for sign in (-1, 1):
+            out.box("licon", sign * half, y - 0.095, sign * (half + 2.0), y + 0.095)
+            out.box("li", sign * (half - 0.08), y - 0.175, sign * (half + 2.08), y + 0.175)
+            for index in range(6):
+                out.square("mcon", sign * (half + 0.095 + 0.36 * index), y, 0.17)
+    out.box("psdm", -half - 2.19, ys[0] - RESISTOR_PITCH / 2, half + 2.19, ys[-1] + RESISTOR_PITCH / 2)
+    out.box("rpm", -half - 2.28, ys[0] - 0.635, half + 2.28, ys[-1] + 0.635)
+    middle = snap((ys[0] + ys[-1]) / 2)
+    for net, sign in ((group.left, -1), (group.right, 1)):
+        x, = trunks[net]
+        if x * sign < half + 1.0:
+            fail(f"the trunk of {net} crosses the strips of {group.left} and {group.right}")
+        out.box("met1", sign * (half - 0.055), ys[0] - 0.145, sign * (half + 2.05), ys[-1] + 0.145)
+        out.box("met1", sign * (half + 1.0), middle - 0.145, x + sign * 0.2, middle + 0.145)
+        out.square("via", x, middle, 0.15)
+        spans_y.setdefault(net, []).append(middle)
 
 
 def draw_capacitor(out, device, sign, tab, pad, centre_y):
