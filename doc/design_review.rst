@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of lpf3 was reviewed before any circuit was drawn, by reading and by arithmetic on the
-kit's model files. A second reading of the plan and the specification added one more case. Each
-row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
+kit's model files. A second reading of the plan and the specification added one more case.
+Findings 11 to 22 come from a second round, after the first whole circuit had run at the
+corners, at the crossings and over mismatch with `signoff sim`. Each row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
 run that covers it. Where a row says a part is not built yet, it stands in the pending list of
 the sign-off configuration.
 
@@ -84,3 +85,94 @@ the sign-off configuration.
        point is checked to conduct; the measurement fails when either case never comes within
        5% of it.
      - startup row; test_startup_core_that_never_starts
+   * - 11
+     - The first circuit's 1/(RC) factors were not the first plan's estimates. With tt devices,
+       res and cap high read 0.789 and low 1.310 of typical, a spread of 1.66 against the window's
+       1.667, and the cutoff reached 3.008 MHz at ss, 1.62 V, 85 C and 4.872 MHz at ff, 1.98 V,
+       -40 C.
+     - critical
+     - Both crossings are locked corners (ss_hot, ff_cold). The resistor stays 0.35 um wide for
+       the poly CD term, and the ladder MIM is set so that the geometric mean of the two extremes
+       sits at 3.873 MHz.
+     - f3db row at the five corners
+   * - 12
+     - Mismatch moved the cutoff by 3.4% sigma at ss_hot (30 fixed seeds), with 16 of 30 samples
+       below 3.0 MHz there, and the 3 sigma band reached 5.59 MHz and the 12 MHz rejection
+       20.1 dB at ff_cold.
+     - critical
+     - Bias core and mirrors sized for 0.40% sigma, group by group after a sensitivity breakdown.
+       The attempts and their figures are in the notes on mismatch.
+     - f3db_mismatch, dc_gain_mismatch and rejection_mismatch rows, 30 seeds at five corners
+   * - 13
+     - THD at ss was -43.9 dB, nearly all third harmonic. The harmonics node by node (design run
+       of the thd testbench with the nodes saved) read -54.8 dB at node 1, -47.2 dB at node 2,
+       -43.9 dB at node 3 and the same at the buffer output, so the buffer adds none. A single
+       undegenerated pair at ss gives -45.5 dB for a 50 mV differential amplitude.
+     - major
+     - Each pair side has its own tail, and res_high_po strips of the bias resistor's width join
+       the two tails, so the degeneration costs no headroom and still follows 1/R. The pairs carry
+       1.3 units to keep their transconductance.
+     - thd row at five corners; the notes on the filter core
+   * - 14
+     - The ac testbench's operating point converged only through ngspice's transient fallback in
+       34 of the 150 mismatch samples, so an AC run could start from a filter that is not
+       running.
+     - major
+     - The ac testbench writes ready and release at its operating point, and its figures are
+       refused unless both sit above 0.9 of vdd.
+     - ac testbench at every corner and sample; test_ac_refused_when_a_flag_is_low
+   * - 15
+     - The wake-up waveform at ss overshot to 1.65 times its final value between 1.0 and 1.5 us.
+       The nodes wake from vss while pair_in already sees its 0.9 V input, so node 1 integrated
+       the input with its termination still off, to 529 mV differential.
+     - major
+     - A transmission gate across each node holds its differential at zero until the wells are
+       released.
+     - wakeup row at five corners
+   * - 16
+     - No loop-gain testbench existed for the three common-mode loops and the twelve body-drive
+       loops.
+     - major
+     - Each loop leaves its node cell at a drive port and returns at the port it drives, joined in
+       lpf3, so the cmfb and auxloop testbenches break it with double injection and the real
+       loads on both sides. The first runs gave the PMOS body drive 23 degrees, and aux_p got a
+       compensation MIM.
+     - cmfb_stability and aux_stability rows at five corners; node1_cmfb_stability on the
+       extracted node
+   * - 17
+     - The planted gyrator patch named the nets of an older node1 and applied only with fuzz.
+     - minor
+     - Made again from the present node1.
+     - the gyrator_sign fault of the lpf3 configuration
+   * - 18
+     - Passives against transistors fall outside the window: ff devices with res and cap high read
+       2.857 MHz and ss devices with res and cap low 5.128 MHz, a spread of 1.795.
+     - critical
+     - None is possible for a cutoff that tracks 1/(RC). The cases are recorded with the crossings
+       and stand in the pending list with this reason.
+     - make crossings and its table
+   * - 19
+     - Raising I R through the overdrive leaves pair_in's tail 0.05 V at ss, 1.62 V, -40 C and
+       raises the supply power to about 1.5 mW.
+     - major
+     - M1 against M2 is reached by K and area at the present overdrive.
+     - thd and supply_power rows; the core testbench
+   * - 20
+     - Mirror devices large enough for their share put 10 to 40 pF on the gate lines, which lowers
+       the core's second pole and adds to the wake-up.
+     - major
+     - The matched devices sit on their own lines, buffered from the copies, and the core's
+       compensation is set again.
+     - startup and wakeup rows at five corners; the core testbench
+   * - 21
+     - A 30-sample sigma scatters by about 13%, so a design exactly on a 0.47% budget fails the
+       3 sigma row about one time in four.
+     - minor
+     - Budget of 0.40% sigma.
+     - f3db_mismatch row
+   * - 22
+     - A samples key on the plain f3db, dc_gain and rejection rows would judge them at the typical
+       corner only, so ss_hot could fall to 2.9 MHz with the sign-off green.
+     - critical
+     - The plain rows keep every corner, and separate mismatch rows list all five.
+     - f3db and f3db_mismatch rows

@@ -30,3 +30,7 @@ During a 1 us supply ramp the deep n-well capacitance lifted each p-well to abou
 ## Cutoff below the window
 
 With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junction and wire capacitance add about 6% to each node. The units are 31 x 31 um (1.94 pF), which gives 3.79 MHz at tt.
+
+## Wake-up overshoot at ss
+
+At ss the wake-up waveform rose to 1.65 times its final value (0.167 V against 0.101 V) between 1.0 and 1.5 us and settled at 1.87 us. The sequence caused it. In power-down every node is pulled to vss, while pair_in sees the input at its 0.9 V common mode. Once the bias is ready, pair_in drives node 1 at once, but the termination and gyrator pairs, whose inputs are the nodes themselves, stay off until the node common modes have risen, which takes about 0.4 us at ss. Node 1 integrates the input with no feedback in that time, and the node differentials reached 529 mV (node 1) and 493 mV (node 2) before the ladder rang down (design run of the wake-up testbench with the node voltages saved, `signoff sim` at ss). A transmission gate across each node's outputs (nfet_01v8 and pfet_01v8, 0.42/0.15 um) now holds the differential at zero until the wells are released. The filter then starts from a zero state with its common modes already up. The same run then read a peak of 1.26 times the final value at ss and a wake-up of 1.37 us at ss, 0.82 us at tt and 0.69 us at ff (`signoff sim signoff/lpf3.toml wakeup --corner ss` and the same at tt and ff).
