@@ -5,7 +5,7 @@ CROSSINGS := crossings/lpf3.toml
 BENCHES := ac thd wakeup power powerdown noise bodybias function offset startup cmfb auxloop
 LOCKED := tt,ss,ff,ss_hot,ff_cold
 CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c
-CROSSING_COMMAND := signoff sim $(CROSSINGS) $(BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 8 --out build/crossings
+CROSSING_COMMAND := signoff sim $(CROSSINGS) $(BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 7 --out build/crossings
 DESIGN_COMMAND := signoff sim $(CROSSINGS) core buffer --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/crossings_design
 
 .PHONY: setup test tt signoff layout picture crossings core buffer

@@ -13,13 +13,13 @@ rsn sn inn 1k
 clp outp 0 1p
 cln outn 0 1p
 
-* KLU, because with the break sources in place the Sparse solver needs the transient
-* fallback for the operating point at tt
-.option klu
-
 .control
 set num_threads=1
 set appendwrite
+
+* Most operating points here end in ngspice's transient fallback, whose default 10 us
+* leaves the release timer and the wells unsettled, so it runs for 50 us.
+optran 1 1 1 100n 50u 0
 
 * the flags at the operating point show that the filter runs
 op

@@ -11,31 +11,9 @@ xn3 vdd 0 v2p v2n v3p v3n vbp ibn vcp icn vrefp vrefn icm release release_b run_
 + vsink3_drive vsink3 wellp3_drive wellp3 welln3_drive welln3 pwellp3_drive pwellp3 pwelln3_drive pwelln3 node3
 xbuf vdd 0 v3p v3n outp outn ibuf run run_b buffer
 
-* ladder capacitors
-xc1p1 v1p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc1p2 v1p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc1n1 v1n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc1n2 v1n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2p1 v2p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2p2 v2p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2p3 v2p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2p4 v2p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n1 v2n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n2 v2n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n3 v2n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc2n4 v2n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc3p1 v3p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc3p2 v3p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc3n1 v3n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc3n2 v3n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xladder v1p v1n v2p v2n v3p v3n 0 ladder
 
 * wire loads (estimate)
-cw1p v1p 0 110f
-cw1n v1n 0 110f
-cw2p v2p 0 200f
-cw2n v2n 0 200f
-cw3p v3p 0 110f
-cw3n v3n 0 110f
 cwbp vbp 0 50f
 cwbn ibn 0 50f
 cwcp vcp 0 30f

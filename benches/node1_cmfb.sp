@@ -28,11 +28,9 @@ xn1 vdd 0 inp inn v2p v2n v1p v1n vbp ibn vcp icn vrefp vrefn icm release releas
 vb_vsink1 vsink1_drive vsink1 dc 0 ac 0
 ib_vsink1 0 vsink1_drive dc 0 ac 0
 
-* ladder capacitor and wire load of node 1 as in lpf3
-xc1p1 v1p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc1p2 v1p 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc1n1 v1n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-xc1n2 v1n 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* ladder capacitor and wire load of node 1, as in the ladder cell
+xc1p v1p 0 sky130_fd_pr__cap_mim_m3_1 w=39.32 l=39.32
+xc1n v1n 0 sky130_fd_pr__cap_mim_m3_1 w=39.32 l=39.32
 cw1p v1p 0 110f
 cw1n v1n 0 110f
 
@@ -44,12 +42,13 @@ xnsn nextn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 xncp 0 vcp nextp nextp sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xncn 0 vcp nextn nextn sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* KLU, as in the filter's loop testbenches
-.option klu
-
 .control
 set num_threads=1
 set appendwrite
+
+* Most operating points here end in ngspice's transient fallback, whose default 10 us
+* leaves the release timer and the wells unsettled, so it runs for 50 us.
+optran 1 1 1 100n 50u 0
 
 * the flags at the operating point show that the node runs
 op

@@ -1,10 +1,12 @@
 * bias lines of the transconductors, from core unit currents and replica branches
 .subckt bias_cascode vdd vss vbn vcn vsr vcm vbp vcp vrefp vrefn ready ready_b release release_b
-* core currents enter at vbn (two units), vcn, vsr and vcm
+* core currents enter at vbn (four units), vcn, vsr and vcm
 
-* tail line, two tail units
+* tail line, four tail units on four core units
 xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdn4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * source line, one source unit
 xmbp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

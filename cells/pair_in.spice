@@ -1,15 +1,19 @@
 * node-1 input pair, 2.04 units: 6 dB ladder loss and a follower gain of 0.98
 .subckt pair_in vdd vss inp inn foldp foldn vbp vbn
-xa1 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
-xa2 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
-xb1 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
-xb2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xa1 foldn inp taila vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xa2 foldn inp taila vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xb1 foldp inn tailb vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
+xb2 foldp inn tailb vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
 
-* tail, 4 x 10.2 uA
-xt1 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xt2 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xt3 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xt4 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
+* two strips of 1/2.04 of the unit pair's conductance each, heads included
+xrd1 taila tailb vss sky130_fd_pr__res_high_po_0p35 l=3.46
+xrd2 taila tailb vss sky130_fd_pr__res_high_po_0p35 l=3.46
+
+* tails, 2 x 10.2 uA a side
+xta1 taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
+xta2 taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
+xtb1 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
+xtb2 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
 
 * fold sources, 2 x 10.2 uA a side
 xsp1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9

@@ -34,3 +34,18 @@ With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junct
 ## Wake-up overshoot at ss
 
 At ss the wake-up waveform rose to 1.65 times its final value (0.167 V against 0.101 V) between 1.0 and 1.5 us and settled at 1.87 us. The sequence caused it. In power-down every node is pulled to vss, while pair_in sees the input at its 0.9 V common mode. Once the bias is ready, pair_in drives node 1 at once, but the termination and gyrator pairs, whose inputs are the nodes themselves, stay off until the node common modes have risen, which takes about 0.4 us at ss. Node 1 integrates the input with no feedback in that time, and the node differentials reached 529 mV (node 1) and 493 mV (node 2) before the ladder rang down (design run of the wake-up testbench with the node voltages saved, `signoff sim` at ss). A transmission gate across each node's outputs (nfet_01v8 and pfet_01v8, 0.42/0.15 um) now holds the differential at zero until the wells are released. The filter then starts from a zero state with its common modes already up. The same run then read a peak of 1.26 times the final value at ss and a wake-up of 1.37 us at ss, 0.82 us at tt and 0.69 us at ff (`signoff sim signoff/lpf3.toml wakeup --corner ss` and the same at tt and ff).
+
+## Third harmonic at ss
+
+THD at ss (1.62 V, -40 C) was -43.9 dB, nearly all third harmonic. The harmonics node by node, from a design run of the thd testbench with the node voltages saved (`signoff sim` at ss), were:
+
+| Node | Third harmonic at ss | at tt |
+|---|---|---|
+| node 1 | -54.8 dB | -69.6 dB |
+| node 2 | -47.2 dB | -58.1 dB |
+| node 3 | -43.9 dB | -53.9 dB |
+| buffer output | -43.9 dB | -53.9 dB |
+
+The buffer adds nothing, and the output common mode of 0.255 V at ss is not the cause. A single undegenerated unit pair, swept in DC at the running bias, gives -45.5 dB for a 50 mV differential amplitude at ss and -53.0 dB at tt. The constant-gm bias holds gm while the current falls at -40 C, so gm/I rises from about 9 to 13.7 per volt and the pair moves toward weak inversion.
+
+Each side of every input pair now has its own tail, and a res_high_po strip of the bias resistor's own size (0.35 by 3.55 um, two of 3.46 um in pair_in) joins the two tails. No DC current flows in it, so the tails keep their headroom, and it shares the bias resistor's poly CD and head share, so the degenerated transconductance still follows 1/R over the corners. The transconductance of a pair falls by about a quarter, and the ladder MIM falls with it. A longer strip at 1.41 um width spread the cutoff over the corners by 1.2% more, and four long 0.35 um strips by 0.8% more, because their heads, which carry no temperature coefficient, were a smaller share. The thd row now reads -49.6 dB at ss (run of the whole bench set at the five corners with node1 extracted). The price is input-referred noise: the noise row (a stretch row) rose to 268 uVrms at ss_hot against 250 uVrms.

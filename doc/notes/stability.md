@@ -65,7 +65,7 @@ The loop gain of node 2's common-mode loop is negative at DC, about -400, while 
 
 ### Operating point with the break sources
 
-With the fifteen 0 V break sources in place, the Sparse solver found the tt operating point only through the transient fallback, and the plain lpf3 netlist converges directly. The loop testbenches select KLU, with which all five corners converge directly. A sweep of this testbench's operating point at ff over 1.62 to 1.98 V and -40 to 85 C still fell back in a few cases with either solver, so the margin is thin.
+With the fifteen 0 V break sources in place, the Sparse solver found the tt operating point only through the transient fallback. KLU converged directly at the five corners at first, but after the bias core grew to five unit cores its transient fallback hung for more than 25 minutes at tt. The loop testbenches therefore keep the Sparse solver and give the fallback 50 us (`optran 1 1 1 100n 50u 0`), so the release timer and the wells settle before the loops are measured. The operating point is not reached directly, and the flags check that it is the running one.
 
 ### NMOS body drive below unity loop gain
 
