@@ -29,10 +29,11 @@ layout:
 picture: layout
 	$(PYTHON_EXE) layout/png.py
 
-# outside CI: every bench at the crossings, and the two block testbenches
+# outside CI: every bench at the crossings, and the two block testbenches; a missed row is
+# a result here, and the table fails when a figure is missing
 crossings: setup layout
-	$(CROSSING_COMMAND)
-	$(DESIGN_COMMAND)
+	-$(CROSSING_COMMAND)
+	-$(DESIGN_COMMAND)
 	$(PYTHON) crossings/table.py build/crossings/spec --command "$(CROSSING_COMMAND)" \
 		--design core buffer --design-run build/crossings_design/spec --design-command "$(DESIGN_COMMAND)" > doc/crossings.md.new
 	mv doc/crossings.md.new doc/crossings.md

@@ -101,6 +101,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     config = tomllib.loads(options.config.read_text())
+    benches = {bench["name"] for bench in config.get("bench", [])}
+    if "include" in config:
+        included = tomllib.loads((ROOT / config["include"]).read_text())
+        benches |= {bench["name"] for bench in included.get("bench", [])}
     corners = config.get("corner", [])
     if not corners:
         fail(f"{options.config} adds no corner")
@@ -119,17 +123,20 @@ def main(argv=None):
     for name, spec in rows.items():
         cells = []
         for corner in names:
+            judged = not spec.get("corners") or corner in spec["corners"]
             if (name, corner) in values:
                 value = values[name, corner]
-                cells.append(f"{value:.4g} {verdict(spec, value)}")
-            elif spec.get("corners") and corner not in spec["corners"]:
+                cells.append(f"{value:.4g} {verdict(spec, value) if judged else '(not judged here)'}")
+            elif not judged:
                 cells.append("not judged here")
+            elif spec["figure"].split(".")[0] not in benches:
+                cells.append("no testbench yet")
             else:
                 cells.append("no figure")
                 missing.append(f"{name} at {corner}")
         out.append(f"| {name} ({spec.get('unit', '')}) | {limit_text(spec)} | " + " | ".join(cells) + " |")
     if missing:
-        out.append("\nNo figure came out for " + ", ".join(missing) + ". Each is a failed run, not a pass.")
+        fail("no figure for " + ", ".join(missing))
 
     if options.design:
         if options.design_run is None:
