@@ -7,34 +7,45 @@ lpf3 is a fully differential third-order Butterworth Gm-C low-pass filter with a
             v                                              |
  inp ---> node1 ---- V1 ----> node2 ---- V2 ----> node3 ---+--- V3 ---> buffer ---> outp
  inn      Gi, -G V1, -G V2    +G V1, -G V3        +G V2, -G V3            (1 pF per side)   outn
-          C1 = 2 x 1.94 pF    C2 = 4 x 1.94 pF    C3 = 2 x 1.94 pF
+          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.32 um MIM units)
             ^                                       |
             +---------------- V3 (-G) --------------+  (to node2)
 
  en, pd ---> control ---> bias_core ---> bias_cascode ---> every node and the buffer
 ```
 
-## Results at the typical corner
+Every input pair has a tail for each side, and a res_high_po strip of the bias resistor's own size joins the two tails. The strip degenerates the pair without a DC drop and follows the bias resistor over the corners, so the transconductance still tracks 1/R.
 
-Figures are from the schematic (every block as transistors, estimated wire loads), at tt, 1.8 V, 27 C. Each was printed by `signoff sim signoff/lpf3.toml BENCH --corner tt` on the cells as committed. Only `SIGNOFF PASS` from `signoff run` is a sign-off; these are design runs.
+## Results
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| -3 dB frequency | 3.0 to 5.0 MHz | 3.79 MHz | ac |
-| DC gain | -1 to 1 dB | -0.05 dB | ac |
-| Rejection at 12 MHz | at least 22 dB | 30.4 dB | ac |
-| THD, 100 mVpp at 500 kHz | at most -40 dB | -53.9 dB | thd |
-| Wake-up | at most 3 us (stretch 1 us) | 0.90 us | wakeup |
-| Supply power | at most 1.2 mW | 0.96 mW | power |
-| Power-down current | at most 2 uA at ff | 0.001 uA (0.10 uA at ff) | powerdown |
-| Largest forward body bias | at most 300 mV | 86 mV | bodybias |
-| Input-referred noise, 1 kHz to 4 MHz | at most 250 uVrms (stretch) | 176 uVrms | noise |
-| Bias core start-up | at most 3 us | 0.09 us | startup |
-| 1 MHz gain after wake-up | -1 to 1 dB | -0.06 dB | function |
-| 12 MHz below 1 MHz, same run | at least 22 dB | 30.5 dB | function |
-| Output offset, 30 fixed-seed samples | reported | 3 sigma 28 mV | offset |
+The figures below come from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/lpf3.toml`, 13 minutes on 8 cores together with node1's configuration). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF OPEN`, with the rows of `signoff/pending` open.
 
-At ss (1.62 V, -40 C, res and cap high) the same runs gave 3.02 MHz, 36.4 dB rejection, -43.9 dB THD and a 1.87 us wake-up, and at ff (1.98 V, 85 C, res and cap low) 4.73 MHz, 24.6 dB and -62.7 dB. The ss cutoff sits 0.7% above its limit.
+| Row | Limit | tt | ss | ff | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.837 | 3.076 | 4.741 | 3.043 | 4.932 |
+| DC gain (dB) | -1 to 1 | -0.04 | 0.03 | -0.11 | -0.09 | 0.03 |
+| Rejection at 12 MHz (dB) | at least 22 | 31.3 | 37.8 | 25.1 | 37.9 | 24.4 |
+| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -59.6 | -49.6 | -68.2 | -60.6 | -56.8 |
+| Wake-up (us) | at most 3 (stretch 1) | 0.85 | 1.17 | 0.73 | 1.15 | 0.77 |
+| Largest forward body bias (mV) | at most 300 | 94 | 118 | 55 | 76 | 120 |
+| Bias core start-up (us) | at most 3 | 0.20 | 0.32 | 0.17 | 0.33 | 0.18 |
+| 1 MHz gain after wake-up (dB) | -1 to 1 | -0.03 | 0.07 | -0.10 | -0.06 | 0.02 |
+| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.4 | 38.0 | 25.1 | 37.9 | 24.5 |
+| Common-mode loops, worst phase margin (deg) | at least 45 | 87.3 | 88.2 | 86.3 | 87.4 | 88.0 |
+| Body-drive loops, worst phase margin (deg) | at least 45 | 75.0 | 97.1 | 65.7 | 80.6 | 72.0 |
+| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 209 | 198 | 225 | 268 | 170 |
+
+The supply power is 1.162 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The stretch rows are missed at ss and ss_hot: the wake-up takes 1.17 us at ss, and the noise reaches 268 uVrms at ss_hot, because the degenerated pairs have a quarter less transconductance.
+
+Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.58 to 4.04 MHz at tt, 2.73 to 3.29 MHz at ss, 4.51 to 4.93 MHz at ff, 2.87 to 3.17 MHz at ss_hot and 4.51 to 5.27 MHz at ff_cold (sigma 1.7% at ss_hot and 2.6% at ff_cold). That row is missed after three recorded attempts and stands in the pending list. The same samples keep the 12 MHz rejection at 22.8 dB or more and the DC gain within -0.49 to 0.54 dB. The output offset over 30 samples at tt runs from -35 to 29 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
+
+The crossings beyond the locked corners are in doc/crossings.md, written by `make crossings`. Every row holds there except the cutoff at passives against transistors (2.89 to 2.95 MHz with ff devices and res and cap high, 5.10 to 5.13 MHz with ss devices and res and cap low), which no cutoff that tracks 1/(RC) can avoid, and the stretch rows.
+
+## node1 layout
+
+![node1](doc/node1_layout.png)
+
+node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 41.84 x 114.98 um (4,811 um2, figure node1.area_um2 of the sign-off run) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. Its common-mode loop alone, extracted, holds 86.3 degrees at ff and more elsewhere; the sign-off still leaves that row open, because the next stage's input pair, which loads node 1 in that testbench, has no layout of its own yet (a row of the pending list). The notes on the layout (doc/notes/node1_layout.md) give the floorplan.
 
 ## Set-up and use
 
@@ -42,13 +53,15 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 
 | Command | What it does |
 |---|---|
-| `make tt` | installs the Python package and prints every bench's figures at tt |
 | `make test` | installs the Python package and runs the measurement tests |
-| `make signoff` | runs the whole sign-off (all corners, mismatch and planted faults) |
-| `make core` | runs the bias-core design testbench at the corners, crossings and supply ends |
-| `make buffer` | runs the buffer design testbench at the corners and crossings |
+| `make layout` | draws node1 into build/layout/node1.gds |
+| `make tt` | prints every testbench's figures at tt from one `signoff sim` call |
+| `make signoff` | runs the whole sign-off of both configurations (corners, mismatch and planted faults) |
+| `make crossings` | runs every testbench at the crossings and the two block testbenches, and writes doc/crossings.md |
+| `make core`, `make buffer` | run the bias-core and buffer testbenches at every corner and crossing |
+| `make picture` | draws doc/node1_layout.png from the built GDS |
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`.
+`.ci/run` runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`: `lpf3.toml` (kind models, every row of the filter) and `node1.toml` (kind analog, node1's DRC, LVS, extraction and its common-mode loop). The IP has no synthesised logic. en, pd and the ready flag are decoded by transistor gates, so there is no logic testbench or flow.
 
 ## Ports
 
@@ -60,7 +73,7 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
-The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails until a release timer has run 0.4 to 0.75 us after that.
+The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails, and each node differential at zero, until a release timer has run 0.4 to 0.75 us after that.
 
 ## Layout of the repository
 
@@ -69,6 +82,8 @@ The filter runs when en is high and pd is low. In power-down every current-sourc
 | `cells/` | one hand-written SPICE subcircuit a file |
 | `benches/` | ngspice testbenches, one figure group each, and `post.py`, which hands their raw files to the measurements |
 | `python/lpf3/` | raw-file reader and measurements |
+| `layout/` | the node1 layout script and its picture script |
+| `crossings/` | the crossings configuration and its table generator |
 | `tests/` | pytest tests of the measurements; `tests/cases/` holds the decks and inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and the notes on each design failure |
