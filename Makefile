@@ -7,8 +7,9 @@ LOCKED := tt,ss,ff,ss_hot,ff_cold
 CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c
 CROSSING_COMMAND := signoff sim $(CROSSINGS) $(BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 7 --out build/crossings
 DESIGN_COMMAND := signoff sim $(CROSSINGS) core buffer --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/crossings_design
+PLOTS_COMMAND := signoff sim $(CONFIG) ac wakeup thd noise --corner $(LOCKED) --samples 0 -j 4 --out build/plots
 
-.PHONY: setup test tt signoff layout picture crossings core buffer
+.PHONY: setup test tt signoff layout picture crossings core buffer plots
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -43,3 +44,9 @@ core: setup
 
 buffer: setup
 	signoff sim $(CROSSINGS) buffer --corner $(LOCKED),$(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/buffer
+
+# -j 4 leaves half the machine to other work
+plots: layout
+	$(PYTHON) -m pip install --quiet -e ".[plots]"
+	$(PLOTS_COMMAND)
+	$(PYTHON) doc/plots.py build/plots/spec
