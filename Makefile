@@ -9,7 +9,7 @@ CROSSING_COMMAND := signoff sim $(CROSSINGS) $(BENCHES) --corner $(CROSSING_CORN
 DESIGN_COMMAND := signoff sim $(CROSSINGS) core buffer --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/crossings_design
 PLOTS_COMMAND := signoff sim $(CONFIG) ac wakeup thd noise --corner $(LOCKED) --samples 0 -j 4 --out build/plots
 
-.PHONY: setup test tt signoff layout picture crossings core buffer plots
+.PHONY: setup test tt signoff layout picture crossings core buffer plots records
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -50,3 +50,10 @@ plots: layout
 	$(PYTHON) -m pip install --quiet -e ".[plots]"
 	$(PLOTS_COMMAND)
 	$(PYTHON) doc/plots.py build/plots/spec
+
+# outside CI: long records on the model, with the parameters of each corner's node testbenches
+RECORDS_COMMAND := signoff sim $(CONFIG) model --corner $(LOCKED) --samples 0 -j 5 --out build/records
+records: setup layout
+	$(RECORDS_COMMAND)
+	$(PYTHON) model/records.py build/records/spec/model --command "$(RECORDS_COMMAND)" > doc/records.md.new
+	mv doc/records.md.new doc/records.md

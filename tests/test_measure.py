@@ -267,3 +267,41 @@ def test_largest_all_negative():
 def test_largest_of_nothing():
     with pytest.raises(MeasurementError, match="no values"):
         measure.largest({})
+
+
+# model records
+
+def test_group_delay_of_first_order():
+    tau = 1 / (2 * np.pi * 1e6)
+    frequency = np.logspace(3, 8, 2001)
+    h = 1 / (1 + 2j * np.pi * frequency * tau)
+    for f in (1e4, 1e6):
+        expected = tau / (1 + (2 * np.pi * f * tau) ** 2)
+        assert measure.group_delay(frequency, h, f) == pytest.approx(expected, rel=1e-3)
+    # a lead is a negative delay, not its magnitude
+    assert measure.group_delay(frequency, 1 / h, 1e4) == pytest.approx(-tau, rel=1e-3)
+
+
+def test_overshoot_of_second_order_step():
+    zeta, wn = 0.5, 2 * np.pi * 1e6
+    time = np.linspace(0, 5e-6, 20001)
+    wd = wn * np.sqrt(1 - zeta**2)
+    x = 0.2 + 0.1 * (1 - np.exp(-zeta * wn * time) * (np.cos(wd * time) + zeta / np.sqrt(1 - zeta**2) * np.sin(wd * time)))
+    expected = 100 * np.exp(-zeta * np.pi / np.sqrt(1 - zeta**2))
+    assert measure.overshoot_pct(time, x, 0.2, 0.3) == pytest.approx(expected, rel=1e-3)
+    # a falling step is measured the same way
+    assert measure.overshoot_pct(time, 0.5 - x, 0.3, 0.2) == pytest.approx(expected, rel=1e-3)
+
+
+def test_ramp_and_tone(uneven_time):
+    time = uneven_time(100e-6, 40000)
+    x = 0.01 + 500 * time + 0.003 * np.cos(2 * np.pi * 1e6 * time + 0.4)
+    a, b, amplitude = measure.ramp_and_tone(time, x, 1e6, 20e-6, 100e-6)
+    assert a == pytest.approx(0.01, abs=1e-5)
+    assert b == pytest.approx(500, rel=1e-3)
+    assert amplitude == pytest.approx(0.003, rel=1e-3)
+
+
+def test_records_refuse_flat_step():
+    with pytest.raises(measure.MeasurementError, match="no height"):
+        measure.overshoot_pct([0, 1e-6, 2e-6], [0.1, 0.1, 0.1], 0.1, 0.1)

@@ -256,6 +256,36 @@ def largest(values: Mapping):
     return name, peaks[name]
 
 
+def group_delay(frequency, h, f):
+    """-d(phase)/d(omega) at f, from the unwrapped phase of the sweep."""
+    frequency, h = _sweep(frequency, h)
+    f = _inside(f, frequency[0], frequency[-1], "frequency", "sweep")
+    phase = np.unwrap(np.angle(h))
+    delay = -np.gradient(phase, 2 * np.pi * frequency)
+    return float(np.interp(np.log10(f), np.log10(frequency), delay))
+
+
+def overshoot_pct(time, x, initial, final):
+    time, x = _record(time, x)
+    step = final - initial
+    if step == 0:
+        raise MeasurementError("the step has no height")
+    return float(max(0.0, (np.max((x - initial) / step) - 1) * 100))
+
+
+def ramp_and_tone(time, x, f, t0, t1, points=20000):
+    """Least-squares fit of a + b t + A cos(2 pi f t + phase) over [t0, t1]: (a, b, A)."""
+    time, x = _record(time, x)
+    t0 = _inside(t0, time[0], time[-1], "window start", "record")
+    t1 = _inside(t1, time[0], time[-1], "window end", "record")
+    grid = np.linspace(t0, t1, points)
+    samples = np.interp(grid, time, x)
+    w = 2 * np.pi * f
+    basis = np.column_stack([np.ones_like(grid), grid, np.cos(w * grid), np.sin(w * grid)])
+    (a, b, c, d), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(a), float(b), float(np.hypot(c, d))
+
+
 def _sweep(frequency, y):
     frequency = np.asarray(frequency, dtype=float)
     y = np.asarray(y)

@@ -37,10 +37,10 @@ def subcircuits(path):
 
 def compose(deck, header, netlist, params=""):
     lines = Path(deck).read_text().splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
+    out = [lines[0]] + [f".include {path}" for path in (header, netlist) if path]
     if params:
         out.append(params)
-    out += _expand(deck, lines[1:], subcircuits(netlist))
+    out += _expand(deck, lines[1:], subcircuits(netlist) if netlist else set())
     return "\n".join(out) + "\n"
 
 
@@ -140,6 +140,7 @@ def run(folder, header, netlist):
     buffer = model.fit_pair(frequency, out / v3, lagging=False)
 
     values = model.parameters({**pairs1, **pairs2, **pairs3}, {"1": node1, "2": node2, "3": node3}, buffer)
+    (folder / "parameters.spice").write_text(values.params() + "\n")
     text = compose(BENCHES / "model" / "model.sp", header, netlist, values.params())
     f3db_model, dc_gain_model = response(simulate("model", text, folder))
 
