@@ -65,7 +65,8 @@ the sign-off configuration.
      - major
      - MIM sized from the transistor-level typical response, so the absolute effect is absorbed.
        The drift of the poles and of the body-drive loops over corners is left to the model.
-     - f3db row. The aux_stability and model_agreement rows are not built yet.
+     - f3db row; aux_stability row; model_agreement row, whose fold poles are fitted from the
+       node testbenches at each corner
    * - 8
      - Bias lines of 4 um sources give about 14 pF and a 1.3 us time constant chain, beyond the
        wake-up share.

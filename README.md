@@ -18,6 +18,8 @@ Every input pair has a tail for each side, and a res_high_po strip of the bias r
 
 ## Results
 
+The datasheet (doc/datasheet.md) holds every figure with its conditions, the model's parameters per corner, the area and the plots. The table below is its summary.
+
 The figures below come from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/lpf3.toml`, 13 minutes on 8 cores together with node1's configuration). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF OPEN`, with the rows of `signoff/pending` open.
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold |
@@ -38,6 +40,8 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone (`sig
 The supply power is 1.162 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The stretch rows are missed at ss and ss_hot: the wake-up takes 1.17 us at ss, and the noise reaches 268 uVrms at ss_hot, because the degenerated pairs have a quarter less transconductance.
 
 Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.58 to 4.04 MHz at tt, 2.73 to 3.29 MHz at ss, 4.51 to 4.93 MHz at ff, 2.87 to 3.17 MHz at ss_hot and 4.51 to 5.27 MHz at ff_cold (sigma 1.7% at ss_hot and 2.6% at ff_cold). That row is missed after three recorded attempts and stands in the pending list. The same samples keep the 12 MHz rejection at 22.8 dB or more and the DC gain within -0.49 to 0.54 dB. The output offset over 30 samples at tt runs from -35 to 29 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
+
+The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In `signoff sim signoff/lpf3.toml model` at the five corners its -3 dB frequency lies within 0.04% (tt), 0.21% (ss), 0.17% (ff), 0.46% (ss_hot) and 0.84% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.54 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
 
 The crossings beyond the locked corners are in doc/crossings.md, written by `make crossings`. Every row holds there except the cutoff at passives against transistors (2.89 to 2.95 MHz with ff devices and res and cap high, 5.10 to 5.13 MHz with ss devices and res and cap low), which no cutoff that tracks 1/(RC) can avoid, and the stretch rows.
 
@@ -60,8 +64,10 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 | `make crossings` | runs every testbench at the crossings and the two block testbenches, and writes doc/crossings.md |
 | `make core`, `make buffer` | run the bias-core and buffer testbenches at every corner and crossing |
 | `make picture` | draws doc/node1_layout.png from the built GDS |
+| `make plots` | runs four testbenches at the five corners and draws the datasheet's plots |
+| `make records` | runs the model testbench at the five corners and writes the long model records into doc/records.md |
 
-`.ci/run` runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`: `lpf3.toml` (kind models, every row of the filter) and `node1.toml` (kind analog, node1's DRC, LVS, extraction and its common-mode loop). The IP has no synthesised logic. en, pd and the ready flag are decoded by transistor gates, so there is no logic testbench or flow.
+`.ci/run` runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`: `lpf3.toml` (kind models, every row of the filter, the model's agreement and the two planted circuit faults) and `node1.toml` (kind analog, node1's DRC, LVS, extraction and its common-mode loop). The IP has no synthesised logic. en, pd and the ready flag are decoded by transistor gates, so there is no logic testbench or flow.
 
 ## Ports
 
@@ -81,7 +87,8 @@ The filter runs when en is high and pd is low. In power-down every current-sourc
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a file |
 | `benches/` | ngspice testbenches, one figure group each, and `post.py`, which hands their raw files to the measurements |
-| `python/lpf3/` | raw-file reader and measurements |
+| `python/lpf3/` | raw-file reader, measurements, and the model's parameter extraction and testbench |
+| `model/` | the Verilog-A model and its records script |
 | `layout/` | the node1 layout script and its picture script |
 | `crossings/` | the crossings configuration and its table generator |
 | `tests/` | pytest tests of the measurements; `tests/cases/` holds the decks and inputs they use, `tests/faults/` the planted faults |

@@ -1,0 +1,165 @@
+# lpf3 datasheet
+
+lpf3 is a fully differential third-order Butterworth Gm-C low-pass filter with a 4 MHz cutoff, a hard IP block in SKY130 at 1.8 V. It sits in the monitor channel of an optical-link transceiver, between the photodiode monitor front end and the housekeeping ADC, and removes everything above the monitor signal and its pilot tone before sampling. Firmware powers the channel down between readings, so the block draws about 0.1 uA asleep and settles within 1.2 us of waking.
+
+The filter is a doubly terminated C1, L2, C3 ladder whose inductor is a gyrator. Each of the three capacitor nodes has one transconductor whose input pairs share a single folded-cascode output stage, and the cascodes of that stage are regulated through their bodies by auxiliary amplifiers. A constant-gm bias on res_high_po sets every transconductance, so the cutoff follows 1/(RC) of on-chip parts. A source-follower buffer drives the ADC's sampling load of 1 pF per side.
+
+## Block diagram
+
+```
+            +------------------ V2 (-G) ------------------+
+            v                                              |
+ inp ---> node1 ---- V1 ----> node2 ---- V2 ----> node3 ---+--- V3 ---> buffer ---> outp
+ inn      Gi, -G V1, -G V2    +G V1, -G V3        +G V2, -G V3            (1 pF per side)   outn
+          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.32 um MIM units)
+            ^                                       |
+            +---------------- V3 (-G) --------------+  (to node2)
+
+ en, pd ---> control ---> bias_core ---> bias_cascode ---> every node and the buffer
+```
+
+With V2 standing for the inductor current, the half circuit obeys
+
+    C1 dV1/dt = Gi Vin - G V1 - G V2
+    C2 dV2/dt = G V1 - G V3
+    C3 dV3/dt = G V2 - G V3
+
+where Gi = 2 G / Abuf cancels the ladder's 6 dB loss and the buffer's gain.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input, common mode 0.9 V, 100 mVpp differential nominal |
+| outp, outn | output | buffered output into 1 pF per side, common mode about 0.35 V |
+| en | input | 1.8 V CMOS, high enables the filter |
+| pd | input | 1.8 V CMOS, high powers the block down and overrides en |
+
+The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. After pd falls, the bias core starts, the bias lines are released when the core reports ready, and a release timer holds the cascode wells at their rails and each node differential at zero for a further 0.4 to 0.75 us.
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| Input common mode | | 0.9 | | V |
+| Input source resistance, per side | | 1 | | kohm |
+| Load, per side | | 1 | | pF |
+
+The five corners of the sign-off are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high), ff (1.98 V, 85 C, resistors and capacitors low), ss_hot (1.62 V, 85 C, high) and ff_cold (1.98 V, -40 C, low).
+
+## Electrical characteristics
+
+Unless a row says otherwise, the figures below come from the sign-off run `signoff run signoff/lpf3.toml` of `.ci/run` on a clean clone of the project at the commit that added the pending row for node1's loop. In that run node1 is its Magic extraction and every other block is a schematic with junction areas and estimated wire loads. Min and max are over the five corners. The mismatch rows are the mean plus and minus 3 sigma of 30 fixed-seed samples at each corner.
+
+| Parameter | Condition | Min | Typical (tt) | Max | Unit | Limit |
+|---|---|---|---|---|---|---|
+| -3 dB frequency | | 3.043 (ss_hot) | 3.837 | 4.932 (ff_cold) | MHz | 3.0 to 5.0 |
+| -3 dB frequency over mismatch | mean and 3 sigma | 2.734 (ss) | 3.58 to 4.04 | 5.274 (ff_cold) | MHz | 3.0 to 5.0, missed |
+| DC gain | | -0.11 (ff) | -0.04 | 0.03 (ss) | dB | -1 to 1 |
+| DC gain over mismatch | mean and 3 sigma | -0.49 | | 0.54 (ss) | dB | -1 to 1 |
+| Rejection at 12 MHz | below DC gain | 24.4 (ff_cold) | 31.3 | 37.9 (ss_hot) | dB | at least 22 |
+| Rejection at 12 MHz over mismatch | mean and 3 sigma | 22.8 (ff_cold) | | 40.2 | dB | at least 22 |
+| THD | 100 mVpp differential at 500 kHz | -68.2 (ff) | -59.6 | -49.6 (ss) | dB | at most -40 |
+| Wake-up | from pd release, 100 mV differential DC input, to 1% and 10 mV common mode | 0.73 (ff) | 0.85 | 1.17 (ss) | us | at most 3 (stretch 1) |
+| Supply power | tt only | | 1.162 | | mW | at most 1.2 |
+| Power-down current | ff only | | | 0.10 | uA | at most 2 |
+| Largest forward body bias | at rest and during wake-up | 55 (ff) | 94 | 120 (ff_cold) | mV | at most 300 |
+| Bias core start-up | worse of a supply ramp and a pd release | 0.17 | 0.20 | 0.33 (ss_hot) | us | at most 3 |
+| 1 MHz gain after wake-up | time domain | -0.10 (ff) | -0.03 | 0.07 (ss) | dB | -1 to 1 |
+| 12 MHz below 1 MHz | same time-domain run | 24.5 (ff_cold) | 31.4 | 38.0 (ss) | dB | at least 22 |
+| Input-referred noise | 1 kHz to 4 MHz, from .noise | 170 (ff_cold) | 209 | 268 (ss_hot) | uVrms | at most 250 (stretch), missed at ss_hot |
+| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -35 | | 29 | mV | none |
+| Common-mode loops, phase margin | worst of the three nodes | 86.3 (ff) | 87.3 | 88.2 (ss) | deg | at least 45 |
+| Body-drive loops, phase margin | worst of the twelve cascodes | 65.7 (ff) | 75.0 | 97.1 (ss) | deg | at least 45 |
+| node1 common-mode loop alone | node1 extracted, `signoff run signoff/node1.toml` | 86.3 (ff) | | 88.2 | deg | at least 45 |
+
+The cutoff over mismatch is the one binding row that is missed. Its sigma is 1.7% at ss_hot and 2.6% at ff_cold after three recorded attempts, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
+
+## Response plots
+
+The plots are drawn by `doc/plots.py` from the raw files of `make plots`, which runs the ac, wakeup, thd and noise testbenches at the five corners with `signoff sim` (node1 extracted, the other blocks as schematics).
+
+![Differential response at the five corners](response.png)
+
+![Wake-up at tt and ss](wakeup.png)
+
+![Output spectrum at the worst THD corner](thd.png)
+
+![Input-referred noise density](noise.png)
+
+## Model
+
+`model/lpf3.va` is a Verilog-A description of the three node equations, compiled by OpenVAF. Each pair's current passes through one pole, which stands for the fold stage and the body-drive loop. The model testbench of the sign-off (`model`, `benches/model.py`) simulates a testbench of each node with its real loads, fits the parameters at 10 kHz and 4 MHz, simulates the model, and compares its -3 dB frequency with the transistor filter's at the same corner. The figures below come from `make records`, whose model runs are the same testbench as the sign-off's.
+
+| Corner | Model -3 dB (MHz) | Transistors -3 dB (MHz) | Error (%) | Model DC gain (dB) |
+|---|---|---|---|---|
+| tt | 3.836 | 3.837 | 0.04 | -0.01 |
+| ss | 3.082 | 3.076 | 0.21 | 0.16 |
+| ff | 4.733 | 4.741 | 0.17 | -0.11 |
+| ss_hot | 3.057 | 3.043 | 0.46 | -0.03 |
+| ff_cold | 4.890 | 4.932 | 0.84 | 0.06 |
+
+The limit of the error is 5%. Parameters per side of the half circuit, as the node testbenches gave them (node1 extracted):
+
+| Parameter | Unit | tt | ss | ff | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| gin1 | uS | 152.8 | 136.6 | 167.7 | 134.4 | 176.0 |
+| g12 | uS | -74.95 | -66.20 | -83.10 | -66.44 | -85.27 |
+| go1 (with the termination) | uS | 74.92 | 65.21 | 83.35 | 65.90 | 86.01 |
+| c1 | pF | 3.183 | 3.524 | 2.856 | 3.549 | 2.835 |
+| g21 | uS | 75.33 | 67.12 | 83.33 | 66.87 | 85.42 |
+| g23 | uS | -75.33 | -67.12 | -83.33 | -66.87 | -85.42 |
+| go2 | uS | 0.0175 | 0.0290 | 0.0204 | 0.0309 | 0.0158 |
+| c2 | pF | 6.465 | 7.216 | 5.752 | 7.217 | 5.751 |
+| g32 | uS | 75.30 | 66.91 | 83.33 | 66.84 | 86.17 |
+| go3 (with the termination) | uS | 75.22 | 66.64 | 83.35 | 66.42 | 86.16 |
+| c3 | pF | 3.195 | 3.556 | 2.855 | 3.564 | 2.843 |
+| pin1, p12 | MHz | 113.3, 113.6 | 73.2, 73.4 | 177.4, 177.9 | 89.4, 89.7 | 143.7, 144.1 |
+| p21, p23 | MHz | 177.1 | 129.3 | 258.4 | 140.2 | 219.2 |
+| p32 | MHz | 175.8 | 127.5 | 258.0 | 140.2 | 221.2 |
+| abuf | | 0.979 | 0.978 | 0.980 | 0.978 | 0.980 |
+| pbuf | MHz | 107.2 | 87.1 | 129.2 | 96.7 | 115.5 |
+
+The node-1 and node-3 terminations are pairs driven by their own node, so they appear in go1 and go3. The records that are too long for the sign-off (step response, group delay and a 200 us pilot tone on a monitor ramp) are in doc/records.md. At tt the model gives 9.4% step overshoot, 0.41 us settling to 1% and 88 ns of group delay at 100 kHz.
+
+## Crossings
+
+Beyond the five locked corners, `make crossings` runs every testbench at ss with 1.98 V and ff with 1.62 V at both temperature ends, and at passives against transistors (doc/crossings.md). Every binding row holds there except the cutoff at passives against transistors: 2.89 to 2.95 MHz with ff devices and resistors and capacitors high, and 5.10 to 5.13 MHz with ss devices and resistors and capacitors low. The cutoff tracks G/C, and G tracks 1/R, so it moves with 1/(RC). The kit's resistor and MIM spreads alone span about 1.7 to 1 in RC, and the 3 to 5 MHz window is 1.67 to 1, so no cutoff that tracks 1/(RC) can hold the window there.
+
+## Area
+
+| Part | Area (um2) | Source |
+|---|---|---|
+| node1 with its CMFB | 4,811 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` |
+| MIM array, 8 units of 39.32 um with 1.5 um spacing | 13,300 | estimate |
+| node2 and node3 | 6,700 | estimate |
+| bias core, bias cascodes, control and buffer | 29,800 | estimate |
+| Whole block | about 54,600 | estimate |
+
+The estimates scale each block's device area (W times L plus 0.6 um, resistors at their strip area) by node1's ratio of drawn area to device area (12.2). That ratio comes from a cell of small devices in guard rings, so it probably overstates the bias core, whose long matched devices fill most of its device area. Only node1 is drawn.
+
+## Using the IP
+
+| View | Where |
+|---|---|
+| SPICE netlist | `cells/`, one hand-written subcircuit a file; the top level is `lpf3` in `cells/lpf3.spice`, which needs every other cell and the kit's models |
+| node1 extracted | `signoff extract signoff/node1.toml node1` writes build/extracted/node1.spice from the GDS that `make layout` draws |
+| Model | `model/lpf3.va`, compiled with `openvaf model/lpf3.va`; load the .osdi with `pre_osdi` and give the parameters of the table above for the corner |
+
+`make test` installs the Python package and runs the measurement tests. `make signoff` runs the whole sign-off of both configurations. Only `SIGNOFF PASS` is a sign-off. The last run ended `SIGNOFF OPEN`, with the open items below.
+
+## Open items
+
+These are the rows of `signoff/pending` as this datasheet was written.
+
+| Item | Status |
+|---|---|
+| Cutoff over mismatch | 3 sigma band 2.73 to 5.27 MHz after three recorded attempts, limit 3.0 to 5.0 MHz |
+| ac operating point | reaches ngspice's transient fallback in most ac runs; ready and release are checked at that point before any ac figure is read |
+| Crossings at passives against transistors | the cutoff leaves the window, out of reach for a cutoff that tracks 1/(RC) |
+| node1 common-mode loop row | met on node1 extracted (86.3 deg at ff), left open by the sign-off because the next stage's pair in that testbench has no layout |
+
+The stretch rows are missed at two corners: the noise reaches 268 uVrms at ss_hot and the wake-up takes 1.17 us at ss.
