@@ -92,7 +92,7 @@ The plots are drawn by `doc/plots.py` from the raw files of `make plots`, which 
 
 ## Model
 
-`model/lpf3.va` is a Verilog-A description of the three node equations, compiled by OpenVAF. Each pair's current passes through one pole, which stands for the fold stage and the body-drive loop. The model testbench of the sign-off (`model`, `benches/model.py`) simulates a testbench of each node with its real loads, fits the parameters at 10 kHz and 4 MHz, simulates the model, and compares its -3 dB frequency with the transistor filter's at the same corner. The figures below come from `make records`, whose model runs are the same testbench as the sign-off's.
+`model/lpf3.va` is a Verilog-A description of the three node equations, compiled by OpenVAF. Each pair's current passes through one pole, which stands for the fold stage and the body-drive loop. The model testbench of the sign-off (`model`, `benches/model.py`) simulates a testbench of each node with its real loads, fits the parameters at 10 kHz and 4 MHz, simulates the model, and compares its -3 dB frequency with the transistor filter's at the same corner. The figures below come from `make records`, whose model runs are the same testbench as the sign-off's, and the sign-off run of `.ci/run` on a clean clone gave the same values at every corner.
 
 | Corner | Model -3 dB (MHz) | Transistors -3 dB (MHz) | Error (%) | Model DC gain (dB) |
 |---|---|---|---|---|
