@@ -39,9 +39,8 @@ def corner_records(folder):
 
     pilot = run("pilot")
     time, out = pilot["time"], differential(pilot)
-    _, slope, amplitude = measure.ramp_and_tone(time, out, PILOT, 20e-6, 200e-6)
+    offset_out, slope, amplitude = measure.ramp_and_tone(time, out, PILOT, 20e-6, 200e-6)
     offset_in, _, _ = measure.ramp_and_tone(time, pilot["v(inp)"] - pilot["v(inn)"], PILOT, 20e-6, 200e-6)
-    offset_out, _, _ = measure.ramp_and_tone(time, out, PILOT, 20e-6, 200e-6)
     figures["pilot_gain_db"] = 20 * math.log10(amplitude / PILOT_AMPLITUDE)
     figures["ramp_gain"] = slope / RAMP_SLOPE
     figures["ramp_lag_ns"] = (offset_in - offset_out / (slope / RAMP_SLOPE)) / RAMP_SLOPE * 1e9

@@ -11,7 +11,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import MeasurementError, _inside
 
 # the transconductances at their dc value, the lag and the node admittance at the
 # specified cutoff, where the model must hold
@@ -66,9 +66,7 @@ class Parameters:
 
 def value_at(frequency, y, f):
     frequency, y = _sweep(frequency, y)
-    if not frequency[0] * (1 - 1e-9) <= f <= frequency[-1] * (1 + 1e-9):
-        raise ExtractionError(
-            f"{f:.4g} Hz is outside the sweep ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+    f = _inside(f, frequency[0], frequency[-1], "frequency", "sweep")
     x = np.log10(frequency)
     return complex(np.interp(math.log10(f), x, y.real), np.interp(math.log10(f), x, y.imag))
 

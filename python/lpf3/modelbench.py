@@ -116,7 +116,7 @@ def node(plots, inputs):
         if len(f) != len(frequency) or not (f == frequency).all():
             raise model.ExtractionError(f"{vector} was swept at other frequencies")
         pairs[name] = model.fit_pair(frequency, model.transconductance(y, v))
-    return frequency, y, model.fit_node(frequency, y), pairs
+    return frequency, v_out, model.fit_node(frequency, y), pairs
 
 
 def response(plots):
@@ -134,14 +134,14 @@ def run(folder, header, netlist):
     _, _, node1, pairs1 = node(bench("node1"), {"gin1": "in_v", "g12": "v2_v"})
     _, _, node2, pairs2 = node(bench("node2"), {"g21": "v1_v", "g23": "v3_v"})
     plots3 = bench("node3")
-    frequency, y3, node3, pairs3 = node(plots3, {"g32": "v2_v"})
-    _, v3 = ac_run(plots3, "output_v")
+    frequency, v3, node3, pairs3 = node(plots3, {"g32": "v2_v"})
     _, out = ac_run(plots3, "buffer_v")
     buffer = model.fit_pair(frequency, out / v3, lagging=False)
 
     values = model.parameters({**pairs1, **pairs2, **pairs3}, {"1": node1, "2": node2, "3": node3}, buffer)
-    (folder / "parameters.spice").write_text(values.params() + "\n")
-    text = compose(BENCHES / "model" / "model.sp", header, netlist, values.params())
+    params = values.params()
+    (folder / "parameters.spice").write_text(params + "\n")
+    text = compose(BENCHES / "model" / "model.sp", header, netlist, params)
     f3db_model, dc_gain_model = response(simulate("model", text, folder))
 
     transistors = simulate("ac", compose(BENCHES / "ac.sp", header, netlist), folder)
@@ -171,15 +171,12 @@ def main(argv=None):
         header = _environment("SIGNOFF_HEADER")
         netlist = _environment("SIGNOFF_NETLIST")
         figures = run(folder, header, netlist)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise measure.MeasurementError(f"{name} came out as {value}")
+        post.check_finite(figures)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"lpf3.modelbench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

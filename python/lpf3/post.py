@@ -262,16 +262,24 @@ def main(argv=None):
         options = parser().parse_args(argv)
         path = options.raw or _default_raw(options.bench)
         figures = BENCHES[options.bench](rawfile.read(path), options)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise measure.MeasurementError(f"{name} came out as {value}")
+        check_finite(figures)
     except ValueError as error:
         print(f"lpf3.post: {error}", file=sys.stderr)
         return 1
 
+    print_figures(figures)
+    return 0
+
+
+def check_finite(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{name} came out as {value}")
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 def _default_raw(bench):
