@@ -18,6 +18,17 @@ set num_threads=1
 * slow nodes unsettled and the cutoff up to 0.2% off, so it runs for 50 us.
 optran 1 1 1 100n 50u 0
 
+* the shares are read only about a filter that runs: both flags near the supply
+op
+if v(xdut.ready) < 0.9*v(vdd)
+  echo "error: ready is below 0.9 of the supply at the operating point"
+  quit 1
+end
+if v(xdut.release) < 0.9*v(vdd)
+  echo "error: release is below 0.9 of the supply at the operating point"
+  quit 1
+end
+
 * Each device in turn is moved by two of its own matching sigmas from the kit's
 * constants, in threshold or (resistor body and head) in resistance, on a freshly
 * reset circuit. Half the relative cutoff shift is its share. Shares add as squares

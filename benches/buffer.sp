@@ -26,6 +26,8 @@ cln outn 0 1p
 set num_threads=1
 set appendwrite
 op
+* the core's flag at the operating point shows that the bias runs
+write buffer.raw v(vdd) v(ready)
 let output_cm = (v(outp)+v(outn))/2
 let sink_vdsat = @m.xbuffer.xsink_p1.msky130_fd_pr__nfet_01v8[vdsat]
 let follower_gm = @m.xbuffer.xfollow_p.msky130_fd_pr__nfet_01v8_lvt[gm]

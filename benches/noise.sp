@@ -17,6 +17,16 @@ cln outn 0 1p
 
 .control
 set num_threads=1
+set appendwrite
+
+* Most operating points here end in ngspice's transient fallback, whose default 10 us
+* leaves the release timer and the wells unsettled, so it runs for 50 us.
+optran 1 1 1 100n 50u 0
+
+* the flags at the operating point show that the filter runs
+op
+write noise.raw v(vdd) v(xdut.ready) v(xdut.release)
+
 noise v(outp,outn) vd dec 20 1k 10meg
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum

@@ -30,9 +30,9 @@ def differential_pair(common, difference):
 # benches on ngspice runs
 
 def test_ac_from_signoff_dir(simulate, tmp_path, monkeypatch, capsys):
-    simulate("rc_lowpass_ac.cir")
+    simulate("rc_lowpass_ready.cir")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status, figures, _ = run(["ac"], capsys)
+    status, figures, _ = run(["ac", "--running", "v(ready)"], capsys)
 
     corner = 1 / (2 * math.pi * 1e3 * 40e-12)
     low = 10 * math.log10(1 + (1e4 / corner) ** 2)
@@ -79,12 +79,32 @@ def test_thd_of_sine_with_second_harmonic(simulate, tmp_path, capsys):
 
 def test_noise_of_divider(simulate, tmp_path, capsys):
     simulate("divider_noise.cir")
-    status, figures, _ = run(["noise", "--raw", tmp_path / "noise.raw"], capsys)
+    status, figures, _ = run(["noise", "--raw", tmp_path / "noise.raw", "--running", "v(ready)"], capsys)
 
     # ngspice evaluates at 27 C, 300.15 K
     expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 2e3 * (4e6 - 1e3)) * 1e6
     assert status == 0
     assert figures == {"input_uvrms": pytest.approx(expected, rel=1e-4)}
+
+
+@pytest.mark.parametrize("flags", [["v(release)"], ["v(ready)", "v(release)"]])
+def test_noise_refused_when_release_is_low(simulate, tmp_path, capsys, flags):
+    simulate("divider_noise.cir")
+    argv = ["noise", "--raw", tmp_path / "noise.raw"]
+    for flag in flags:
+        argv += ["--running", flag]
+    status, figures, err = run(argv, capsys)
+    assert status == 1
+    assert figures == {}
+    assert "v(release) is 0.9 V" in err and "not running" in err
+
+
+@pytest.mark.parametrize("bench", ["ac", "noise"])
+def test_small_signal_needs_running_flags(simulate, tmp_path, capsys, bench):
+    simulate("rc_lowpass_ready.cir")
+    status, figures, err = run([bench, "--raw", tmp_path / "ac.raw"], capsys)
+    assert status == 1 and figures == {}
+    assert "--running" in err
 
 
 @pytest.mark.parametrize("running", ["1.0", "v(ref)"])
@@ -102,9 +122,9 @@ def test_startup_takes_slowest_case(simulate, tmp_path, capsys, running):
 
 
 def test_module_entry(simulate, tmp_path):
-    simulate("rc_lowpass_ac.cir")
+    simulate("rc_lowpass_ready.cir")
     environment = dict(os.environ, PYTHONPATH=str(PACKAGE))
-    command = [sys.executable, "-m", "lpf3.post", "ac", "--raw"]
+    command = [sys.executable, "-m", "lpf3.post", "ac", "--running", "v(ready)", "--raw"]
 
     good = subprocess.run(command + [str(tmp_path / "ac.raw")], capture_output=True, text=True, env=environment)
     assert good.returncode == 0, good.stderr
@@ -251,10 +271,10 @@ def truncated(path):
     (truncated, "but only"),
 ])
 def test_bad_raw_file_exits_1(simulate, tmp_path, capsys, damage, reason):
-    simulate("rc_lowpass_ac.cir")
+    simulate("rc_lowpass_ready.cir")
     damage(tmp_path / "ac.raw")
 
-    status, figures, err = run(["ac", "--raw", tmp_path / "ac.raw"], capsys)
+    status, figures, err = run(["ac", "--raw", tmp_path / "ac.raw", "--running", "v(ready)"], capsys)
     assert status == 1 and figures == {}
     assert "ac.raw" in err and reason in err
 
@@ -274,7 +294,7 @@ def test_bad_request_exits_1(simulate, tmp_path, capsys, argv, reason):
 
 def test_no_raw_location(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    status, figures, err = run(["ac"], capsys)
+    status, figures, err = run(["ac", "--running", "v(ready)"], capsys)
     assert status == 1 and figures == {}
     assert "SIGNOFF_DIR" in err
 

@@ -36,8 +36,7 @@ def common_mode(plot):
 
 
 def ac(plots, options):
-    if options.running:
-        _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
+    _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
     plot = rawfile.last_plot(plots, "AC")
     frequency, h = plot["frequency"], differential(plot)
     return {
@@ -103,6 +102,7 @@ def powerdown(plots, options):
 
 
 def noise(plots, options):
+    _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
     plot = rawfile.last_plot(plots, "Noise Spectral")
     total = measure.integrated_noise(plot["frequency"], plot["inoise_spectrum"], options.low, options.high)
     return {"input_uvrms": total * 1e6}
@@ -205,10 +205,14 @@ def parser():
     def bench(name, help):
         return benches.add_parser(name, parents=[common], help=help)
 
+    def running(options):
+        # a small-signal figure is refused unless these flags sit near the supply
+        options.add_argument("--running", action="append", required=True,
+                             help="operating-point vector that must sit near the supply, repeatable")
+        options.add_argument("--supply", default="v(vdd)", help="operating-point vector of the supply")
+
     options = bench("ac", "cutoff, DC gain and 12 MHz rejection")
-    options.add_argument("--running", action="append", default=[],
-                         help="operating-point vector that must sit near the supply, repeatable")
-    options.add_argument("--supply", default="v(vdd)", help="operating-point vector of the supply")
+    running(options)
 
     options = bench("thd", "harmonic distortion of the differential output")
     options.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
@@ -236,6 +240,7 @@ def parser():
     options = bench("noise", "integrated input-referred noise")
     options.add_argument("--low", type=float, default=1e3, help="band start in Hz")
     options.add_argument("--high", type=float, default=4e6, help="band end in Hz")
+    running(options)
 
     bench("bodybias", "largest forward body bias over the fwd_ vectors of every transient plot")
 
@@ -251,9 +256,7 @@ def parser():
         options = bench(name, f"worst phase and gain margin of the {help}, each broken by double injection")
         options.add_argument("--loop", action="append", required=True,
                              help="break name: its runs hold v(NAME_vdrive), v(NAME_vload) and i(NAME_iload)")
-        options.add_argument("--running", action="append", required=True,
-                             help="operating-point vector that must sit near the supply, repeatable")
-        options.add_argument("--supply", default="v(vdd)", help="operating-point vector of the supply")
+        running(options)
     return top
 
 
