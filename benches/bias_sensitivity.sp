@@ -47,7 +47,7 @@ set strips = ( xcore.xr1a xcore.xr1b xcore.xr1c xcore.xr1d xcore.xr2a xcore.xr2b
 set devices = ( $devices group sigma_resistor_pct rbody $strips rhead $strips )
 set devices = ( $devices group sigma_tail_diode_pct nlvt xbias.xdn1 xbias.xdn2 xbias.xdn3 xbias.xdn4 )
 set devices = ( $devices group sigma_bias_lines_pct nlvt xbias.xmbp xbias.xmcp xbias.xrpd xbias.xrnc xbias.xdcm pfet xbias.xdp xbias.xdcp xbias.xrps xbias.xrpc xbias.xrnd nfet xbias.xdcn xbias.xrns xbias.xdsr )
-set devices = ( $devices group sigma_pair_tails_pct nlvt xn1.xin.xt1 xn1.xin.xt2 xn1.xin.xt3 xn1.xin.xt4 xn1.xterm.xt1 xn1.xterm.xt2 xn1.xgyr.xt1 xn1.xgyr.xt2 xn2.xfwd.xt1 xn2.xfwd.xt2 xn2.xback.xt1 xn2.xback.xt2 xn3.xfwd.xt1 xn3.xfwd.xt2 xn3.xterm.xt1 xn3.xterm.xt2 )
+set devices = ( $devices group sigma_pair_tails_pct nlvt xn1.xin.xta1 xn1.xin.xta2 xn1.xin.xtb1 xn1.xin.xtb2 xn1.xterm.xta xn1.xterm.xtb xn1.xgyr.xta xn1.xgyr.xtb xn2.xfwd.xta xn2.xfwd.xtb xn2.xback.xta xn2.xback.xtb xn3.xfwd.xta xn3.xfwd.xtb xn3.xterm.xta xn3.xterm.xtb )
 set devices = ( $devices group sigma_pair_inputs_pct nlvt xn1.xin.xa1 xn1.xin.xa2 xn1.xin.xb1 xn1.xin.xb2 xn1.xterm.xa xn1.xterm.xb xn1.xgyr.xa xn1.xgyr.xb xn2.xfwd.xa xn2.xfwd.xb xn2.xback.xa xn2.xback.xb xn3.xfwd.xa xn3.xfwd.xb xn3.xterm.xa xn3.xterm.xb )
 set devices = ( $devices group sigma_fold_sources_pct pfet xn1.xin.xsp1 xn1.xin.xsp2 xn1.xin.xsn1 xn1.xin.xsn2 xn1.xterm.xsp xn1.xterm.xsn xn1.xgyr.xsp xn1.xgyr.xsn xn2.xfwd.xsp xn2.xfwd.xsn xn2.xback.xsp xn2.xback.xsn xn3.xfwd.xsp xn3.xfwd.xsn xn3.xterm.xsp xn3.xterm.xsn xn1.xfold.xbp xn1.xfold.xbn xn2.xfold.xbp xn2.xfold.xbn xn3.xfold.xbp xn3.xfold.xbn )
 set devices = ( $devices group sigma_fold_cascodes_pct pfet xn1.xfold.xcp xn1.xfold.xcn xn2.xfold.xcp xn2.xfold.xcn xn3.xfold.xcp xn3.xfold.xcn nlvt xn1.xfold.xnp xn1.xfold.xnn xn2.xfold.xnp xn2.xfold.xnn xn3.xfold.xnp xn3.xfold.xnn nfet xn1.xfold.xsp xn1.xfold.xsn xn2.xfold.xsp xn2.xfold.xsn xn3.xfold.xsp xn3.xfold.xsn )

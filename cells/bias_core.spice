@@ -85,7 +85,8 @@ xp2b pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.
 xp2c pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp2d pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xp2e pmid2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* five unit cascodes, twice the unit width so both levels stay saturated at ss and ff
+* one cascode for the five units, 16/1 a unit, four times the mirror's W/L so both
+* levels stay saturated at ss and ff
 xp2_casc branch2 pcasc pmid2 vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * level shift into the mirror gate line
 xfollow vdd branch2 pgate vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -135,7 +136,8 @@ xpo6_casc ibias6 pcasc pmid_out6 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as
 * start-up
 * long switch to cut power-down leakage
 xkick_switch kick_supply run_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak pull-up, gate on ncasc so it is off once the core runs
+* Weak pull-up on ncasc. It is strong while ncasc is low at start, and once ncasc sits
+* near 1.1 V it still passes 0.74 nA at tt and 16 nA at ff, which the sense outweighs.
 xkick_pullup kick ncasc kick_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * unit sense, wins over the pull-up well below the running nbias
 xkick_sense kick nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -29,8 +29,8 @@ the sign-off configuration.
      - The window held for one resistor width and MIM unit only. A 1.41 um resistor with 10 um
        units leaves 1.7%.
      - major
-     - Resistor width fixed at 0.35 um. The MIM unit is 31 x 31 um, sized from the typical
-       response, which keeps the width term of the kit's MIM model close to the plan's.
+     - Resistor width fixed at 0.35 um. The MIM unit is 39.32 x 39.32 um, sized from the
+       typical response, which keeps the width term of the kit's MIM model close to the plan's.
      - f3db row
    * - 3
      - In power-down node 3 keeps 0.9 V while the follower sources are pulled to vss, so the
@@ -76,7 +76,9 @@ the sign-off configuration.
    * - 9
      - Source degeneration costs about 1.2 mW and takes the ss tail below 0.15 V.
      - major
-     - Dropped. The pairs are undegenerated at about 0.18 V overdrive.
+     - Dropped as a resistor in series with the tail. Each pair side now has its own tail and
+       a res_high_po strip joins the two tails (finding 13). No DC current flows in the strip,
+       so it costs neither headroom nor supply current.
      - supply_power row; thd row at ss
    * - 10
      - The start-up row could pass a core that never starts after a supply ramp, because its final
@@ -111,8 +113,9 @@ the sign-off configuration.
        undegenerated pair at ss gives -45.5 dB for a 50 mV differential amplitude.
      - major
      - Each pair side has its own tail, and res_high_po strips of the bias resistor's width join
-       the two tails, so the degeneration costs no headroom and still follows 1/R. The pairs carry
-       1.3 units to keep their transconductance.
+       the two tails, so the degeneration costs no headroom and still follows 1/R. Each side
+       of a unit pair keeps one tail unit (pair_in two of 1.02 units), and the transconductance
+       lost to the strip, about a quarter, is taken up by the ladder MIM.
      - thd row at five corners; the notes on the filter core
    * - 14
      - The ac testbench's operating point converged only through ngspice's transient fallback in

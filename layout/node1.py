@@ -285,6 +285,43 @@ def split_pair(a_devices, b_devices):
     return [(chain([one]), chain([other])) for one, other in zip(left, right)]
 
 
+def tail_strip(b_devices, a_devices):
+    """Tails of both sides in one strip, b fingers first and a fingers after a shared source, with a
+    dummy at each end tied to the diffusion it ends, so every finger has the same surroundings."""
+    devices = b_devices + a_devices
+    if len({(d.model, round(d.w, 3), round(d.l, 3), d.nets[1], d.nets[2], d.nets[3]) for d in devices}) > 1 \
+            or any(len({d.nets[0] for d in group}) > 1 for group in (b_devices, a_devices)) \
+            or len(a_devices) != len(b_devices) or not a_devices:
+        fail(f"{', '.join(d.name for d in devices)} are not the tails of one pair")
+    diffusion, vt = kind_of(b_devices[0].model)
+    gate, source, body = b_devices[0].nets[1:]
+    count = len(b_devices)
+    sd = [source if (count - i) % 2 == 0 else b_devices[0].nets[0] for i in range(count + 1)]
+    sd += [source if i % 2 == 0 else a_devices[0].nets[0] for i in range(1, count + 1)]
+    length = snap(b_devices[0].l)
+    end = snap(min(length, 1.0))
+    gates = [(sd[0], end)] + [(gate, length)] * (2 * count) + [(sd[-1], end)]
+    return Strip(diffusion, vt, snap(b_devices[0].w), [sd[0], *sd, sd[-1]], gates, body=body)
+
+
+def split_tails(b_devices, a_devices):
+    """Tails a side in common centroid: each half holds half of the b tails beside the axis and half
+    of the a tails outside them. An odd count leaves one tail a side for a strip on the axis."""
+    if len(a_devices) != len(b_devices):
+        fail(f"{', '.join(d.name for d in a_devices + b_devices)} need the same count of tails a side")
+    centre = None
+    if len(a_devices) % 2:
+        centre = tail_strip(b_devices[-1:], a_devices[-1:])
+        if centre.width > PIECE:
+            fail(f"the tails {b_devices[-1].name} and {a_devices[-1].name} are longer than {PIECE} um on the axis")
+        b_devices, a_devices = b_devices[:-1], a_devices[:-1]
+    half = len(a_devices) // 2
+    if not half:
+        return centre, []
+    strips = [tail_strip(b_devices[:half], a_devices[:half]), tail_strip(b_devices[half:], a_devices[half:])]
+    return centre, list(zip(*(pieces(strip) for strip in strips)))
+
+
 @dataclass
 class Resistors:
     left: str
@@ -316,6 +353,7 @@ class Row:
     kind: str                       # "n", "p" or "dnw"
     centre: object = None
     sides: list = field(default_factory=list)       # (left strip, right strip), from the axis outwards
+    spare_axis: bool = False        # nothing of its own needs the axis
 
     def __post_init__(self):
         self.sides = [pair for item in self.sides for pair in (item if isinstance(item, list) else [item])]
@@ -435,9 +473,11 @@ def floorplan(devices):
         tap("vdd", "n", vdd_well)]))
 
     # input pairs with their tails, dummies at the row ends
-    # a shared tail is split between the halves; tails of their own put the b side, which drains
-    # into foldp, on the left, and the degeneration strips go in a group of their own
+    # a shared tail is split between the halves; with tails of their own the b input, which drains
+    # into foldp, is on the left, the tails are common-centroid, and the degeneration strips go in
+    # a group of their own
     resistors = []
+    axis_tails = []
     for instance in ("xin", "xterm", "xgyr"):
         a, b = plan.take(f"{instance}.xa*"), plan.take(f"{instance}.xb*")
         if a[0].nets[2] == b[0].nets[2]:
@@ -446,14 +486,26 @@ def floorplan(devices):
                 mos(f"{instance}.xt*", dummies=True),
                 tap("vss", "p")]))
         else:
-            rows.append(Row(f"{instance} pair", "n", None, [
-                split_pair(a, b),
-                tap("vss", "p"),
-                mos(f"{instance}.xtb*", f"{instance}.xta*", dummies=True),
-                tap("vss", "p")]))
+            centre, tails = split_tails(plan.take(f"{instance}.xtb*"), plan.take(f"{instance}.xta*"))
+            row = Row(f"{instance} pair", "n", None, [split_pair(a, b), tap("vss", "p")])
+            if tails:
+                row.sides += [*tails, tap("vss", "p")]
+            row.spare_axis = len(a) % 2 == 0
+            rows.append(row)
+            if centre:
+                axis_tails.append((instance, row, centre))
         strips = plan.take(f"{instance}.xr*", required=False)
         if strips:
             resistors.append(resistor_group(strips))
+
+    # The inputs of a pair with one finger a side must stay beside the axis, so an odd tail set
+    # goes on the axis of a row whose inputs are common-centroid anyway, or into a row of its own.
+    for instance, owner, centre in axis_tails:
+        host = next((row for row in rows if row.spare_axis and row.centre is None), None)
+        if host:
+            host.centre = centre
+        else:
+            rows.insert(rows.index(owner) + 1, Row(f"{instance} tails", "n", centre, [tap("vss", "p")]))
 
     # capacitors over the rows, each pair anchored to one row
     capacitors = []

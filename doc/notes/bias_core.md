@@ -36,7 +36,7 @@ The core is five unit beta multipliers in parallel. M1 is five pair units on `nb
 | xp1a to xp1e, xp2a to xp2e | pfet_01v8 | 16/4 | mirror branches, five units each |
 | xpo1a, xpo1b, xpo5a, xpo5b, xpo2, xpo3, xpo4, xpo6 | pfet_01v8 | 16/4 | output copies |
 | xp3, xpr | pfet_01v8 | 8/4 | half-unit copies for ncasc and the ready detector |
-| `_casc` devices | pfet_01v8 | 16/1 a unit | cascodes at twice the unit width |
+| `_casc` devices | pfet_01v8 | 16/1 a unit | cascodes of the unit's width at a quarter of its length |
 | xfollow | nfet_01v8_lvt | 16/0.5 | follower from branch2 into pgate |
 | xfollow_load1, xfollow_load2 | nfet_01v8_lvt | 2/1 | two units of follower current |
 | xcomp | cap_mim_m3_1 | 56 x 56 | compensation of branch2, about 6.3 pF |
@@ -45,7 +45,7 @@ The core is five unit beta multipliers in parallel. M1 is five pair units on `nb
 
 The structure of each unit core is that of the first circuit, because the corner spread of the cutoff depends on it. A larger K, an M1 longer than the pair or stacked from segments, and long resistor strips were each measured to widen the spread between ss_hot and ff_cold by 1 to 6%, against a window that allows about 3% (Mismatch of the cutoff, Limits on the means). The resistor heads matter here because they are a sixth of R and carry no temperature coefficient in the kit's model.
 
-Drain-induced barrier lowering in M2 and the output conductance of the pmos mirror moved gm by 4.6 % between 1.62 V and 1.98 V in a plain copy of the first core (design run, not kept), so both sides are cascoded. The pmos mirror is a low-voltage cascode whose gate `pcasc` comes from a narrow pmos diode. The mirror devices see 0.23 V at ss and 0.46 V at ff against a saturation voltage of 0.18 V and 0.31 V, and the double-width cascodes keep 0.10 to 0.19 V of margin. The M2 drain is held at about 0.45 V at tt by `xm2_casc`, whose gate `ncasc` is a weak nfet diode fed by a half-unit copy.
+Drain-induced barrier lowering in M2 and the output conductance of the pmos mirror moved gm by 4.6 % between 1.62 V and 1.98 V in a plain copy of the first core (design run, not kept), so both sides are cascoded. The pmos mirror is a low-voltage cascode whose gate `pcasc` comes from a narrow pmos diode. The mirror devices see 0.23 V at ss and 0.46 V at ff against a saturation voltage of 0.18 V and 0.31 V, and the cascodes, at four times the mirror unit's W/L, keep 0.10 to 0.19 V of margin. The M2 drain is held at about 0.45 V at tt by `xm2_casc`, whose gate `ncasc` is a weak nfet diode fed by a half-unit copy.
 
 At ss and 1.62 V a pmos diode leaves too little room below it for the nmos cascode, M2 and the resistor drop. The branch 2 diode is therefore closed through the follower `xfollow`, so that the M2 branch ends one vgs above the pmos gate line `pgate`. The price is a second pole inside the diode loop, at the follower into about 7 pF of mirror gates. The MIM capacitor on branch2 makes branch2 the dominant pole.
 
@@ -53,7 +53,7 @@ The loop gain of that diode loop comes from two testbench current sources, one o
 
 ## Start-up
 
-The node `kick` is pulled up by a weak pfet (W=0.42 L=2) whose gate is `ncasc` and pulled down by a unit nfet_01v8_lvt sense on `nbias`. In the zero-current state `ncasc` and `nbias` are low and `kick` rises. `kick` then pulls `pgate` and `pcasc` down and lifts `branch2` toward its running level through an nfet follower. Once the core conducts, the sense pulls `kick` to ground and `ncasc` turns the pull-up off.
+The node `kick` is pulled up by a weak pfet (W=0.42 L=2) whose gate is `ncasc` and pulled down by a unit nfet_01v8_lvt sense on `nbias`. In the zero-current state `ncasc` and `nbias` are low and `kick` rises. `kick` then pulls `pgate` and `pcasc` down and lifts `branch2` toward its running level through an nfet follower. Once the core conducts, `ncasc` rises to about 1.1 V and the pull-up passes only a trickle (0.74 nA at tt and 16 nA at ff, operating point of the running filter, design run with `signoff sim --schematic`, not kept), so the sense holds `kick` within a millivolt of ground.
 
 ## Power-down
 

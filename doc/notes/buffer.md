@@ -33,7 +33,7 @@ With run low and run_b high the drain switches open, the outputs and the mirror 
 
 ## Results
 
-The figures below come from `make buffer`, which runs `benches/buffer_bench.sp` through `benches/design_bench.py`. The buffer is fed by the bias core and driven from a 0.9 V common mode through 1 kohm per side with 1 pF on each output. Gain and -3 dB frequency come from the AC run (differential in to differential out), THD from a 100 mVpp differential tone at 500 kHz over eight periods, and the sink margin is the lowest output voltage of that tone less the sink's saturation voltage.
+The figures below come from `make buffer`, which runs the testbench `benches/buffer.sp` through `signoff sim` with the bench `buffer` of `crossings/lpf3.toml`, whose post reads the raw file with `benches/post.py ac` and `benches/post.py thd`. The buffer is fed by the bias core and driven from a 0.9 V common mode through 1 kohm per side with 1 pF on each output. Gain and -3 dB frequency come from the AC run (differential in to differential out), THD from a 100 mVpp differential tone at 500 kHz over eight periods, and the sink margin is the lowest output voltage of that tone less the sink's saturation voltage.
 
 | Corner | Gain (dB) | -3 dB (MHz) | Output common mode (V) | THD (dB) | Sink margin (V) |
 | --- | --- | --- | --- | --- | --- |

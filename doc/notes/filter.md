@@ -29,7 +29,7 @@ During a 1 us supply ramp the deep n-well capacitance lifted each p-well to abou
 
 ## Cutoff below the window
 
-With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junction and wire capacitance add about 6% to each node. The units are 31 x 31 um (1.94 pF), which gives 3.79 MHz at tt.
+With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junction and wire capacitance add about 6% to each node. The units were then cut to 31 x 31 um (1.94 pF), which gave 3.79 MHz at tt. After the pairs were degenerated and the bias core was rebuilt from five unit cores, the units were set again. They are now 39.32 x 39.32 um, which puts the cutoffs at ss_hot and ff_cold at equal ratios below and above the centre of the window and gives 3.837 MHz at tt (sign-off run of `.ci/run`).
 
 ## Wake-up overshoot at ss
 
@@ -48,4 +48,4 @@ THD at ss (1.62 V, -40 C) was -43.9 dB, nearly all third harmonic. The harmonics
 
 The buffer adds nothing, and the output common mode of 0.255 V at ss is not the cause. A single undegenerated unit pair, swept in DC at the running bias, gives -45.5 dB for a 50 mV differential amplitude at ss and -53.0 dB at tt. The constant-gm bias holds gm while the current falls at -40 C, so gm/I rises from about 9 to 13.7 per volt and the pair moves toward weak inversion.
 
-Each side of every input pair now has its own tail, and a res_high_po strip of the bias resistor's own size (0.35 by 3.55 um, two of 3.46 um in pair_in) joins the two tails. No DC current flows in it, so the tails keep their headroom, and it shares the bias resistor's poly CD and head share, so the degenerated transconductance still follows 1/R over the corners. The transconductance of a pair falls by about a quarter, and the ladder MIM falls with it. A longer strip at 1.41 um width spread the cutoff over the corners by 1.2% more, and four long 0.35 um strips by 0.8% more, because their heads, which carry no temperature coefficient, were a smaller share. The thd row now reads -49.6 dB at ss (run of the whole bench set at the five corners with node1 extracted). The price is input-referred noise: the noise row (a stretch row) rose to 268 uVrms at ss_hot against 250 uVrms.
+Each side of every input pair now has its own tail, and a res_high_po strip of the bias resistor's own size (0.35 by 3.55 um, two of 3.46 um in pair_in) joins the two tails. No DC current flows in it, so the tails keep their headroom, and it shares the bias resistor's poly CD and head share, so the degenerated transconductance still follows 1/R over the corners. The transconductance of a pair falls by about a quarter, and the ladder MIM was set again for it (see the cutoff failure above). A longer strip at 1.41 um width spread the cutoff over the corners by 1.2% more, and four long 0.35 um strips by 0.8% more, because their heads, which carry no temperature coefficient, were a smaller share. The thd row now reads -49.6 dB at ss (run of the whole bench set at the five corners with node1 extracted). The price is input-referred noise: the noise row (a stretch row) rose to 268 uVrms at ss_hot against 250 uVrms.
