@@ -9,7 +9,7 @@ CROSSING_COMMAND := signoff sim $(CROSSINGS) $(BENCHES) --corner $(CROSSING_CORN
 DESIGN_COMMAND := signoff sim $(CROSSINGS) core buffer --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/crossings_design
 PLOTS_COMMAND := signoff sim $(CONFIG) ac wakeup thd noise --corner $(LOCKED) --samples 0 -j 4 --out build/plots
 
-.PHONY: setup test tt signoff layout picture crossings core buffer plots records
+.PHONY: setup test tt signoff layout picture crossings core buffer plots records characterise
 
 setup:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -57,3 +57,18 @@ records: setup layout
 	$(RECORDS_COMMAND)
 	$(PYTHON) model/records.py build/records/spec/model --command "$(RECORDS_COMMAND)" > doc/records.md.new
 	mv doc/records.md.new doc/records.md
+
+# outside CI: the filter as a user meets it, three runs and one generated table; a case that
+# fails to run leaves its figure missing, and the table then fails
+DISTORTION_COMMAND := signoff sim characterise/distortion.toml thd_level ac thd --samples 0 -j 8 --out build/characterise/distortion
+SUPPLY_COMMAND := signoff sim characterise/supply.toml psrr power block_currents -j 8 --out build/characterise/supply
+OUTPUT_COMMAND := signoff sim characterise/output.toml shape sampling --corner $(LOCKED) --samples 0 -j 8 --out build/characterise/output
+characterise: setup layout
+	-$(DISTORTION_COMMAND)
+	-$(SUPPLY_COMMAND)
+	-$(OUTPUT_COMMAND)
+	$(PYTHON) characterise/table.py \
+		--group distortion build/characterise/distortion/spec "$(DISTORTION_COMMAND)" \
+		--group supply build/characterise/supply/spec "$(SUPPLY_COMMAND)" \
+		--group output build/characterise/output/spec "$(OUTPUT_COMMAND)" > doc/characteristics.md.new
+	mv doc/characteristics.md.new doc/characteristics.md

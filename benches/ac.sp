@@ -1,12 +1,13 @@
 lpf3 differential frequency response
 .include benches/levels.spice
+.param vcm=0.9
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vpd pd 0 0
 
-* 1 V differential through 1 kohm a side, 0.9 V common mode
-vsp sp 0 dc 0.9 ac 0.5
-vsn sn 0 dc 0.9 ac 0.5 180
+* 1 V differential through 1 kohm a side
+vsp sp 0 dc {vcm} ac 0.5
+vsn sn 0 dc {vcm} ac 0.5 180
 rsp sp inp 1k
 rsn sn inn 1k
 xdut vdd 0 inp inn outp outn en pd lpf3

@@ -4,7 +4,8 @@ Design review
 The plan of lpf3 was reviewed before any circuit was drawn, by reading and by arithmetic on the
 kit's model files. A second reading of the plan and the specification added one more case.
 Findings 11 to 22 come from a second round, after the first whole circuit had run at the
-corners, at the crossings and over mismatch with `signoff sim`. Each row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
+corners, at the crossings and over mismatch with `signoff sim`. Findings 23 to 33 come from a
+third round on the landed filter with node1 extracted. Each row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
 run that covers it. Where a row says a part is not built yet, it stands in the pending list of
 the sign-off configuration.
 
@@ -180,3 +181,86 @@ the sign-off configuration.
      - critical
      - The plain rows keep every corner, and separate mismatch rows list all five.
      - f3db and f3db_mismatch rows
+   * - 23
+     - The THD row holds only at zero DC level. The 100 mVpp tone at 500 kHz on a 100 mV
+       differential level, the wake-up row's own input, reads -27.2 dB at ss, -35.3 dB at
+       ff_cold and -39.6 dB at tt, nearly all second harmonic, which grows node by node.
+     - critical
+     - Open. The pairs' linear range at ss must widen within the power. The project row
+       thd_dc_level (at most -40 dB at every corner) stands in the pending list with these figures.
+     - thd_dc_level row on the thd_level testbench at five corners; THD against level and
+       amplitude in the characteristics
+   * - 24
+     - Supply power over mismatch. 30 fixed seeds at tt read 1.083 to 1.258 mW with a sigma of
+       0.0387 mW, so the nominal plus 3 sigma is 1.278 mW against 1.2 mW.
+     - major
+     - Open. The nominal power must come down near 1.08 mW. The supply current of each block at
+       tt is now tabled, and the bias core's own branches draw 22% of it.
+     - power testbench over 30 seeds and the block current testbench, in the characteristics
+   * - 25
+     - The NMOS body drive is below unity loop gain at ff, so the NMOS cascodes' output
+       resistance is hardly raised there.
+     - major
+     - Open. No DC loop gain figure of the body-drive loops is printed yet. The auxloop testbench
+       gives the phase margin only.
+     - aux_stability row for the phase margin; the DC loop gain is not covered yet
+   * - 26
+     - node1's loop row was judged on the schematic, because its testbench instantiated the pair
+       cell, which has no layout, as the next stage's input.
+     - major
+     - The next stage's input pair is copied into the testbench as kit devices with the pair
+       cell's sizes, tails and degeneration strip.
+     - node1_cmfb_stability on the extracted node alone; `signoff run signoff/node1.toml` ends
+       SIGNOFF PASS
+   * - 27
+     - The noise testbench never checked its operating point, so .noise could linearise the
+       transient fallback with the release timer unsettled.
+     - minor
+     - The noise testbench has the ac testbench's optran preamble and writes ready and release at
+       its operating point, and its figure is refused unless both sit above 0.9 of vdd. The
+       buffer and bias sensitivity design testbenches check their flags the same way.
+     - noise row at five corners; test_noise_refused_when_release_is_low,
+       test_small_signal_needs_running_flags
+   * - 28
+     - Excess Q. The response stands above the ideal Butterworth at the same -3 dB frequency by up
+       to 0.24 dB at 0.8 fc, with 0.046 to 0.089 dB of peaking and a group delay peak 8.5 to 12.3%
+       above the ideal's.
+     - minor
+     - Open. Phase lead in the integrators or trimmed terminations.
+     - shape testbench at five corners, in the characteristics
+   * - 29
+     - Wake-up at ss is 1.17 us against the 1 us stretch row, and a pd pulse during the wake
+       lengthens it further.
+     - minor
+     - Open.
+     - wakeup row and its stretch row at five corners; the pd pulse case is not built yet
+   * - 30
+     - Noise at ss_hot is 268 uVrms against the 250 uVrms stretch row.
+     - minor
+     - Open. The shares of each device group from .noise come first.
+     - noise row at five corners
+   * - 31
+     - The load was a fixed 1 pF, but an ADC samples through a switch, and a sampling capacitor
+       precharged to a rail turns the follower off.
+     - minor
+     - Measured. The sampled differential settles to 0.1% in at most 137 ns and the common
+       mode in 234 ns (ss, precharged to vdd), which the datasheet gives as the acquisition time.
+     - sampling testbench at five corners, from both rails, in the characteristics
+   * - 32
+     - node1's tails were mirrored, not common-centroid, so a gradient went straight to offset
+       and to the second harmonic.
+     - minor
+     - pair_in's two tails a side are drawn ABBA with its inputs. The unit pairs have one 8/1
+       tail a side, which no arrangement can centre. Those tails stand on the axis, 1.34 um apart.
+       Splitting them into two 4/1 fingers dropped the cutoff at ss to 2.83 MHz through the
+       kit's width bins, so the split was not kept.
+     - DRC, LVS and the merged n-well fault of node1's configuration. The offset row reads
+       numerical zero before and after, because neither the extraction nor the kit's mismatch
+       model holds a gradient, so no run covers the gradient itself.
+   * - 33
+     - Stale documents: the layout picture and its notes, two notes with 31 um MIM units, rows 9
+       and 13 of this table, the buffer note's file names, node2's and node3's hold comment and
+       two bias_core comments.
+     - minor
+     - Each corrected against the cells, and the picture redrawn from the present GDS.
+     - read again against the cells when corrected

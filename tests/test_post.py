@@ -310,3 +310,200 @@ def test_offset_keeps_sign_and_averages_the_end(write_raw, capsys, sign):
     status, figures, _ = run(["offset", "--raw", raw, "--window", "0.5e-6"], capsys)
     assert status == 0
     assert figures["output_offset_mv"] == pytest.approx(sign * 6.0, abs=1e-3)
+
+
+# tone on a level
+
+def level_tone_expected(level, amplitude, second, third):
+    # d + second d^2 + third d^3 with d = level + amplitude cos(wt)
+    fundamental = amplitude + 2 * second * level * amplitude + third * (3 * level**2 * amplitude + 0.75 * amplitude**3)
+    hd2 = second * amplitude**2 / 2 + 1.5 * third * level * amplitude**2
+    hd3 = third * amplitude**3 / 4
+    quiet = level + second * level**2 + third * level**3
+    shift = second * amplitude**2 / 2 + 1.5 * third * level * amplitude**2
+    return {
+        "thd_db": 20 * math.log10(math.hypot(hd2, hd3) / fundamental),
+        "hd2_db": 20 * math.log10(hd2 / fundamental),
+        "hd3_db": 20 * math.log10(hd3 / fundamental),
+        "out_level_mv": (quiet + shift) * 1e3,
+        "dc_shift_mv": shift * 1e3,
+    }
+
+
+def test_thd_level_of_known_stage(simulate, tmp_path, capsys):
+    simulate("level_tone.cir")
+    status, figures, _ = run(["thd_level", "--raw", tmp_path / "thd_level.raw", "--f0", "500e3", "--periods", "4"], capsys)
+    assert status == 0
+    expected = level_tone_expected(0.1, 0.05, 1.5, 4)
+    assert list(figures) == list(expected)
+    for name in ("thd_db", "hd2_db", "hd3_db"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.01)
+    for name in ("out_level_mv", "dc_shift_mv"):
+        assert figures[name] == pytest.approx(expected[name], abs=1e-3)
+
+
+def level_tone_runs(uneven_time, level, shift):
+    time = uneven_time(10e-6, 20000)
+    phase = np.cos(2 * np.pi * 500e3 * time)
+    loud = {"time": time, **differential_pair(0.9, level + shift + 0.05 * phase + 0.002 * phase**2)}
+    quiet = {"time": time, **differential_pair(0.9, np.full(time.size, level))}
+    return loud, quiet
+
+
+def test_thd_level_on_written_runs(write_raw, capsys, uneven_time):
+    loud, quiet = level_tone_runs(uneven_time, -0.1, 0.003)
+    raw = write_raw("thd_level.raw", [("Transient Analysis", loud), ("Transient Analysis", quiet)])
+    status, figures, _ = run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4"], capsys)
+    assert status == 0
+    # the square adds 1 mV of level and a second harmonic of 1 mV
+    assert figures["hd2_db"] == pytest.approx(20 * math.log10(0.001 / 0.05), abs=0.01)
+    assert figures["out_level_mv"] == pytest.approx(-100 + 3 + 1, abs=0.01)
+    assert figures["dc_shift_mv"] == pytest.approx(3 + 1, abs=0.01)
+
+
+@pytest.mark.parametrize("order, reason", [
+    ("loud", "1 transient plots, expected the tone run and then the quiet run"),
+    ("loud loud", "the second transient carries 1 of the tone"),
+    ("quiet loud", "so it is not the quiet run"),
+    ("loud quiet quiet", "3 transient plots"),
+])
+def test_thd_level_refuses_runs_out_of_order(write_raw, capsys, uneven_time, order, reason):
+    loud, quiet = level_tone_runs(uneven_time, 0.1, 0.0)
+    runs = {"loud": loud, "quiet": quiet}
+    raw = write_raw("thd_level.raw", [("Transient Analysis", runs[name]) for name in order.split()])
+    status, figures, err = run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4"], capsys)
+    assert status == 1 and figures == {}
+    assert reason in err
+
+
+# supply rejection and block currents
+
+def test_psrr_of_unequal_dividers(simulate, tmp_path, capsys):
+    simulate("supply_dividers.cir")
+    argv = ["psrr", "--raw", tmp_path / "psrr.raw", "--running", "v(ready)", "--running", "v(release)"]
+    for f in (10e3, 1e6, 4e6):
+        argv += ["--frequency", f]
+    status, figures, _ = run(argv, capsys)
+
+    expected = {}
+    for name, f in (("10khz", 10e3), ("1mhz", 1e6), ("4mhz", 4e6)):
+        filtered = 1e3 / (1 + 2j * math.pi * f * 1e3 * 100e-12)
+        outp, outn = filtered / (1e3 + filtered), 1.01 / 2.01
+        expected[f"psrr_{name}_db"] = pytest.approx(-20 * math.log10(abs(outp - outn)), abs=0.01)
+        expected[f"psrr_cm_{name}_db"] = pytest.approx(-20 * math.log10(abs(outp + outn) / 2), abs=0.01)
+    assert status == 0
+    assert figures == expected
+
+
+def test_psrr_refused_when_release_is_low(simulate, tmp_path, capsys):
+    simulate("rc_lowpass_ready.cir")
+    argv = ["psrr", "--raw", tmp_path / "ac.raw", "--frequency", "1e6", "--running", "v(ready)", "--running", "v(release)"]
+    status, figures, err = run(argv, capsys)
+    assert status == 1 and figures == {}
+    assert "v(release) is 0.9 V" in err and "not running" in err
+
+
+def psrr_record(ripple):
+    frequency = np.logspace(2, 8, 301)
+    output = 1e-3 * ripple * (1 + 1j * frequency / 1e6)
+    return [
+        ("Operating Point", {"v(vdd)": [1.8], "v(ready)": [1.8], "v(release)": [1.75]}),
+        ("AC Analysis", {"frequency": frequency, "v(vdd)": np.full(frequency.size, ripple, dtype=complex),
+                         **differential_pair(0.2 * ripple, output)}),
+    ]
+
+
+def test_psrr_names_and_scales(write_raw, capsys):
+    raw = write_raw("psrr.raw", psrr_record(0.25))
+    argv = ["psrr", "--raw", raw, "--running", "v(release)"]
+    status, figures, _ = run([*argv, "--frequency", "500", "--frequency", "2.5e6"], capsys)
+    assert status == 0
+    assert figures == {
+        "psrr_500hz_db": pytest.approx(60 - 10 * math.log10(1 + 0.5e-3 ** 2), abs=1e-3),
+        "psrr_cm_500hz_db": pytest.approx(-20 * math.log10(0.2), abs=1e-3),
+        "psrr_2p5mhz_db": pytest.approx(60 - 10 * math.log10(1 + 2.5 ** 2), abs=1e-3),
+        "psrr_cm_2p5mhz_db": pytest.approx(-20 * math.log10(0.2), abs=1e-3),
+    }
+
+    status, figures, err = run([*argv, "--frequency", "2e8"], capsys)
+    assert status == 1 and figures == {}
+    assert "outside the sweep" in err
+
+
+def test_psrr_refused_without_ripple(write_raw, capsys):
+    raw = write_raw("psrr.raw", psrr_record(0))
+    status, figures, err = run(["psrr", "--raw", raw, "--running", "v(ready)", "--frequency", "1e6"], capsys)
+    assert status == 1 and figures == {}
+    assert "v(vdd) carries no ripple" in err
+
+
+BLOCKS = {"control": 0.003e-6, "bias_core": 227e-6, "node1": 125e-6, "buffer": 80e-6}
+
+
+def block_record(release_drop=None):
+    time = np.linspace(0, 3e-6, 601)
+    release = np.where(time < 1e-6, 0.0, 1.8)
+    if release_drop is not None:
+        release[time > release_drop] = 0.0
+    vectors = {"time": time, "v(vdd)": np.full(time.size, 1.8), "v(ready)": np.full(time.size, 1.8),
+               "v(release)": release, "i(vdd)": np.full(time.size, -sum(BLOCKS.values()))}
+    vectors.update({f"i(v{block})": np.full(time.size, current) for block, current in BLOCKS.items()})
+    vectors["i(vibias1)"] = np.full(time.size, 20e-6)
+    return vectors
+
+
+def block_argv(raw, blocks):
+    argv = ["block_currents", "--raw", raw, "--from", "2e-6", "--to", "3e-6", "--line", "ibias1",
+            "--running", "v(ready)", "--running", "v(release)"]
+    for block in blocks:
+        argv += ["--block", block]
+    return argv
+
+
+def test_block_currents_add_up(write_raw, capsys):
+    raw = write_raw("block_currents.raw", [("Transient Analysis", block_record())])
+    status, figures, _ = run(block_argv(raw, BLOCKS), capsys)
+
+    total = sum(BLOCKS.values())
+    assert status == 0
+    assert figures == {
+        **{f"{block}_ua": pytest.approx(current * 1e6, rel=1e-6) for block, current in BLOCKS.items()},
+        "ibias1_ua": pytest.approx(20, rel=1e-6),
+        "total_ua": pytest.approx(total * 1e6, rel=1e-6),
+        "supply_mw": pytest.approx(1.8 * total * 1e3, rel=1e-6),
+    }
+
+
+def test_block_currents_refused_with_a_block_left_out(write_raw, capsys):
+    raw = write_raw("block_currents.raw", [("Transient Analysis", block_record())])
+    status, figures, err = run(block_argv(raw, ["control", "bias_core", "buffer"]), capsys)
+    assert status == 1 and figures == {}
+    assert "a supply path has no block of its own" in err
+
+
+def test_block_currents_refused_when_release_falls(write_raw, capsys):
+    raw = write_raw("block_currents.raw", [("Transient Analysis", block_record(release_drop=2.5e-6))])
+    status, figures, err = run(block_argv(raw, BLOCKS), capsys)
+    assert status == 1 and figures == {}
+    assert "v(release) falls to 0 V" in err and "not running" in err
+
+
+def test_block_currents_deck_copies_the_top_cell():
+    root = Path(__file__).parent.parent
+    top = (root / "cells" / "lpf3.spice").read_text().splitlines()
+    top = [line.split() for line in top[top.index(".subckt lpf3 vdd vss inp inn outp outn en pd") + 1:]
+           if line.startswith(("x", "cw"))]
+    nets = {net for line in top for net in line[1:]}
+    deck = [line.split() for line in (root / "benches" / "block_currents.sp").read_text().splitlines()]
+
+    # each ammeter joins a net of the top cell to a net of the copy's own
+    own = {"0": "vss"}
+    for words in deck:
+        if len(words) == 4 and words[0].startswith("v") and words[3] == "0" and "0" not in words[1:3]:
+            first, second = words[1:3]
+            if first in nets and second not in nets:
+                own[second] = first
+            elif second in nets and first not in nets:
+                own[first] = second
+    copy = [[line[0], *(own.get(net, net) for net in line[1:])] for line in deck if line and line[0].startswith(("x", "cw"))]
+    assert copy == top

@@ -286,6 +286,39 @@ def ramp_and_tone(time, x, f, t0, t1, points=20000):
     return float(a), float(b), float(np.hypot(c, d))
 
 
+def butterworth3(frequency, fc):
+    """The ideal third-order Butterworth low-pass with its -3 dB frequency at fc."""
+    s = 1j * np.asarray(frequency, dtype=float) / fc
+    return 1 / (1 + 2 * s + 2 * s**2 + s**3)
+
+
+def peaking_db(frequency, h, f_high):
+    """Largest gain above the DC value up to f_high, zero for a response that never rises."""
+    frequency, h = _sweep(frequency, h)
+    f_high = _inside(f_high, frequency[0], frequency[-1], "frequency", "sweep")
+    gain = gain_db(h)
+    return float(max(0.0, np.max(gain[frequency <= f_high] - gain[0])))
+
+
+def delay_peak(frequency, h, f_low, f_high):
+    """Largest group delay between f_low and f_high, refined by a parabola in log frequency."""
+    frequency, h = _sweep(frequency, h)
+    f_low = _inside(f_low, frequency[0], frequency[-1], "frequency", "sweep")
+    f_high = _inside(f_high, frequency[0], frequency[-1], "frequency", "sweep")
+    delay = -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * frequency)
+
+    inside = np.flatnonzero((frequency >= f_low) & (frequency <= f_high))
+    if inside.size < 3:
+        raise MeasurementError(f"fewer than three points between {f_low:.6g} and {f_high:.6g} Hz")
+    k = inside[np.argmax(delay[inside])]
+    if k in (inside[0], inside[-1]):
+        raise MeasurementError(
+            f"group delay peaks at the edge of {f_low:.6g} to {f_high:.6g} Hz, not inside it")
+    x = np.log10(frequency[k - 1:k + 2])
+    a, b, c = np.polyfit(x - x[1], delay[k - 1:k + 2], 2)
+    return float(c - b * b / (4 * a)) if a < 0 else float(delay[k])
+
+
 def _sweep(frequency, y):
     frequency = np.asarray(frequency, dtype=float)
     y = np.asarray(y)

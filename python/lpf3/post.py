@@ -17,6 +17,9 @@ from . import measure, rawfile
 
 RUNNING_SHARE = 0.9
 
+# largest tone left in the quiet run of thd_level, against the tone run's
+QUIET_SHARE = 1e-3
+
 
 class UsageError(ValueError):
     pass
@@ -46,9 +49,68 @@ def ac(plots, options):
     }
 
 
+def shape(plots, options):
+    _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
+    plot = rawfile.last_plot(plots, "AC")
+    frequency, h = plot["frequency"], differential(plot)
+    fc = measure.f3db(frequency, h)
+    ideal = measure.butterworth3(frequency, fc)
+    dc = measure.dc_gain_db(frequency, h)
+
+    figures = {"f3db_mhz": fc / 1e6}
+    for name, share in (("half", 0.5), ("0p8", 0.8), ("fc", 1.0)):
+        measured = measure.gain_db_at(frequency, h, share * fc) - dc
+        figures[f"deviation_{name}_db"] = measured - float(measure.gain_db(measure.butterworth3(share * fc, fc)))
+    figures["peaking_db"] = measure.peaking_db(frequency, h, fc)
+
+    # the ideal on the same grid, so that both peaks carry the same sampling error
+    delay = measure.delay_peak(frequency, h, 0.1 * fc, 2 * fc)
+    ideal_delay = measure.delay_peak(frequency, ideal, 0.1 * fc, 2 * fc)
+    figures["delay_peak_ns"] = delay * 1e9
+    figures["ideal_delay_peak_ns"] = ideal_delay * 1e9
+    figures["delay_excess_pct"] = (delay / ideal_delay - 1) * 100
+    return figures
+
+
 def thd(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
     return {"thd_db": measure.thd_db(plot["time"], differential(plot), options.f0, options.periods)}
+
+
+def thd_level(plots, options):
+    # fails when the file holds no transient plot at all
+    rawfile.last_plot(plots, "Transient")
+    runs = rawfile.plots_of_kind(plots, "Transient")
+    if len(runs) != 2:
+        raise rawfile.RawFileError(
+            f"{plots[0].source}: {len(runs)} transient plots, expected the tone run and then the quiet run")
+    tone_run, quiet_run = runs
+    time, output = tone_run["time"], differential(tone_run)
+    f0, periods = options.f0, options.periods
+
+    fundamental, _ = measure.tone(time, output, f0, periods)
+    if fundamental == 0:
+        raise measure.MeasurementError(f"no component at the fundamental {f0:.6g} Hz")
+    figures = {"thd_db": measure.thd_db(time, output, f0, periods)}
+    for order in (2, 3):
+        harmonic, _ = measure.tone(time, output, order * f0, order * periods)
+        if harmonic == 0:
+            raise measure.MeasurementError(f"harmonic {order} is exactly zero, so it has no level in dB")
+        figures[f"hd{order}_db"] = 20 * math.log10(harmonic / fundamental)
+
+    # both levels over the same whole periods at the end of the tone run
+    quiet_time, quiet = quiet_run["time"], differential(quiet_run)
+    leftover, _ = measure.tone(quiet_time, quiet, f0, periods)
+    if leftover > QUIET_SHARE * fundamental:
+        raise measure.MeasurementError(
+            f"the second transient carries {leftover / fundamental:.3g} of the tone at {f0:.6g} Hz, "
+            f"so it is not the quiet run")
+    stop = time[-1]
+    start = stop - periods / f0
+    level = measure.mean_between(time, output, start, stop)
+    figures["out_level_mv"] = level * 1e3
+    figures["dc_shift_mv"] = (level - measure.mean_between(quiet_time, quiet, start, stop)) * 1e3
+    return figures
 
 
 def function(plots, options):
@@ -84,6 +146,21 @@ def wakeup(plots, options):
     return {"wake_us": max(settled) * 1e6}
 
 
+def sampling(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    time = plot["time"]
+    sampled = plot["v(capp)"] - plot["v(capn)"]
+    level = (plot["v(capp)"] + plot["v(capn)"]) / 2
+
+    final = final_mean(time, sampled, options.final_window)
+    if final == 0:
+        raise measure.MeasurementError("the sampled differential settles at zero, so it has no relative band")
+    band = options.share * abs(final)
+    settled = measure.settling_time(time, sampled, options.close, final, band)
+    level_settled = measure.settling_time(time, level, options.close, final_mean(time, level, options.final_window), band)
+    return {"final_mv": final * 1e3, "settle_ns": settled * 1e9, "cm_settle_ns": level_settled * 1e9}
+
+
 def offset(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
     return {"output_offset_mv": final_mean(plot["time"], differential(plot), options.window) * 1e3}
@@ -99,6 +176,48 @@ def powerdown(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
     current = -plot["i(vdd)"]
     return {"idd_ua": measure.mean_between(plot["time"], current, options.start, options.stop) * 1e6}
+
+
+def psrr(plots, options):
+    _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
+    plot = rawfile.last_plot(plots, "AC")
+    ripple = plot[options.supply]
+    if np.any(ripple == 0):
+        raise measure.MeasurementError(f"{options.supply} carries no ripple at some frequency")
+    frequency, response, level = plot["frequency"], differential(plot) / ripple, common_mode(plot) / ripple
+    figures = {}
+    for f in options.frequency:
+        name = _frequency_name(f)
+        figures[f"psrr_{name}_db"] = -measure.gain_db_at(frequency, response, f)
+        figures[f"psrr_cm_{name}_db"] = -measure.gain_db_at(frequency, level, f)
+    return figures
+
+
+def block_currents(plots, options):
+    plot = rawfile.last_plot(plots, "Transient")
+    time = plot["time"]
+
+    def mean(values):
+        return measure.mean_between(time, values, options.start, options.stop)
+
+    supply = mean(plot[options.supply])
+    _check_running_between(plot, options.running, supply, options.start, options.stop)
+    figures = {f"{block}_ua": mean(plot[f"i(v{block})"]) * 1e6 for block in options.block}
+    total = -mean(plot[options.source])
+    if total <= 0:
+        raise measure.MeasurementError(f"{options.source} delivers no current ({total * 1e6:.4g} uA)")
+
+    # every path from the supply runs through one ammeter, so the blocks must add up to the total
+    listed = sum(figures.values()) / 1e6
+    if abs(listed - total) > 1e-3 * total:
+        raise measure.MeasurementError(
+            f"the listed blocks draw {listed * 1e6:.4g} uA of the {total * 1e6:.4g} uA that "
+            f"{options.source} delivers, so a supply path has no block of its own")
+
+    figures.update({f"{line}_ua": mean(plot[f"i(v{line})"]) * 1e6 for line in options.line or []})
+    figures["total_ua"] = total * 1e6
+    figures["supply_mw"] = mean(-plot[options.source] * plot[options.supply]) * 1e3
+    return figures
 
 
 def noise(plots, options):
@@ -181,12 +300,17 @@ def loops(plots, options):
 
 BENCHES = {
     "ac": ac,
+    "shape": shape,
     "thd": thd,
+    "thd_level": thd_level,
     "function": function,
     "wakeup": wakeup,
     "offset": offset,
+    "sampling": sampling,
     "power": power,
     "powerdown": powerdown,
+    "psrr": psrr,
+    "block_currents": block_currents,
     "noise": noise,
     "bodybias": bodybias,
     "startup": startup,
@@ -214,9 +338,17 @@ def parser():
     options = bench("ac", "cutoff, DC gain and 12 MHz rejection")
     running(options)
 
+    options = bench("shape", "response and group delay against the ideal Butterworth at the same cutoff")
+    running(options)
+
     options = bench("thd", "harmonic distortion of the differential output")
     options.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
     options.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+
+    options = bench("thd_level", "THD, second and third harmonic and output level shift of a tone on a DC level")
+    options.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
+    options.add_argument("--periods", type=int, required=True,
+                         help="whole periods at the end of the tone run and the quiet run")
 
     options = bench("function", "gain and rejection from a two-tone transient")
     options.add_argument("--f1", type=float, default=1e6, help="passband tone in Hz")
@@ -229,6 +361,13 @@ def parser():
     options.add_argument("--final-window", type=float, default=100e-9,
                          help="seconds at the end of the record that give the final value")
 
+    options = bench("sampling", "settling of a switched sampling capacitor, differential and common mode")
+    options.add_argument("--close", type=float, required=True, help="time in s at which the switch starts to close")
+    options.add_argument("--share", type=float, default=1e-3,
+                         help="band as a share of the final differential value")
+    options.add_argument("--final-window", type=float, default=200e-9,
+                         help="seconds at the end of the record that give the final value")
+
     options = bench("offset", "differential output offset at the end of the record")
     options.add_argument("--window", type=float, required=True, help="seconds at the end of the record to average")
 
@@ -236,6 +375,23 @@ def parser():
         options = bench(name, help)
         options.add_argument("--from", dest="start", type=float, required=True, help="window start in s")
         options.add_argument("--to", dest="stop", type=float, required=True, help="window end in s")
+
+    options = bench("psrr", "supply rejection of the differential and common-mode output at chosen frequencies")
+    options.add_argument("--frequency", type=float, action="append", required=True,
+                         help="ripple frequency in Hz, repeatable")
+    running(options)
+
+    options = bench("block_currents", "supply current of each block and of the whole supply")
+    options.add_argument("--block", action="append", required=True,
+                         help="block fed through the ammeter vNAME, repeatable")
+    options.add_argument("--line", action="append",
+                         help="line between blocks through the ammeter vNAME, left out of the sum, repeatable")
+    options.add_argument("--from", dest="start", type=float, required=True, help="window start in s")
+    options.add_argument("--to", dest="stop", type=float, required=True, help="window end in s")
+    options.add_argument("--running", action="append", required=True,
+                         help="vector that must stay near the supply over the window, repeatable")
+    options.add_argument("--supply", default="v(vdd)", help="supply voltage vector")
+    options.add_argument("--source", default="i(vdd)", help="current vector of the supply source")
 
     options = bench("noise", "integrated input-referred noise")
     options.add_argument("--low", type=float, default=1e3, help="band start in Hz")
@@ -322,6 +478,26 @@ def _loop_gain(plots, name):
     gain = measure.double_injection_loop_gain(
         voltage_run[f"v({name}_vdrive)"], voltage_run[f"v({name}_vload)"], current_run[f"i({name}_iload)"])
     return frequency, gain
+
+
+def _check_running_between(plot, names, supply, start, stop):
+    inside = (plot["time"] >= start) & (plot["time"] <= stop)
+    if not inside.any():
+        raise measure.MeasurementError(f"no time point lies between {start:.6g} and {stop:.6g} s")
+    for name in names:
+        lowest = float(np.min(plot[name][inside]))
+        if not lowest >= RUNNING_SHARE * supply:
+            raise measure.MeasurementError(
+                f"{name} falls to {lowest:.4g} V in the window, below {RUNNING_SHARE:g} of the "
+                f"{supply:.4g} V supply, so the filter is not running")
+
+
+def _frequency_name(f):
+    # 10e3 gives 10khz, 2.5e6 gives 2p5mhz
+    for scale, unit in ((1e9, "ghz"), (1e6, "mhz"), (1e3, "khz"), (1, "hz")):
+        if f >= scale:
+            break
+    return f"{f / scale:g}".replace(".", "p") + unit
 
 
 def _running_value(plot, running):
