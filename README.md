@@ -20,36 +20,39 @@ Every input pair has a tail for each side, and a res_high_po strip of the bias r
 
 The datasheet (doc/datasheet.md) holds every figure with its conditions, the model's parameters per corner, the area and the plots. The table below is its summary.
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/lpf3.toml`, 13 minutes on 8 cores together with node1's configuration). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF OPEN`, with the rows of `signoff/pending` open.
+The figures below come from `signoff run signoff/lpf3.toml --release` on a clean clone at the commit that added the characteristics (7.5 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF FAIL`, because a release allows no open row, on the two rows f3db_mismatch and thd_dc_level. The `.ci/run` of the same commit ended `SIGNOFF OPEN` for lpf3, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for node1.
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.837 | 3.076 | 4.741 | 3.043 | 4.932 |
-| DC gain (dB) | -1 to 1 | -0.04 | 0.03 | -0.11 | -0.09 | 0.03 |
-| Rejection at 12 MHz (dB) | at least 22 | 31.3 | 37.8 | 25.1 | 37.9 | 24.4 |
-| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -59.6 | -49.6 | -68.2 | -60.6 | -56.8 |
+| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.836 | 3.074 | 4.740 | 3.042 | 4.933 |
+| DC gain (dB) | -1 to 1 | -0.04 | 0.04 | -0.11 | -0.09 | 0.03 |
+| Rejection at 12 MHz (dB) | at least 22 | 31.4 | 37.8 | 25.1 | 37.9 | 24.4 |
+| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -59.7 | -49.7 | -68.2 | -60.7 | -56.8 |
 | Wake-up (us) | at most 3 (stretch 1) | 0.85 | 1.17 | 0.73 | 1.15 | 0.77 |
-| Largest forward body bias (mV) | at most 300 | 94 | 118 | 55 | 76 | 120 |
+| Largest forward body bias (mV) | at most 300 | 91 | 115 | 54 | 74 | 116 |
 | Bias core start-up (us) | at most 3 | 0.20 | 0.32 | 0.17 | 0.33 | 0.18 |
 | 1 MHz gain after wake-up (dB) | -1 to 1 | -0.03 | 0.07 | -0.10 | -0.06 | 0.02 |
-| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.4 | 38.0 | 25.1 | 37.9 | 24.5 |
+| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.5 | 38.0 | 25.2 | 38.0 | 24.5 |
 | Common-mode loops, worst phase margin (deg) | at least 45 | 87.3 | 88.2 | 86.3 | 87.4 | 88.0 |
-| Body-drive loops, worst phase margin (deg) | at least 45 | 75.0 | 97.1 | 65.7 | 80.6 | 72.0 |
-| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 209 | 198 | 225 | 268 | 170 |
+| Body-drive loops, worst phase margin (deg) | at least 45 | 74.9 | 97.1 | 65.6 | 80.6 | 71.5 |
+| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 209 | 197 | 225 | 268 | 169 |
+| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -39.6 | -27.2 | -49.0 | -41.2 | -35.3 |
 
-The supply power is 1.162 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The stretch rows are missed at ss and ss_hot: the wake-up takes 1.17 us at ss, and the noise reaches 268 uVrms at ss_hot, because the degenerated pairs have a quarter less transconductance.
+The supply power is 1.162 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The stretch rows are missed at ss and ss_hot: the wake-up takes 1.17 us at ss, and the noise reaches 268 uVrms at ss_hot, because the degenerated pairs have a quarter less transconductance. The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It misses at tt, ss and ff_cold and stands in the pending list. `make tt` leaves its testbench out, because `signoff sim` exits with an error on a missed row.
 
-Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.58 to 4.04 MHz at tt, 2.73 to 3.29 MHz at ss, 4.51 to 4.93 MHz at ff, 2.87 to 3.17 MHz at ss_hot and 4.51 to 5.27 MHz at ff_cold (sigma 1.7% at ss_hot and 2.6% at ff_cold). That row is missed after three recorded attempts and stands in the pending list. The same samples keep the 12 MHz rejection at 22.8 dB or more and the DC gain within -0.49 to 0.54 dB. The output offset over 30 samples at tt runs from -35 to 29 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
+Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.60 to 4.03 MHz at tt, 2.76 to 3.29 MHz at ss, 4.52 to 4.93 MHz at ff, 2.88 to 3.17 MHz at ss_hot and 4.55 to 5.26 MHz at ff_cold. That row is locked as out of reach after three recorded attempts (sigma 1.7% at ss_hot and 2.6% at ff_cold in the third) and stands in the pending list. The same samples keep the 12 MHz rejection at 22.8 dB or more and the DC gain within -0.41 to 0.54 dB. The output offset over 30 samples at tt runs from -32 to 36 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
 
-The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In `signoff sim signoff/lpf3.toml model` at the five corners its -3 dB frequency lies within 0.04% (tt), 0.21% (ss), 0.17% (ff), 0.46% (ss_hot) and 0.84% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.54 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
+The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.02% (tt), 0.26% (ss), 0.16% (ff), 0.47% (ss_hot) and 0.86% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.54 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
 
-The crossings beyond the locked corners are in doc/crossings.md, written by `make crossings`. Every row holds there except the cutoff at passives against transistors (2.89 to 2.95 MHz with ff devices and res and cap high, 5.10 to 5.13 MHz with ss devices and res and cap low), which no cutoff that tracks 1/(RC) can avoid, and the stretch rows.
+The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth and a switched sampling load) is in doc/characteristics.md, generated by `make characterise`. The worst figures are -27.2 dB THD on a 100 mV level at ss, 173 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.75 to at least 1.20 V, 19.8 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.278 mW of supply power at nominal plus 3 sigma at tt, 0.089 dB of passband peaking at ss and 137 ns of acquisition time for a switched 1 pF load at ss.
+
+The crossings beyond the locked corners are in doc/crossings.md, written by `make crossings` before node1's tails were rearranged. Every row holds there except the cutoff at passives against transistors (2.89 to 2.95 MHz with ff devices and res and cap high, 5.10 to 5.13 MHz with ss devices and res and cap low), which no cutoff that tracks 1/(RC) can avoid, and the stretch rows.
 
 ## node1 layout
 
 ![node1](doc/node1_layout.png)
 
-node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 41.84 x 114.98 um (4,811 um2, figure node1.area_um2 of the sign-off run) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. Its common-mode loop alone, extracted, holds 86.3 degrees at ff and more elsewhere; the sign-off still leaves that row open, because the next stage's input pair, which loads node 1 in that testbench, has no layout of its own yet (a row of the pending list). The notes on the layout (doc/notes/node1_layout.md) give the floorplan.
+node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 41.84 x 114.84 um (4,805 um2, figure node1.area_um2 of `signoff run signoff/node1.toml` in `.ci/run`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 86.3 degrees at ff and more elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes on the layout (doc/notes/node1_layout.md) give the floorplan.
 
 ## Set-up and use
 
@@ -59,13 +62,14 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 |---|---|
 | `make test` | installs the Python package and runs the measurement tests |
 | `make layout` | draws node1 into build/layout/node1.gds |
-| `make tt` | prints every testbench's figures at tt from one `signoff sim` call |
+| `make tt` | prints the figures of every testbench of the specification's rows at tt from one `signoff sim` call |
 | `make signoff` | runs the whole sign-off of both configurations (corners, mismatch and planted faults) |
 | `make crossings` | runs every testbench at the crossings and the two block testbenches, and writes doc/crossings.md |
 | `make core`, `make buffer` | run the bias-core and buffer testbenches at every corner and crossing |
 | `make picture` | draws doc/node1_layout.png from the built GDS |
 | `make plots` | runs four testbenches at the five corners and draws the datasheet's plots |
 | `make records` | runs the model testbench at the five corners and writes the long model records into doc/records.md |
+| `make characterise` | runs the characterisation testbenches (tone on a level, amplitude, input common mode, supply rejection and power over mismatch, block currents, shape, sampling load) and writes doc/characteristics.md |
 
 `.ci/run` runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`: `lpf3.toml` (kind models, every row of the filter, the model's agreement and the two planted circuit faults) and `node1.toml` (kind analog, node1's DRC, LVS, extraction and its common-mode loop). The IP has no synthesised logic. en, pd and the ready flag are decoded by transistor gates, so there is no logic testbench or flow.
 
@@ -91,6 +95,7 @@ The filter runs when en is high and pd is low. In power-down every current-sourc
 | `model/` | the Verilog-A model and its records script |
 | `layout/` | the node1 layout script and its picture script |
 | `crossings/` | the crossings configuration and its table generator |
+| `characterise/` | the characterisation configurations, one a group of cases, and the generator of doc/characteristics.md |
 | `tests/` | pytest tests of the measurements; `tests/cases/` holds the decks and inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and the notes on each design failure |

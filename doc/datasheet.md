@@ -52,31 +52,56 @@ The five corners of the sign-off are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resist
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures below come from the sign-off run `signoff run signoff/lpf3.toml` of `.ci/run` on a clean clone of the project at the commit that added the pending row for node1's loop. In that run node1 is its Magic extraction and every other block is a schematic with junction areas and estimated wire loads. Min and max are over the five corners. The mismatch rows are the mean plus and minus 3 sigma of 30 fixed-seed samples at each corner.
+Unless a row says otherwise, the figures below come from `signoff run signoff/lpf3.toml --release` on a clean clone of the project at the commit that added the characteristics, whose rows are those of the `.ci/run` sign-off. In that run node1 is its Magic extraction and every other block is a schematic with junction areas and estimated wire loads. Min and max are over the five corners. The mismatch rows are the mean plus and minus 3 sigma of 30 fixed-seed samples at each corner.
 
 | Parameter | Condition | Min | Typical (tt) | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| -3 dB frequency | | 3.043 (ss_hot) | 3.837 | 4.932 (ff_cold) | MHz | 3.0 to 5.0 |
-| -3 dB frequency over mismatch | mean and 3 sigma | 2.734 (ss) | 3.58 to 4.04 | 5.274 (ff_cold) | MHz | 3.0 to 5.0, missed |
-| DC gain | | -0.11 (ff) | -0.04 | 0.03 (ss) | dB | -1 to 1 |
-| DC gain over mismatch | mean and 3 sigma | -0.49 | | 0.54 (ss) | dB | -1 to 1 |
-| Rejection at 12 MHz | below DC gain | 24.4 (ff_cold) | 31.3 | 37.9 (ss_hot) | dB | at least 22 |
+| -3 dB frequency | | 3.042 (ss_hot) | 3.836 | 4.933 (ff_cold) | MHz | 3.0 to 5.0 |
+| -3 dB frequency over mismatch | mean and 3 sigma | 2.759 (ss) | 3.60 to 4.03 | 5.256 (ff_cold) | MHz | 3.0 to 5.0, missed |
+| DC gain | | -0.11 (ff) | -0.04 | 0.04 (ss) | dB | -1 to 1 |
+| DC gain over mismatch | mean and 3 sigma | -0.41 (ss) | | 0.54 (ss) | dB | -1 to 1 |
+| Rejection at 12 MHz | below DC gain | 24.4 (ff_cold) | 31.4 | 37.9 (ss_hot) | dB | at least 22 |
 | Rejection at 12 MHz over mismatch | mean and 3 sigma | 22.8 (ff_cold) | | 40.2 | dB | at least 22 |
-| THD | 100 mVpp differential at 500 kHz | -68.2 (ff) | -59.6 | -49.6 (ss) | dB | at most -40 |
+| THD | 100 mVpp differential at 500 kHz | -68.2 (ff) | -59.7 | -49.7 (ss) | dB | at most -40 |
 | Wake-up | from pd release, 100 mV differential DC input, to 1% and 10 mV common mode | 0.73 (ff) | 0.85 | 1.17 (ss) | us | at most 3 (stretch 1) |
 | Supply power | tt only | | 1.162 | | mW | at most 1.2 |
 | Power-down current | ff only | | | 0.10 | uA | at most 2 |
-| Largest forward body bias | at rest and during wake-up | 55 (ff) | 94 | 120 (ff_cold) | mV | at most 300 |
+| Largest forward body bias | at rest and during wake-up | 54 (ff) | 91 | 116 (ff_cold) | mV | at most 300 |
 | Bias core start-up | worse of a supply ramp and a pd release | 0.17 | 0.20 | 0.33 (ss_hot) | us | at most 3 |
 | 1 MHz gain after wake-up | time domain | -0.10 (ff) | -0.03 | 0.07 (ss) | dB | -1 to 1 |
-| 12 MHz below 1 MHz | same time-domain run | 24.5 (ff_cold) | 31.4 | 38.0 (ss) | dB | at least 22 |
-| Input-referred noise | 1 kHz to 4 MHz, from .noise | 170 (ff_cold) | 209 | 268 (ss_hot) | uVrms | at most 250 (stretch), missed at ss_hot |
-| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -35 | | 29 | mV | none |
+| 12 MHz below 1 MHz | same time-domain run | 24.5 (ff_cold) | 31.5 | 38.0 (ss) | dB | at least 22 |
+| Input-referred noise | 1 kHz to 4 MHz, from .noise | 169 (ff_cold) | 209 | 268 (ss_hot) | uVrms | at most 250 (stretch), missed at ss_hot |
+| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -32 | | 36 | mV | none |
 | Common-mode loops, phase margin | worst of the three nodes | 86.3 (ff) | 87.3 | 88.2 (ss) | deg | at least 45 |
-| Body-drive loops, phase margin | worst of the twelve cascodes | 65.7 (ff) | 75.0 | 97.1 (ss) | deg | at least 45 |
-| node1 common-mode loop alone | node1 extracted, `signoff run signoff/node1.toml` | 86.3 (ff) | | 88.2 | deg | at least 45 |
+| Body-drive loops, phase margin | worst of the twelve cascodes | 65.6 (ff) | 74.9 | 97.1 (ss) | deg | at least 45 |
+| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -49.0 (ff) | -39.6 | -27.2 (ss) | dB | at most -40, missed at tt, ss and ff_cold |
+| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` of `.ci/run` | 86.3 (ff) | | 88.2 | deg | at least 45 |
 
-The cutoff over mismatch is the one binding row that is missed. Its sigma is 1.7% at ss_hot and 2.6% at ff_cold after three recorded attempts, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
+The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma was 1.7% at ss_hot and 2.6% at ff_cold in the third recorded attempt, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
+
+## Characteristics in use
+
+The figures below are quoted from doc/characteristics.md, which `characterise/table.py` generates from the runs of `make characterise` and which names the `signoff sim` command behind every table. node1 is its Magic extraction in those runs. None of these figures is a row of the specification except where a limit is given.
+
+| Characteristic | Condition | Worst figure (corner) | Typical (tt) | Limit |
+|---|---|---|---|---|
+| THD with the tone on a DC level | 100 mVpp at 500 kHz on a 100 mV differential level | -27.2 dB (ss) | -39.6 dB | at most -40 dB, project row thd_dc_level, missed at ss, ff_cold and tt |
+| Second harmonic on that level | same | -27.5 dB (ss) | -39.7 dB | none |
+| Third harmonic on that level | same | -39.1 dB (ss) | -54.3 dB | none |
+| Output level shift with the tone on | 100 mV level, tone on against off | +0.196 mV (ss) | +0.018 mV | none |
+| Largest tone at -40 dB THD | zero level, interpolated between 100 mVpp steps | 173 mVpp (ss) | 288 mVpp | none |
+| Input common-mode range | DC gain, -3 dB frequency and THD rows all held at tt, ss and ff_cold | 0.75 to at least 1.20 V | | none |
+| Supply rejection at 10 kHz | differential output, 30 mismatch samples, lowest | 44.4 dB (ss_hot) | mean 63.2 dB | none |
+| Supply rejection at 1 MHz | same | 35.1 dB (ss_hot) | mean 45.6 dB | none |
+| Supply rejection at 4 MHz | same | 19.8 dB (tt) | mean 27.9 dB | none |
+| Supply power over mismatch | tt, nominal plus 3 sigma of 30 samples | | 1.278 mW (nominal 1.162 mW, sigma 0.0387 mW) | 1.2 mW on the nominal part |
+| Passband peaking | against the ideal Butterworth at the same -3 dB frequency | 0.089 dB (ss) | 0.063 dB | none |
+| Gain above the ideal at 0.8 fc | same | 0.236 dB (ss) | 0.180 dB | none |
+| Group delay peak above the ideal's | same | 12.3% (ss) | 10.1% | none |
+| Acquisition time of a switched 1 pF load | differential to 0.1%, capacitor precharged to either rail | 137 ns (ss, from vdd) | 102 ns | none |
+| Same, common mode in the same band | | 234 ns (ss, from vdd) | 171 ns | none |
+
+The input common-mode range ends below 0.75 V because the DC gain falls under -1 dB there (-1.28 dB at 0.70 V at tt). The supply rejection of a balanced circuit comes from its mismatch alone, and near the cutoff the output common mode moves more than the supply, so the lowest sample at 4 MHz reads only 19.8 dB. At tt the bias core draws 35% of the supply current, 22% once the bias lines that it feeds are counted where they are sunk, node1 19%, node2 and node3 13% each and the buffer 12 to 14% (the block table of doc/characteristics.md).
 
 ## Response plots
 
@@ -92,7 +117,7 @@ The plots are drawn by `doc/plots.py` from the raw files of `make plots`, which 
 
 ## Model
 
-`model/lpf3.va` is a Verilog-A description of the three node equations, compiled by OpenVAF. Each pair's current passes through one pole, which stands for the fold stage and the body-drive loop. The model testbench of the sign-off (`model`, `benches/model.py`) simulates a testbench of each node with its real loads, fits the parameters at 10 kHz and 4 MHz, simulates the model, and compares its -3 dB frequency with the transistor filter's at the same corner. The figures below come from `make records`, whose model runs are the same testbench as the sign-off's, and the sign-off run of `.ci/run` on a clean clone gave the same values at every corner.
+`model/lpf3.va` is a Verilog-A description of the three node equations, compiled by OpenVAF. Each pair's current passes through one pole, which stands for the fold stage and the body-drive loop. The model testbench of the sign-off (`model`, `benches/model.py`) simulates a testbench of each node with its real loads, fits the parameters at 10 kHz and 4 MHz, simulates the model, and compares its -3 dB frequency with the transistor filter's at the same corner. The figures below come from `make records`, whose model runs are the same testbench as the sign-off's, on node1 as drawn before its tails were made common-centroid. The release run named above, on the present node1, gives errors of 0.02% (tt), 0.26% (ss), 0.16% (ff), 0.47% (ss_hot) and 0.86% (ff_cold).
 
 | Corner | Model -3 dB (MHz) | Transistors -3 dB (MHz) | Error (%) | Model DC gain (dB) |
 |---|---|---|---|---|
@@ -133,7 +158,7 @@ Beyond the five locked corners, `make crossings` runs every testbench at ss with
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| node1 with its CMFB | 4,811 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` |
+| node1 with its CMFB | 4,805 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` in `.ci/run` |
 | MIM array, 8 units of 39.32 um with 1.5 um spacing | 13,300 | estimate |
 | node2 and node3 | 6,700 | estimate |
 | bias core, bias cascodes, control and buffer | 29,800 | estimate |
@@ -149,7 +174,7 @@ The estimates scale each block's device area (W times L plus 0.6 um, resistors a
 | node1 extracted | `signoff extract signoff/node1.toml node1` writes build/extracted/node1.spice from the GDS that `make layout` draws |
 | Model | `model/lpf3.va`, compiled with `openvaf model/lpf3.va`; load the .osdi with `pre_osdi` and give the parameters of the table above for the corner |
 
-`make test` installs the Python package and runs the measurement tests. `make signoff` runs the whole sign-off of both configurations. Only `SIGNOFF PASS` is a sign-off. The last run ended `SIGNOFF OPEN`, with the open items below.
+`make test` installs the Python package and runs the measurement tests. `make signoff` runs the whole sign-off of both configurations. Only `SIGNOFF PASS` is a sign-off. The last `.ci/run` ended `SIGNOFF OPEN` for lpf3, with the open items below, and `SIGNOFF PASS` for node1. The release run ended `SIGNOFF FAIL` on f3db_mismatch and thd_dc_level.
 
 ## Open items
 
@@ -157,9 +182,9 @@ These are the rows of `signoff/pending` as this datasheet was written.
 
 | Item | Status |
 |---|---|
-| Cutoff over mismatch | 3 sigma band 2.73 to 5.27 MHz after three recorded attempts, limit 3.0 to 5.0 MHz |
+| Cutoff over mismatch | 3 sigma band 2.76 to 5.26 MHz, locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz. signoff reads each locked record as a file name, so a release reports this row as an error |
 | ac operating point | reaches ngspice's transient fallback in most ac runs; ready and release are checked at that point before any ac figure is read |
 | Crossings at passives against transistors | the cutoff leaves the window, out of reach for a cutoff that tracks 1/(RC) |
-| node1 common-mode loop row | met on node1 extracted (86.3 deg at ff), left open by the sign-off because the next stage's pair in that testbench has no layout |
+| THD on a DC level (project row) | -27.2 dB at ss, -35.3 dB at ff_cold and -39.6 dB at tt against -40 dB |
 
 The stretch rows are missed at two corners: the noise reaches 268 uVrms at ss_hot and the wake-up takes 1.17 us at ss.
