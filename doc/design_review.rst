@@ -125,7 +125,7 @@ the sign-off configuration.
      - major
      - The ac testbench writes ready and release at its operating point, and its figures are
        refused unless both sit above 0.9 of vdd.
-     - ac testbench at every corner and sample; test_ac_refused_when_a_flag_is_low
+     - ac testbench at every corner and sample; test_small_signal_refused_when_a_flag_is_low
    * - 15
      - The wake-up waveform at ss overshot to 1.65 times its final value between 1.0 and 1.5 us.
        The nodes wake from vss while pair_in already sees its 0.9 V input, so node 1 integrated
@@ -219,7 +219,7 @@ the sign-off configuration.
      - The noise testbench has the ac testbench's optran preamble and writes ready and release at
        its operating point, and its figure is refused unless both sit above 0.9 of vdd. The
        buffer and bias sensitivity design testbenches check their flags the same way.
-     - noise row at five corners; test_noise_refused_when_release_is_low,
+     - noise row at five corners; test_small_signal_refused_when_a_flag_is_low,
        test_small_signal_needs_running_flags
    * - 28
      - Excess Q. The response stands above the ideal Butterworth at the same -3 dB frequency by up

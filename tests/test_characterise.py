@@ -1,20 +1,11 @@
 import numpy as np
 import pytest
 
-from lpf3 import measure, post
+from lpf3 import measure
+from test_post import run
 
 FC = 3.837e6
 SWEEP = np.logspace(3, 8, 251)
-
-
-def run(argv, capsys):
-    status = post.main([str(arg) for arg in argv])
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, err
 
 
 def third_order(frequency, w0, q):

@@ -50,10 +50,11 @@ def test_ac_with_running_flags(simulate, tmp_path, capsys):
     assert figures["f3db_mhz"] == pytest.approx(1 / (2 * math.pi * 1e3 * 40e-12) / 1e6, rel=1e-4)
 
 
+@pytest.mark.parametrize("bench, deck", [("ac", "rc_lowpass_ready.cir"), ("noise", "divider_noise.cir")])
 @pytest.mark.parametrize("flags", [["v(release)"], ["v(ready)", "v(release)"], ["v(release)", "v(ready)"]])
-def test_ac_refused_when_a_flag_is_low(simulate, tmp_path, capsys, flags):
-    simulate("rc_lowpass_ready.cir")
-    argv = ["ac", "--raw", tmp_path / "ac.raw"]
+def test_small_signal_refused_when_a_flag_is_low(simulate, tmp_path, capsys, bench, deck, flags):
+    simulate(deck)
+    argv = [bench, "--raw", tmp_path / f"{bench}.raw"]
     for flag in flags:
         argv += ["--running", flag]
     status, figures, err = run(argv, capsys)
@@ -85,18 +86,6 @@ def test_noise_of_divider(simulate, tmp_path, capsys):
     expected = math.sqrt(4 * 1.380649e-23 * 300.15 * 2e3 * (4e6 - 1e3)) * 1e6
     assert status == 0
     assert figures == {"input_uvrms": pytest.approx(expected, rel=1e-4)}
-
-
-@pytest.mark.parametrize("flags", [["v(release)"], ["v(ready)", "v(release)"]])
-def test_noise_refused_when_release_is_low(simulate, tmp_path, capsys, flags):
-    simulate("divider_noise.cir")
-    argv = ["noise", "--raw", tmp_path / "noise.raw"]
-    for flag in flags:
-        argv += ["--running", flag]
-    status, figures, err = run(argv, capsys)
-    assert status == 1
-    assert figures == {}
-    assert "v(release) is 0.9 V" in err and "not running" in err
 
 
 @pytest.mark.parametrize("bench", ["ac", "noise"])
