@@ -218,7 +218,7 @@ the sign-off configuration.
      - minor
      - The noise testbench has the ac testbench's optran preamble and writes ready and release at
        its operating point, and its figure is refused unless both sit above 0.9 of vdd. The
-       buffer and bias sensitivity design testbenches check their flags the same way.
+       buffer testbench checks its core's ready flag, and the bias sensitivity testbench both flags.
      - noise row at five corners; test_small_signal_refused_when_a_flag_is_low,
        test_small_signal_needs_running_flags
    * - 28
