@@ -71,8 +71,7 @@ def crossing(amplitudes, thd, limit):
     return f">{amplitudes[-1] * 1e3:.0f}"
 
 
-def level_section(spec, command):
-    runs = bench_runs(spec, "thd_level")
+def level_section(runs, command):
     lines = [
         "| Corner | Level (mV) | THD (dB) | HD2 (dB) | HD3 (dB) | Output level shift (mV) |",
         "|---|---|---|---|---|---|",
@@ -110,8 +109,7 @@ the tone on, less the mean with it off. Run: `{command}`.
 """
 
 
-def amplitude_section(spec, command, thd_limit):
-    runs = bench_runs(spec, "thd_level")
+def amplitude_section(runs, command, thd_limit):
     lines = [
         "| Corner | Amplitude (mVpp) | THD (dB) | HD2 (dB) | HD3 (dB) |",
         "|---|---|---|---|---|",
@@ -214,8 +212,9 @@ def common_mode_summary(missed_at):
 
 def section(spec_folder, command):
     bounds = limits()
+    runs = bench_runs(spec_folder, "thd_level")
     return "\n".join((
-        level_section(spec_folder, command),
-        amplitude_section(spec_folder, command, bounds["thd"][1]),
+        level_section(runs, command),
+        amplitude_section(runs, command, bounds["thd"][1]),
         common_mode_section(spec_folder, command, bounds),
     ))

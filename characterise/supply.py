@@ -46,6 +46,7 @@ def rejection_table(spec):
         "|---|---|---|---|---|---|---|",
     ]
     worst = {}
+    common = {}
     for corner in REJECTION_CORNERS:
         for name, label in FREQUENCIES:
             key = f"psrr_{name}_db"
@@ -53,10 +54,10 @@ def rejection_table(spec):
             values = samples(runs, corner, key, SAMPLES)
             mean, sigma = spread(values)
             worst[corner, name] = min(values)
-            common = figure(runs, corner, f"psrr_cm_{name}_db")
+            common[corner, name] = figure(runs, corner, f"psrr_cm_{name}_db")
             lines.append(
-                f"| {corner} | {label} | {nominal:.1f} | {mean:.1f} | {sigma:.1f} | {min(values):.1f} | {common:.1f} |")
-    return "\n".join(lines), worst
+                f"| {corner} | {label} | {nominal:.1f} | {mean:.1f} | {sigma:.1f} | {min(values):.1f} | {common[corner, name]:.1f} |")
+    return "\n".join(lines), worst, common
 
 
 def power_table(spec):
@@ -111,12 +112,11 @@ def block_tables(spec):
 
 
 def section(spec_folder, command):
-    rejection, worst = rejection_table(spec_folder)
+    rejection, worst, common_mode = rejection_table(spec_folder)
     power, nominal_mw, sigma_mw = power_table(spec_folder)
     blocks, lines, block_sum, block_mw, line_sum = block_tables(spec_folder)
-    power_mw = figure(bench_runs(spec_folder, "power"), "tt", "supply_mw")
     lowest = min(worst, key=worst.get)
-    common = figure(bench_runs(spec_folder, "psrr"), "tt", "psrr_cm_4mhz_db")
+    common = common_mode["tt", "4mhz"]
     if common < 0:
         common_text = f"Near the cutoff the output common mode moves more than the supply ({common:.1f} dB at 4 MHz at tt)"
     else:
@@ -169,5 +169,5 @@ count each line in the block that sinks it. The ladder and the wire loads draw n
 {lines}
 
 The blocks add up to {block_sum:.1f} uA, which the testbench reads as {block_mw:.4f} mW delivered by
-vdd. The power testbench reads {power_mw:.4f} mW at tt.
+vdd. The power testbench reads {nominal_mw:.4f} mW at tt.
 """

@@ -260,9 +260,7 @@ def group_delay(frequency, h, f):
     """-d(phase)/d(omega) at f, from the unwrapped phase of the sweep."""
     frequency, h = _sweep(frequency, h)
     f = _inside(f, frequency[0], frequency[-1], "frequency", "sweep")
-    phase = np.unwrap(np.angle(h))
-    delay = -np.gradient(phase, 2 * np.pi * frequency)
-    return float(np.interp(np.log10(f), np.log10(frequency), delay))
+    return float(np.interp(np.log10(f), np.log10(frequency), _delay(frequency, h)))
 
 
 def overshoot_pct(time, x, initial, final):
@@ -305,7 +303,7 @@ def delay_peak(frequency, h, f_low, f_high):
     frequency, h = _sweep(frequency, h)
     f_low = _inside(f_low, frequency[0], frequency[-1], "frequency", "sweep")
     f_high = _inside(f_high, frequency[0], frequency[-1], "frequency", "sweep")
-    delay = -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * frequency)
+    delay = _delay(frequency, h)
 
     inside = np.flatnonzero((frequency >= f_low) & (frequency <= f_high))
     if inside.size < 3:
@@ -331,6 +329,10 @@ def _sweep(frequency, y):
     if not np.all(np.diff(frequency) > 0) or frequency[0] <= 0:
         raise MeasurementError("sweep frequencies are not positive and increasing")
     return frequency, y
+
+
+def _delay(frequency, h):
+    return -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * frequency)
 
 
 def _record(time, x):
