@@ -259,6 +259,37 @@ def test_auxloop_takes_worst_loop_in_either_order(write_raw, capsys, order):
     assert "gain_margin_db" not in figures
 
 
+def test_auxloop_dc_gain_of_each_loop_and_group(write_raw, capsys):
+    loops = {"wellp1": poles(SWEEP, 8, 2e6, 40e6), "pwellp1": poles(SWEEP, 2, 5e6, 200e6),
+             "pwelln1": poles(SWEEP, 0.6, 5e6, 20e6, 30e6)}
+    plots = [operating_point()]
+    for name, gain in loops.items():
+        plots += loop_runs(name, gain)
+    raw = write_raw("auxloop.raw", plots)
+
+    argv = ["auxloop", "--raw", raw, *FLAGS, "--group", "nmos=pwellp1,pwelln1"]
+    for name in loops:
+        argv += ["--loop", name]
+    status, figures, err = run(argv, capsys)
+
+    assert status == 0, err
+    for name, gain in (("wellp1", 8), ("pwellp1", 2), ("pwelln1", 0.6)):
+        assert figures[f"{name}_dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+    assert figures["nmos_dc_gain_db"] == figures["pwelln1_dc_gain_db"]
+    assert "lowest DC loop gain of nmos: pwelln1" in err
+
+
+@pytest.mark.parametrize("group, message", [
+    ("nmos=pwellp1,pwelln9", "pwelln9 not among the --loop names"),
+    ("nmos", "expected GROUP=LOOP,LOOP"),
+])
+def test_auxloop_group_of_unknown_loops_refused(write_raw, capsys, group, message):
+    raw = write_raw("auxloop.raw", [operating_point(), *loop_runs("pwellp1", poles(SWEEP, 2, 5e6, 200e6))])
+    status, figures, err = run(["auxloop", "--raw", raw, "--loop", "pwellp1", *FLAGS, "--group", group], capsys)
+    assert status == 1 and figures == {}
+    assert message in err
+
+
 def test_loop_below_unity_is_left_out_of_the_worst(write_raw, capsys):
     plots = [operating_point(), *loop_runs("wellp1", poles(SWEEP, 8, 2e6, 40e6)),
              *loop_runs("pwellp1", poles(SWEEP, 0.6, 5e6, 20e6, 30e6))]

@@ -108,6 +108,8 @@ class LoopMargins:
     phase_crossing_hz: float | None
     # the loop gain is negative at DC
     open_loop_unstable: bool
+    # |T| at the lowest frequency of the sweep
+    dc_gain_db: float
 
 
 def loop_margins(frequency, loop_gain):
@@ -159,7 +161,7 @@ def loop_margins(frequency, loop_gain):
         if abs(g) < gain_margin:
             gain_margin, phase_crossing_hz = abs(g), float(f)
     return LoopMargins(float(phase_margin), unity_hz, float(gain_margin), phase_crossing_hz,
-                       open_loop_unstable)
+                       open_loop_unstable, float(magnitude[0]))
 
 
 def smallest(values: Mapping):

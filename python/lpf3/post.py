@@ -282,7 +282,14 @@ def loops(plots, options):
         figures["unity_mhz"] = margins[worst].unity_hz / 1e6
     print(f"worst loop: {worst}", file=sys.stderr)
 
+    for group in options.group or []:
+        group, members = _group(group, margins)
+        lowest, gain = measure.smallest({name: margins[name].dc_gain_db for name in members})
+        figures[f"{group}_dc_gain_db"] = gain
+        print(f"lowest DC loop gain of {group}: {lowest}", file=sys.stderr)
+
     for name, margin in margins.items():
+        figures[f"{name}_dc_gain_db"] = margin.dc_gain_db
         if margin.unity_hz is None:
             print(f"{name}: loop gain stays below 1, so the loop has no phase margin to judge", file=sys.stderr)
         else:
@@ -412,6 +419,8 @@ def parser():
         options = bench(name, f"worst phase and gain margin of the {help}, each broken by double injection")
         options.add_argument("--loop", action="append", required=True,
                              help="break name: its runs hold v(NAME_vdrive), v(NAME_vload) and i(NAME_iload)")
+        options.add_argument("--group", action="append",
+                             help="GROUP=LOOP,LOOP,...: print GROUP_dc_gain_db, the lowest DC loop gain of those loops")
         running(options)
     return top
 
@@ -457,6 +466,17 @@ def _check_running(plot, names, supply):
             raise measure.MeasurementError(
                 f"{name} is {value:.4g} V at the operating point, below {RUNNING_SHARE:g} of "
                 f"{supply} ({level:.4g} V), so the filter is not running")
+
+
+def _group(text, margins):
+    name, _, members = text.partition("=")
+    members = [member for member in members.split(",") if member]
+    if not name or not members:
+        raise UsageError(f"--group {text!r}: expected GROUP=LOOP,LOOP,...")
+    unknown = [member for member in members if member not in margins]
+    if unknown:
+        raise UsageError(f"--group {name}: {', '.join(unknown)} not among the --loop names")
+    return name, members
 
 
 def _loop_gain(plots, name):
