@@ -29,25 +29,25 @@ Each loop is judged by the phase followed up from 1 Hz, where the loop gain must
 
 ## Results
 
-Schematic at the five locked corners, from `signoff sim signoff/lpf3.toml cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0` and `signoff sim signoff/node1.toml cmfb --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, whose post line was run by hand on each corner's raw file. Every operating point converged directly.
+Schematic at the five locked corners, from `signoff sim signoff/lpf3.toml cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0` and `signoff sim signoff/node1.toml cmfb --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, whose post line was run by hand on each corner's raw file. Every operating point converged directly. The body-drive columns are from the two-stage aux_n, by `signoff sim signoff/lpf3.toml auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 3`; the common-mode columns are from before it, and the same command with `cmfb` instead of `auxloop` now gives 87.0 to 88.0 degrees.
 
 | Corner | Common mode, worst (loop) | Its gain margin | Its unity gain | Body drive, worst (loop) | Its gain margin | Its unity gain | Node 1 alone |
 |---|---|---|---|---|---|---|---|
-| tt | 88.3 deg (vsink2) | 36.7 dB | 1.38 MHz | 75.8 deg (wellp3) | 29.8 dB | 9.3 MHz | 89.1 deg |
-| ss | 88.5 deg (vsink2) | 39.6 dB | 0.95 MHz | 105.9 deg (pwellp1) | 35.6 dB | 15.3 MHz | 89.9 deg |
-| ff | 88.0 deg (vsink2) | 34.3 dB | 1.96 MHz | 67.0 deg (wellp3) | 26.8 dB | 15.0 MHz | 88.3 deg |
-| ss_hot | 88.4 deg (vsink2) | 37.9 dB | 1.15 MHz | 80.6 deg (wellp3) | 31.5 dB | 6.9 MHz | 89.2 deg |
-| ff_cold | 88.4 deg (vsink2) | 36.9 dB | 1.55 MHz | 73.0 deg (wellp3) | 28.5 dB | 12.4 MHz | 89.7 deg |
+| tt | 88.3 deg (vsink2) | 36.7 dB | 1.38 MHz | 70.6 deg (pwelln3) | 17.8 dB | 4.2 MHz | 89.1 deg |
+| ss | 88.5 deg (vsink2) | 39.6 dB | 0.95 MHz | 70.4 deg (pwelln3) | 20.4 dB | 2.7 MHz | 89.9 deg |
+| ff | 88.0 deg (vsink2) | 34.3 dB | 1.96 MHz | 67.1 deg (wellp3) | 28.1 dB | 15.0 MHz | 88.3 deg |
+| ss_hot | 88.4 deg (vsink2) | 37.9 dB | 1.15 MHz | 80.6 deg (welln3) | 32.9 dB | 6.9 MHz | 89.2 deg |
+| ff_cold | 88.4 deg (vsink2) | 36.9 dB | 1.55 MHz | 67.6 deg (pwelln3) | 17.4 dB | 6.2 MHz | 89.7 deg |
 
-The loop gain at 1 Hz and the unity-gain frequency of each kind of loop in node 1, from the same runs (nodes 2 and 3 differ by up to 1.6 dB):
+The loop gain at 1 Hz and the unity-gain frequency of each kind of loop in node 1, from the same runs (the NMOS columns from the auxloop run named above). Nodes 2 and 3 differ by up to 1.6 dB, except in the NMOS body drive at ss_hot, where their p-wells rest within 7 mV of vss, so the follower's current source is a resistor, and their loops have 25.1 and 26.1 dB (0.32 and 0.37 MHz); elsewhere they lie within 4.3 dB of node 1, above it at ff. nmos_dc_gain_db, the bodydrive_dc_gain row, is therefore 45.9 dB at tt, 43.9 at ss, 38.5 at ff, 25.1 at ss_hot and 45.9 at ff_cold. Every NMOS body-drive loop keeps at least 67.6 degrees of phase margin (pwelln3 at ff_cold) and 17.4 dB of gain margin.
 
 | Corner | Common mode, nodes 1 and 3 | Common mode, node 2 | PMOS body drive | PMOS unity gain | NMOS body drive | NMOS unity gain |
 |---|---|---|---|---|---|---|
-| tt | 29.2 dB | 52.2 dB, negative | 15.0 dB | 9.6 MHz | 1.8 dB | 18.2 MHz |
-| ss | 27.3 dB | 49.1 dB, negative | 6.0 dB | 4.1 MHz | 4.0 dB | 15.3 MHz |
-| ff | 30.4 dB | 54.6 dB, negative | 17.4 dB | 15.8 MHz | -3.9 dB | none |
-| ss_hot | 29.0 dB | 52.1 dB, negative | 12.9 dB | 7.0 MHz | 0.3 dB | 5.5 MHz |
-| ff_cold | 28.4 dB | 51.1 dB, negative | 16.1 dB | 12.9 MHz | 1.4 dB | 18.9 MHz |
+| tt | 29.2 dB | 52.2 dB, negative | 15.0 dB | 9.6 MHz | 45.9 dB | 4.2 MHz |
+| ss | 27.3 dB | 49.1 dB, negative | 6.0 dB | 4.1 MHz | 43.9 dB | 2.7 MHz |
+| ff | 30.4 dB | 54.6 dB, negative | 17.4 dB | 15.8 MHz | 38.5 dB | 5.5 MHz |
+| ss_hot | 29.0 dB | 52.1 dB, negative | 12.9 dB | 7.0 MHz | 36.4 dB | 1.1 MHz |
+| ff_cold | 28.4 dB | 51.1 dB, negative | 16.1 dB | 12.9 MHz | 45.9 dB | 6.3 MHz |
 
 Mismatch samples, the crossings and supply steps were not run on the loops.
 
@@ -69,4 +69,12 @@ With the fifteen 0 V break sources in place, the Sparse solver found the tt oper
 
 ### NMOS body drive below unity loop gain
 
-The aux_n loops have 1.8 dB of loop gain at tt and fall below unity at ff (-3.9 dB) and at ss_hot in nodes 2 and 3. The input pair's drains sit about 0.33 V from its tail, the amplifier gives about 10, and the lvt cascode's gmb/gm is about 0.16. These loops are stable, but they raise the NMOS cascodes' output resistance by a factor of 1.6 to 2.6 only. This is left open.
+The single-stage aux_n gave the NMOS body-drive loops 1.8 dB of DC loop gain at tt, 4.0 dB at ss, -3.9 dB at ff, 0.3 dB at ss_hot and 1.4 dB at ff_cold (node 1; nodes 2 and 3 fell below unity at ss_hot as well), from `signoff sim signoff/lpf3.toml auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 3`. They were stable but raised the NMOS cascodes' output resistance by a factor of 1.6 to 2.6 only. The loop gain is the amplifier's gain times the cascode's gmb/(gm + gmb), about 0.13 with the lvt cascode, times the follower's gain. The amplifier's output also set the follower's gate, one follower vgs over the p-well, while its input device sat one input vgs over the sink drain at 0.3 to 0.5 V. That left the input device 0.27 to 0.47 V of drain voltage (0.29 V against a saturation voltage of 0.26 V at ff) and an amplifier gain of 5 (ff) to 10 (tt).
+
+Longer devices in the single stage, tried by hand on the auxloop testbench netlist (not kept as a testbench), reached 12 to 14 dB at tt but only 5 to 9 dB at ff, where the output still sat 0.2 to 0.3 V under the tail, and 5 to 10 dB at ss_hot. At ss_hot the p-well rests about 0.04 V over vss in node 1 and lower in nodes 2 and 3, so the follower's current source is in triode and the follower passes only about half of the drive.
+
+aux_n is now two stages with Miller compensation. The first stage's output rests one mirror vgs over vss, independent of the p-well, so its input devices keep about 0.55 V of drain voltage at every corner. An nmos common-source second stage on a pmos source drives the follower, and a 4.5 x 4.5 um MIM from the first stage's output to the second's sets the dominant pole. The single stage had clamped the p-well by itself, since its output could not rise above its tail, one input vgs over the sink drain. The second stage's source could pull its output to vdd, so a narrow lvt pmos from that output to vss, with its gate on the sink drain, takes the stage's current once the output stands one vgs over the sink drain and keeps the same limit. The amplifier draws 2.0 uA in the first stage and 0.64 uA in the second at tt, against 3.0 uA in the single stage, whose 1.6 um tail carried half as much again as its nominal 2 uA; the follower's 0.75 uA is unchanged, so the supply power at tt falls from 1.1619 to 1.1582 mW (`signoff sim signoff/lpf3.toml power --corner tt --samples 0 --schematic -j 3` on both versions). The loop gains and margins are in the tables above.
+
+`signoff sim signoff/lpf3.toml bodybias startup wakeup powerdown ac thd noise cmfb power --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 3` keeps every locked row met, and against the same benches on the single-stage aux_n it moves the -3 dB frequency by at most 0.02% (3.0415 to 3.0410 MHz at ss_hot, 4.9270 to 4.9277 MHz at ff_cold), the largest forward body bias by at most 0.6 mV (116.2 mV at ff_cold), the wake-up time by at most 0.001 us, the noise by at most 0.7 uVrms and the THD by at most 0.01 dB. The rows that missed before (the stretch rows wakeup_fast at ss and ss_hot and noise at ss_hot, and the supply power at ff, where its row is not judged) miss by the same figures.
+
+With node1 extracted (`signoff sim signoff/lpf3.toml auxloop ac --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3`), node 1's second-stage output carries 23.1 fF of wiring, since it reaches the follower in the deep n-well row, the second stage, the clamp and the Miller capacitor. Its loop keeps 63.3 degrees at ff_cold (67.0 at tt, 69.0 at ff) with the same DC loop gain, and the -3 dB frequency is 3.0417 MHz at ss_hot and 4.9306 MHz at ff_cold.
