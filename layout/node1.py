@@ -425,18 +425,22 @@ def floorplan(devices):
         tap("vss", "p"),
         mos("xbnp.x3", "xbnn.x3"),
         mos("xbnp.x4", "xbnn.x4"),
+        mos("xbnp.x5", "xbnn.x5"),
         mos("xbnp.xi", "xbnn.xi"),
         mos("xbnp.xh", "xbnn.xh"),
         mos("xbnp.xhy", "xbnn.xhy"),
         tap("vss", "p")]))
 
-    # pmos cascodes, each in its own n-well, and the pmos of the p-well drivers
+    # pmos cascodes, each in its own n-well, and the pmos of the p-well drivers; the lvt clamp
+    # beside the lvt pair saves a threshold-implant spacing
     rows.append(Row("cascodes", "p", None, [
         mos("xfold.xcp", "xfold.xcn", well=cascode_well),
         tap(("wellp", "welln"), "n", cascode_well),
         tap("vdd", "n", vdd_well),
         pair("xbnp.x1", "xbnp.x2", "xbnn.x1", "xbnn.x2", well=vdd_well),
+        mos("xbnp.xc", "xbnn.xc", well=vdd_well),
         mos("xbnp.xt", "xbnn.xt", well=vdd_well),
+        mos("xbnp.x6", "xbnn.x6", well=vdd_well),
         tap("vdd", "n", vdd_well)]))
 
     # cmfb and n-well driver nmos
@@ -510,7 +514,7 @@ def floorplan(devices):
     # capacitors over the rows, each pair anchored to one row
     capacitors = []
     for left, right, row in (("xfold.xcwp", "xfold.xcwn", "sinks"), ("xfold.xcvp", "xfold.xcvn", "fold sources"),
-                             ("xap.xcx", "xan.xcx", "cmfb")):
+                             ("xap.xcx", "xan.xcx", "cmfb"), ("xbnp.xcc", "xbnn.xcc", "cascodes")):
         pair_of = [plan.take(left)[0], plan.take(right)[0]]
         if any(d.model != "cap_mim_m3_1" for d in pair_of):
             fail(f"{left} and {right} are not cap_mim_m3_1")
@@ -651,19 +655,20 @@ def build(output):
         channels.setdefault(group.right, set()).add(2 * len(rows))
 
     # capacitor columns, fixed before the other trunks
-    # Each bottom-plate tab lands on its supply trunk and each top-plate pad on the trunk of its
-    # top net. A new supply takes a column two steps further out, so its trunk clears the others.
+    # Each bottom-plate tab lands on the trunk of its bottom net, a supply or, for a Miller
+    # capacitor, the mirrored pair of its output nets, and each top-plate pad on the trunk of its
+    # top net. A new bottom net takes a column two steps further out, so its trunk clears the others.
     cap_sites = []
     forced = {}
     for (left, right), row_name in capacitors:
         r = [row.name for row in rows].index(row_name)
-        supply = left.nets[1]
-        if supply != right.nets[1]:
-            fail(f"{left.name} and {right.name} have different bottom plates")
+        supply = right.nets[1]
+        if left.nets[1] != supply and partner(left.nets[1]) != supply:
+            fail(f"{left.name} and {right.name} have bottom plates that are neither one net nor a mirrored pair")
         tab = forced.get(supply, (2 + 2 * len({site[5] for site in cap_sites})) * COLUMN + COLUMN / 2)
         pad_column = math.ceil((tab + 0.9 + left.w + 2.0 - COLUMN / 2) / COLUMN)
         pad = pad_column * COLUMN + COLUMN / 2
-        for net, x in ((supply, tab), (left.nets[0], pad), (right.nets[0], pad)):
+        for net, x in ((left.nets[1], tab), (supply, tab), (left.nets[0], pad), (right.nets[0], pad)):
             if forced.get(net, x) != x:
                 fail(f"{left.name} needs a second trunk column for {net}")
             channels.setdefault(net, set()).add(2 * r + 0.5)

@@ -13,8 +13,8 @@ Rows are listed from the bottom. Side items are given from the axis outwards. A 
 | Row | Contents |
 |---|---|
 | deep n-well | xnp and xnn, each in its own p-well (pwellp, pwelln), then the aux_n followers in theirs (pwellp_drive, pwelln_drive). Each p-well has its own tap. The n-well ring and the strips between the p-wells are tied to vdd. |
-| sinks | sinks xsp and xsn, pull-downs xpdp and xpdn, then the aux_n nmos (x3, x4, xi, xh, xhy) |
-| cascodes | xcp and xcn beside the axis, each in its own n-well with its own tap, then the aux_n input pair and tail |
+| sinks | sinks xsp and xsn, pull-downs xpdp and xpdn, then the aux_n nmos (mirror x3 and x4, second stage x5, xi, xh, xhy) |
+| cascodes | xcp and xcn beside the axis, each in its own n-well with its own tap, then the aux_n input pair, its clamp xc (lvt beside the lvt pair, which saves a threshold-implant spacing), its tail and its second-stage source x6 |
 | cmfb | xd on the axis, xpd facing xshn, the cmfb pairs and tails, then the aux_p input pair and tail |
 | loads | xm on the axis, xls facing xlr, the aux_p mirror, holds and follower source, then the aux_p follower in its own n-well |
 | fold sources | xshp on the axis, xbp and xbn, then the fold sources of xin, xterm and xgyr in that order |
@@ -22,7 +22,7 @@ Rows are listed from the bottom. Side items are given from the axis outwards. A 
 | xterm pair | the two input fingers beside the axis, xb on the left and xa on the right |
 | xgyr pair | the same for xgyr |
 | xgyr tails | xgyr's two tails in one strip on the axis |
-| capacitors | xcwp and xcwn over the sinks row, xcx of each aux_p over the cmfb row, xcvp and xcvn over the fold-source row, on metal 3 and 4 |
+| capacitors | xcwp and xcwn over the sinks row, xcc of each aux_n over the cascodes row, xcx of each aux_p over the cmfb row, xcvp and xcvn over the fold-source row, on metal 3 and 4 |
 | resistor group | the degeneration strips of xin, xterm and xgyr, in that order from the bottom, above the top row; drawn only when the pairs have them |
 | guard ring | p-tap, local interconnect and metal 1 on vss around the block |
 
@@ -82,7 +82,7 @@ Sizes are w/l in um, as the cells in `cells/` stand.
 | fold sources of the pairs | 8/1 (8.16/1 in pair_in) |
 | branch sources, sinks | 8/1 |
 | cascodes | pmos 8/0.5, nmos 4/0.5 |
-| MIM | four 7 x 7 um well capacitors, two 4.5 x 4.5 um on the aux_p x nodes |
+| MIM | four 7 x 7 um well capacitors, two 4.5 x 4.5 um on the aux_p x nodes, two 4.5 x 4.5 um Miller capacitors in aux_n |
 
 ## Results
 
@@ -92,9 +92,9 @@ The block was built with `make layout` and checked with `signoff run signoff/nod
 |---|---|
 | DRC, the kit's KLayout deck with FEOL, BEOL and off-grid rules, one thread | no violation |
 | DRC, Magic's full rules | no violation |
-| LVS | 93 devices and 28 ports match |
-| area (figure node1.area_um2) | 4804.7 um2, 41.84 x 114.84 um |
-| wiring capacitance, capacitance only (figure node1.wiring_fF) | 620.8 fF |
+| LVS | 116 devices and 28 ports match |
+| area (figure node1.area_um2) | 4846.5 um2, 41.84 x 115.84 um |
+| wiring capacitance, capacitance only (figure node1.wiring_fF) | 686.4 fF |
 | planted fault, merged cascode n-wells (tests/faults/merged_nwells.patch) | caught by LVS: the ports wellp and welln are shorted |
 
 `make picture` redraws `doc/node1_layout.png` from this build. It shows the rows of the floorplan above, with the resistor group at the top.
@@ -113,26 +113,26 @@ Wiring loads on the main nets are the sums of the wiring capacitors on each net 
 
 | Net | Wiring load |
 |---|---|
-| v1p, v1n | 29.2 fF, 28.3 fF |
-| foldp, foldn | 24.8 fF, 25.8 fF |
-| vsink_drive, vsink | 23.0 fF, 7.1 fF |
-| xcm.sum, xcm.ref | 10.7 fF, 13.3 fF |
-| xap.x, xbnp.y | 8.9 fF, 11.9 fF |
-| xin tails (tailb, taila) | 23.1 fF, 24.0 fF |
+| v1p, v1n | 29.5 fF, 28.6 fF |
+| foldp, foldn | 24.9 fF, 25.8 fF |
+| vsink_drive, vsink | 25.8 fF, 10.0 fF |
+| xcm.sum, xcm.ref | 10.7 fF, 13.2 fF |
+| xap.x, xbnp.y, xbnp.d2 | 9.8 fF, 23.1 fF, 12.6 fF |
+| xin tails (tailb, taila) | 23.2 fF, 24.0 fF |
 | xterm tails (tailb, taila) | 13.5 fF, 13.4 fF |
 | xgyr tails (tailb, taila) | 7.7 fF, 7.7 fF |
 
-The xin tails carry the most wiring because each of their nets has fingers in both halves of the widest pair row. The two differ by 0.9 fF, since those rows hold fingers of both sides in each half and their metal is not a mirror image.
+The xin tails carry the most wiring because each of their nets has fingers in both halves of the widest pair row. xbnp.y, the output of aux_n's second stage, comes next, because it reaches the follower in the deep n-well row, the second stage in the sinks row, the clamp and the source in the cascodes row, and the Miller capacitor. The two differ by 0.9 fF, since those rows hold fingers of both sides in each half and their metal is not a mirror image.
 
 The common-mode loop row holds on the extracted node1 in the same run, with node 2's pair in the testbench as a schematic.
 
 | Corner | Phase margin | Unity gain | Gain margin |
 |---|---|---|---|
-| tt | 87.4 deg | 3.29 MHz | 30.7 dB |
-| ss | 88.2 deg | 2.33 MHz | 32.0 dB |
-| ff | 86.3 deg | 4.59 MHz | 29.2 dB |
-| ss_hot | 87.4 deg | 2.79 MHz | 30.7 dB |
-| ff_cold | 88.2 deg | 3.45 MHz | 32.4 dB |
+| tt | 87.5 deg | 3.35 MHz | 28.9 dB |
+| ss | 88.3 deg | 2.37 MHz | 29.8 dB |
+| ff | 86.4 deg | 4.70 MHz | 27.5 dB |
+| ss_hot | 87.1 deg | 2.82 MHz | 28.8 dB |
+| ff_cold | 88.5 deg | 3.50 MHz | 30.5 dB |
 
 The schematic gives 88.4 deg and 3.34 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic -j 1 --out build/layout_a`).
 
