@@ -26,10 +26,11 @@ xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * nmos replica in its own p-well at 3/4 of the cascode width, so the cascodes rest reverse biased
 xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diode load, so only the sink sets the replica current
+* sink and its diode sized as the fold-stage sinks
 xrnd rnd rnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdsr vsr vsr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdsr vsr vsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * p-well to deep n-well junction as a capacitor estimate; the kit's pw2dn diode carries a
 * picohm series resistance in the combined models, which upsets ngspice
 cdwr vrefn vdd 10f

@@ -13,9 +13,9 @@ xtb tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.67 l=1 ad=0.77 as=0.77 pd=
 xls sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlr ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sensed current into the sink diode, sinks at 3 x this
+* sensed current into the sink diode, sinks at 3 x this (same l as the sinks)
 xm vsink sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
+xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=2 ad=0.39 as=0.39 pd=3.24 ps=3.24
 
 xpd vsink run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cmfb

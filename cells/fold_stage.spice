@@ -13,8 +13,9 @@ xnp outp vcn sinkp pwellp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 xnn outn vcn sinkn pwelln sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sinks, driven by the common-mode loop
-xsp sinkp vsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn sinkn vsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* At 8/1 the sinks gave half of the input-referred noise. A w/l of 2 halves their gm.
+xsp sinkp vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn sinkn vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 0.1 pF to vss outweighs the deep n-well coupling, so a fast supply ramp cannot lift
 * the p-wells before their holds conduct

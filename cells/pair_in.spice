@@ -6,18 +6,18 @@ xb1 foldp inn tailb vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 p
 xb2 foldp inn tailb vss sky130_fd_pr__nfet_01v8_lvt w=2.04 l=1 ad=0.59 as=0.59 pd=4.66 ps=4.66
 
 * two strips of 1/2.04 of the unit pair's conductance each, heads included
-xrd1 taila tailb vss sky130_fd_pr__res_high_po_0p35 l=3.46
-xrd2 taila tailb vss sky130_fd_pr__res_high_po_0p35 l=3.46
+xrd1 taila tailb vss sky130_fd_pr__res_high_po_0p35 l=5.38
+xrd2 taila tailb vss sky130_fd_pr__res_high_po_0p35 l=5.38
 
-* tails, 2 x 10.2 uA a side
-xta1 taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xta2 taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xtb1 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xtb2 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
+* tails, 2.04 x 1.25 tail units a side
+xta1 taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xta2 taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xtb1 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xtb2 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
 
-* fold sources, 2 x 10.2 uA a side
-xsp1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xsp2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xsn1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
-xsn2 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.16 l=1 ad=2.37 as=2.37 pd=16.9 ps=16.9
+* fold sources, the same current
+xsp1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xsp2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xsn1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xsn2 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
 .ends pair_in

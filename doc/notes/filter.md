@@ -49,3 +49,29 @@ THD at ss (1.62 V, -40 C) was -43.9 dB, nearly all third harmonic. The harmonics
 The buffer adds nothing, and the output common mode of 0.255 V at ss is not the cause. A single undegenerated unit pair, swept in DC at the running bias, gives -45.5 dB for a 50 mV differential amplitude at ss and -53.0 dB at tt. The constant-gm bias holds gm while the current falls at -40 C, so gm/I rises from about 9 to 13.7 per volt and the pair moves toward weak inversion.
 
 Each side of every input pair now has its own tail, and a res_high_po strip of the bias resistor's own size (0.35 by 3.55 um, two of 3.46 um in pair_in) joins the two tails. No DC current flows in it, so the tails keep their headroom, and it shares the bias resistor's poly CD and head share, so the degenerated transconductance still follows 1/R over the corners. The transconductance of a pair falls by about a quarter, and the ladder MIM was set again for it (see the cutoff failure above). A longer strip at 1.41 um width spread the cutoff over the corners by 1.2% more, and four long 0.35 um strips by 0.8% more, because their heads, which carry no temperature coefficient, were a smaller share. The thd row now reads -49.6 dB at ss (run of the whole bench set at the five corners with node1 extracted). The price is input-referred noise: the noise row (a stretch row) rose to 268 uVrms at ss_hot against 250 uVrms.
+
+## Second harmonic on a DC level
+
+With the pilot tone (100 mVpp differential) on a 100 mV differential level, the THD was -27.2 dB at ss, -35.3 dB at ff_cold, -39.6 dB at tt, -41.2 dB at ss_hot and -49.0 dB at ff, nearly all second harmonic. The pairs' cubic term, mixed by the level, gives it. Every node carries the level and the tone, about 150 mV peak, and at ss that asks 5.1 uA of each side of a unit pair whose tail is 6.2 uA. The constant-gm bias holds gm over the corners while the current falls with the mobility and the resistor, so the linear range I/Gm is least at -40 C with resistors high. The cold corners are the worst, and ss_hot, at the same Gm, is 12 dB better than ss.
+
+The pair_transfer testbench (`signoff sim crossings/lpf3.toml pair_transfer --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`) ramps one pair at the running bias about the node common mode and computes the harmonics of the tone on the level from its transfer curve. A single unit pair gives nearly the whole filter's figure at ss (-27.3 dB). Its variants are the attempts below.
+
+| Variant | Gm at ss | Second harmonic at ss | at ff_cold | at tt |
+|---|---|---|---|---|
+| former unit pair, 8/1 tails, 3.55 um strip | 68.3 uS | -27.3 dB | -29.9 dB | -35.6 dB |
+| input common mode 0.1 V higher | 69.9 uS | -27.4 dB | -30.1 dB | -35.7 dB |
+| tails of twice the width on their own line | 67.9 uS | -27.1 dB | -29.8 dB | -35.5 dB |
+| pair 16/1 with a 12 um strip, same current | 68.8 uS | -28.9 dB | -31.1 dB | -36.2 dB |
+| tails 10/1 (1.25 units), 5.5 um strip, as drawn now | 69.8 uS | -32.7 dB | -35.3 dB | -41.2 dB |
+| tails 12/1 (1.5 units), 7 um strip | 70.4 uS | -37.1 dB | -39.8 dB | -45.6 dB |
+| tails 16/1 (2 units), 10 um strip | 69.5 uS | -43.6 dB | -46.3 dB | -52.1 dB |
+
+The first two attempts show that the tails' headroom is not the limit. At ss the tails sit at 0.154 V, and neither 0.1 V more of common mode nor tails of half the saturation voltage move the harmonic. The third, a pair eight times as wide and nearer weak inversion with a strip long enough to hold Gm, gains only 1.6 dB, because at ss the signal takes 82% of the tail current and no degeneration extends a class A pair beyond its tail. Only the current per unit of Gm helps, about 5.4 dB for a quarter more and 16 dB for twice the current.
+
+The pairs now run 1.25 tail units a side (tails and fold sources 10/1, 10.2/1 in pair_in) with a 5.5 um strip (two of 5.38 um in pair_in), which holds Gm within 2% at every corner. In the filter that gives -33.5 dB at ss, -41.8 dB at ff_cold, -45.6 dB at tt, -47.1 dB at ss_hot and -54.8 dB at ff (`signoff sim signoff/lpf3.toml thd_level ac noise power --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, with the sinks below). The supply power at tt rose from 1.162 to 1.229 mW. Raising the current only in nodes 2 and 3 gave -31.7 dB at ss (`signoff sim signoff/lpf3.toml thd_level --corner ss --samples 0 --schematic` on a copy), so node 1 counts as much. Reaching -40 dB at ss needs about 1.6 tail units, some 60 uA more at tt than now, which the supply budget does not hold. The row stays open at ss.
+
+The larger current also widens the cutoff spread, because a pair with a smaller share of its own 1/gm follows the bias resistor's tracking less closely. The ratio of the ff_cold to the ss_hot cutoff rose from 1.62 to 1.64 of the window's 1.67. The heads' share of the strip is not the cause: three 3.55 um strips in place of one 5.5 um strip gave the same transconductance ratio over the corners in the pair_transfer testbench.
+
+## Fold sinks and the noise
+
+The shares of the input-referred noise from 1 kHz to 4 MHz at ss_hot, read from the per-device spectra of the noise testbench, were 48% for the fold-stage sinks, 17% for the pairs' fold sources, 20% for the pair devices and 7% for the branch sources. The sinks carry the 10 uA branch current at 8/1, so their gm was high for their current. They are now 4/2 with the CMFB diode (1.33/2) and the bias_cascode replica sink and its diode at the same length. The CMFB mirror ratio stays three. This cut the noise at ss_hot from 268 to 236 uVrms with the former pairs and to 246 uVrms with the present ones (runs above). The common-mode loops keep more than 85 degrees of phase margin at every corner (`signoff sim signoff/lpf3.toml thd wakeup powerdown bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, where every other locked row held too). At the operating point with a 100 mV differential input, the sink drains sit 0.17 V above the saturation voltage at ss (0.285 against 0.117 V) and at least 0.16 V above it at the other corners.
