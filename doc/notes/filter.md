@@ -68,7 +68,7 @@ The pair_transfer testbench (`signoff sim crossings/lpf3.toml pair_transfer --co
 
 The first two attempts show that the tails' headroom is not the limit. At ss the tails sit at 0.154 V, and neither 0.1 V more of common mode nor tails of half the saturation voltage move the harmonic. The third, a pair eight times as wide and nearer weak inversion with a strip long enough to hold Gm, gains only 1.6 dB, because at ss the signal takes 82% of the tail current and no degeneration extends a class A pair beyond its tail. Only the current per unit of Gm helps, about 5.4 dB for a quarter more and 16 dB for twice the current.
 
-The pairs now run 1.25 tail units a side (tails and fold sources 10/1, 10.2/1 in pair_in) with a 5.5 um strip (two of 5.38 um in pair_in), which holds Gm within 2% at every corner. In the filter that gives -33.5 dB at ss, -41.8 dB at ff_cold, -45.6 dB at tt, -47.1 dB at ss_hot and -54.8 dB at ff (`signoff sim signoff/lpf3.toml thd_level ac noise power --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, with the sinks below). The supply power at tt rose from 1.162 to 1.229 mW. Raising the current only in nodes 2 and 3 gave -31.7 dB at ss (`signoff sim signoff/lpf3.toml thd_level --corner ss --samples 0 --schematic` on a copy), so node 1 counts as much. Reaching -40 dB at ss needs about 1.6 tail units, some 60 uA more at tt than now, which the supply budget does not hold. The row stays open at ss.
+The pairs now run 1.25 tail units a side (tails and fold sources 10/1, 10.2/1 in pair_in) with a 5.5 um strip (two of 5.38 um in pair_in), which holds Gm within 2% at every corner. In the filter that gives -33.5 dB at ss, -41.8 dB at ff_cold, -45.6 dB at tt, -47.1 dB at ss_hot and -54.8 dB at ff (`signoff sim signoff/lpf3.toml thd_level ac noise power --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, with the sinks below). The supply power at tt rose from 1.162 to 1.229 mW. Raising the current only in nodes 2 and 3 gave -31.7 dB at ss (`signoff sim signoff/lpf3.toml thd_level --corner ss --samples 0 --schematic` on a copy), so node 1 counts as much. In the filter, 1.5 tail units (12/1 tails and sources, a 7 um strip) gave -38.4 dB at ss, but 1.297 mW at tt, 256 uVrms of noise at ss_hot and a ratio of 1.654 between the ff_cold and ss_hot cutoffs against the window's 1.667 (the same command at ss, tt, ss_hot and ff_cold). Reaching -40 dB at ss needs about 1.6 tail units, which neither the supply budget, the noise row nor the cutoff window holds. The row stays open at ss.
 
 The larger current also widens the cutoff spread, because a pair with a smaller share of its own 1/gm follows the bias resistor's tracking less closely. The ratio of the ff_cold to the ss_hot cutoff rose from 1.62 to 1.64 of the window's 1.67. The heads' share of the strip is not the cause: three 3.55 um strips in place of one 5.5 um strip gave the same transconductance ratio over the corners in the pair_transfer testbench.
 

@@ -77,10 +77,11 @@ Sizes are w/l in um, as the cells in `cells/` stand.
 | Devices | Size |
 |---|---|
 | input devices | 2/1 a side (pair), 2 x 2.04/1 a side (pair_in) |
-| tails | 8/1 a side (pair), 2 x 8.16/1 a side (pair_in) |
-| degeneration strips | 1 x 0.35/3.55 (pair), 2 x 0.35/3.46 (pair_in) |
-| fold sources of the pairs | 8/1 (8.16/1 in pair_in) |
-| branch sources, sinks | 8/1 |
+| tails | 10/1 a side (pair), 2 x 10.2/1 a side (pair_in) |
+| degeneration strips | 1 x 0.35/5.5 (pair), 2 x 0.35/5.38 (pair_in) |
+| fold sources of the pairs | 10/1 (10.2/1 in pair_in) |
+| branch sources | 8/1 |
+| sinks | 4/2 |
 | cascodes | pmos 8/0.5, nmos 4/0.5 |
 | MIM | four 7 x 7 um well capacitors, two 4.5 x 4.5 um on the aux_p x nodes |
 
