@@ -24,8 +24,9 @@ xrpd rpd rpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * nmos cascode gate, long diode puts the sink drain near 0.3 V
 xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nmos replica in its own p-well at 3/4 of the cascode width, so the cascodes rest reverse biased
-xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nmos replica in its own p-well at 7/8 of the cascode width, so the cascodes rest near zero
+* body bias; at 3/4 the p-wells of nodes 2 and 3 sat on vss at ss_hot
+xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diode load, so only the sink sets the replica current
 * sink and its diode sized as the fold-stage sinks

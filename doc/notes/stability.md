@@ -78,3 +78,7 @@ aux_n is now two stages with Miller compensation. The first stage's output rests
 `signoff sim signoff/lpf3.toml bodybias startup wakeup powerdown ac thd noise cmfb power --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 3` keeps every locked row met, and against the same benches on the single-stage aux_n it moves the -3 dB frequency by at most 0.02% (3.0415 to 3.0410 MHz at ss_hot, 4.9270 to 4.9277 MHz at ff_cold), the largest forward body bias by at most 0.6 mV (116.2 mV at ff_cold), the wake-up time by at most 0.001 us, the noise by at most 0.7 uVrms and the THD by at most 0.01 dB. The rows that missed before (the stretch rows wakeup_fast at ss and ss_hot and noise at ss_hot, and the supply power at ff, where its row is not judged) miss by the same figures.
 
 With node1 extracted (`signoff sim signoff/lpf3.toml auxloop ac --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3`), node 1's second-stage output carries 23.1 fF of wiring, since it reaches the follower in the deep n-well row, the second stage, the clamp and the Miller capacitor. Its loop keeps 63.3 degrees at ff_cold (67.0 at tt, 69.0 at ff) with the same DC loop gain, and the -3 dB frequency is 3.0417 MHz at ss_hot and 4.9306 MHz at ff_cold.
+
+### NMOS body drive on the floor at ss_hot
+
+With the fold sinks at 4/2, the two-stage aux_n kept only 11.0 dB of DC loop gain at ss_hot (`signoff sim signoff/lpf3.toml thd wakeup powerdown bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3`). The p-wells of nodes 2 and 3 rested on vss there, because the replica cascode at 3/4 of the real cascode's width asked for more reverse body bias than the 0.4 V between the sink drain and vss. The follower's current source was then in triode. At 7/8 of the width the p-wells rest at 0.09 to 0.11 V at ss_hot and ss and at most 7 mV above their sources at ff (operating point with a 100 mV differential input). The loops then hold 26.6 dB at ff, 43.0 dB at ss_hot and more elsewhere, with at least 66.9 degrees of phase margin, and the largest forward body bias stays 117.6 mV (`signoff sim signoff/lpf3.toml auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`).
