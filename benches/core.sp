@@ -16,11 +16,12 @@ xtail0a tail0 tail0 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 xtail0b tail0 tail0 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail0c tail0 tail0 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtail0d tail0 tail0 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* a pair device at one unit of tail current, the gm that the filter sees
-vpair0 icn0 pair0 0
+* a pair device at one unit of tail current, the gm that the filter sees, on ibias4
+* (ibias2 carries half a unit)
+vpair0 icm0 pair0 0
 xpair0 pair0 pair0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload0b icn0 icn0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload0c isr0 isr0 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload0d icm0 icm0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload0e ibuf0 ibuf0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wire load estimate of the tail line in the filter
 cwire_tail0 tail0 0 50f

@@ -1,6 +1,6 @@
 * bias lines of the transconductors, from core unit currents and replica branches
 .subckt bias_cascode vdd vss vbn vcn vsr vcm vbp vcp vrefp vrefn ready ready_b release release_b
-* core currents enter at vbn (four units), vcn, vsr and vcm
+* core currents enter at vbn (four units), vcn (half a unit), vsr and vcm (one unit each)
 
 * tail line, four tail units on four core units
 xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -8,21 +8,25 @@ xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xdn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdn4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* source line, one source unit
+* source line, one source unit; kept whole, because every fold source copies it and its
+* two devices carry about a quarter of the supply power's mismatch variance
 xmbp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos cascode gate, long diode puts the fold node near vdd - 0.3 V
-xmcp vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half a tail unit is enough for a gate line. A 2/2 diode on it sat 21 to 33 mV above the
+* former 4/2 diode on a full unit (the narrow pfet is stronger), a 4/4 diode within 11 mV.
+xmcp vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos replica at 3/4 of the cascode width, so the real cascodes rest slightly reverse biased
 xrps vrefp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpc rpd vcp vrefp vrefp sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrpd rpd rpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* nmos cascode gate, long diode puts the sink drain near 0.3 V
-xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nmos cascode gate, long diode puts the sink drain near 0.3 V; on half a unit the diode is
+* twice as long (a 0.5/2 diode moved vcn by up to 27 mV over the corners, this one 7 mV)
+xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nmos replica in its own p-well at 3/4 of the cascode width, so the cascodes rest reverse biased
 xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

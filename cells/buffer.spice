@@ -19,18 +19,18 @@ cwell_n outn vdd 44f
 * bias reference
 * lvt pass keeps the ibias pin close to the reference gate at ss
 xpass ibias run bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* one unit, low vdsat for sink headroom at ss and -40 C
-xreference bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half a unit on twice the sinks' length, so each sink carries about one unit; long like
+* the sinks, whose vdsat (0.22 V at ss and 85 C) still leaves 0.13 V of margin
+xreference bias bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sinks, four units per side
-xsink_p1 outp bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_p2 outp bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_p3 outp bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_p4 outp bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n1 outn bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n2 outn bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n3 outn bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_n4 outn bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sinks, two units per side (about 20 uA at tt): follower gm of 0.39 mS against gds 4.7 uS,
+* gain -0.14 dB and the pole near 58 MHz. Four units cost 41 uA more and pull a sampling
+* capacitor precharged high down faster. 8/4 rather than the 4/1 unit, because two 4/1 sinks
+* a side raised the filter's noise by 1 to 1.7 % (flicker noise over the lower follower gm).
+xsink_p1 outp bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_p2 outp bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_n1 outn bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink_n2 outn bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down pulls, small because they only move the load charge and leakage
 xclamp_bias bias run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
