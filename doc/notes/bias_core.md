@@ -10,7 +10,8 @@ The bias core is a constant-gm beta multiplier on `sky130_fd_pr__res_high_po_0p3
 | bias_core | run, run_b | in | high (and low) to run, from control |
 | bias_core | nbias | out | gate line of M1, a W=2 L=1 nfet_01v8_lvt on vss with its gate here carries one unit |
 | bias_core | ibias1, ibias5 | out | two units each, both into the tail line of bias_cascode |
-| bias_core | ibias2, ibias3, ibias4, ibias6 | out | one unit each, sourced from a cascoded pmos copy into a diode load |
+| bias_core | ibias3, ibias4 | out | one unit each, sourced from a cascoded pmos copy into a diode load |
+| bias_core | ibias2, ibias6 | out | half a unit each, from a half-unit copy, for the nmos cascode gate and the buffer's reference |
 | bias_core | ready, ready_b | out | full CMOS, ready high when the core current is above about 60 % of its running value and run is high |
 | control | vdd, vss | supply | same supply as the core |
 | control | en, pd | in | firmware enable and power-down, pd overrides en |
@@ -34,8 +35,8 @@ The core is five unit beta multipliers in parallel. M1 is five pair units on `nb
 | xr1a to xr10d | res_high_po_0p35 | 0.35 x 3.55 each | R, 1.80 kohm at tt |
 | xm2_casc | nfet_01v8_lvt | 20/0.5 | cascode on the M2 drain |
 | xp1a to xp1e, xp2a to xp2e | pfet_01v8 | 16/4 | mirror branches, five units each |
-| xpo1a, xpo1b, xpo5a, xpo5b, xpo2, xpo3, xpo4, xpo6 | pfet_01v8 | 16/4 | output copies |
-| xp3, xpr | pfet_01v8 | 8/4 | half-unit copies for ncasc and the ready detector |
+| xpo1a, xpo1b, xpo5a, xpo5b, xpo3, xpo4 | pfet_01v8 | 16/4 | output copies |
+| xp3, xpr, xpo2, xpo6 | pfet_01v8 | 8/4 | half-unit copies for ncasc, the ready detector, vcn and the buffer |
 | `_casc` devices | pfet_01v8 | 16/1 a unit | cascodes of the unit's width at a quarter of its length |
 | xfollow | nfet_01v8_lvt | 16/0.5 | follower from branch2 into pgate |
 | xfollow_load1, xfollow_load2 | nfet_01v8_lvt | 2/1 | two units of follower current |
@@ -69,15 +70,15 @@ A half-unit pmos copy is compared on `ready_sense` with a replica of two M2 unit
 
 ## Measured figures
 
-All figures below come from `signoff sim crossings/lpf3.toml core --corner tt,ss,ff,ss_hot,ff_cold -j 3` (schematic, `benches/core.sp`). The running current is the operating-point current into the four-unit tail diode load, per unit, taken with a `.nodeset` that forces conduction and checked to conduct. R is the resistor voltage over the M2 current. gm R is the sum of the five M1 gms times R, and the pair figure is the gm of one pair device on a unit copy times the resistance that one unit core sees.
+All figures below come from `signoff sim crossings/lpf3.toml core --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 3` (`benches/core.sp`), run on the cells with the half-unit copies on ibias2 and ibias6 (see Supply power). The testbench's pair device sits on ibias4, a whole unit. The running current is the operating-point current into the four-unit tail diode load, per unit, taken with a `.nodeset` that forces conduction and checked to conduct. R is the resistor voltage over the M2 current. gm R is the sum of the five M1 gms times R, and the pair figure is the gm of one pair device on a unit copy times the resistance that one unit core sees.
 
 | corner | unit current (uA) | gm of M1 (uS) | R (kohm) | gm R | pair gm R | core supply (uA) | mirror drop (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 10.42 | 482.3 | 1.798 | 0.8673 | 0.8674 | 227 | 0.348 |
-| ss | 7.01 | 449.9 | 1.933 | 0.8695 | 0.8698 | 152 | 0.228 |
-| ff | 14.93 | 523.5 | 1.635 | 0.8558 | 0.8558 | 326 | 0.463 |
-| ss_hot | 10.67 | 426.9 | 2.036 | 0.8690 | 0.8692 | 230 | 0.334 |
-| ff_cold | 9.57 | 556.0 | 1.552 | 0.8629 | 0.8631 | 209 | 0.291 |
+| tt | 10.42 | 482.3 | 1.798 | 0.8673 | 0.8674 | 217 | 0.348 |
+| ss | 7.01 | 449.9 | 1.933 | 0.8695 | 0.8698 | 145 | 0.228 |
+| ff | 14.93 | 523.5 | 1.635 | 0.8558 | 0.8558 | 312 | 0.463 |
+| ss_hot | 10.67 | 426.9 | 2.036 | 0.8690 | 0.8692 | 219 | 0.334 |
+| ff_cold | 9.57 | 556.0 | 1.552 | 0.8629 | 0.8631 | 200 | 0.291 |
 
 gm R stays within 1.6 % over the five corners, as in the first circuit, so the cutoff tracks 1/(RC).
 
@@ -85,11 +86,11 @@ At tt the gm of M1 is 482.2 uS at 1.62 V, 482.3 uS at 1.80 V and 482.5 uS at 1.9
 
 | corner | diode loop gain (dB) | crossover (MHz) | phase margin (deg) | beta loop gain at dc | nbias impedance peaking |
 | --- | --- | --- | --- | --- | --- |
-| tt | 65.5 | 3.71 | 59.8 | 0.627 | 1.001 |
-| ss | 64.9 | 3.19 | 54.7 | 0.605 | 1.022 |
-| ff | 57.6 | 4.20 | 62.3 | 0.651 | 1.000 |
-| ss_hot | 60.3 | 2.92 | 63.6 | 0.631 | 1.000 |
-| ff_cold | 66.6 | 4.68 | 54.0 | 0.617 | 1.019 |
+| tt | 65.5 | 3.75 | 60.9 | 0.627 | 1.000 |
+| ss | 64.9 | 3.22 | 55.7 | 0.605 | 1.016 |
+| ff | 57.6 | 4.23 | 63.3 | 0.651 | 1.000 |
+| ss_hot | 60.3 | 2.94 | 64.5 | 0.631 | 1.000 |
+| ff_cold | 66.6 | 4.73 | 55.1 | 0.617 | 1.013 |
 
 The beta loop gain is taken from the impedance at `nbias` as 1 - 1/(Z (gm + gds)) of M1 at 1 kHz.
 
@@ -97,21 +98,65 @@ Start-up is the time from the end of a 1 us supply ramp, or from `run` crossing 
 
 | corner | ramp in 1 us (us) | ramp in 20 us, settled at (V) | pd release (us) | release peak (x running) | current at first ready (x running) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.056 | 1.46 | 0.201 | 3.8 | 0.89 |
-| ss | 0.250 | 1.59 | 0.317 | 2.6 | 1.03 |
-| ff | 0.056 | 1.40 | 0.173 | 3.7 | 0.78 |
-| ss_hot | 0.185 | 1.39 | 0.335 | 2.8 | 0.50 |
-| ff_cold | 0.049 | 1.49 | 0.181 | 3.9 | 1.67 |
+| tt | 0.058 | 1.46 | 0.196 | 3.9 | 0.96 |
+| ss | 0.235 | 1.59 | 0.303 | 2.7 | 1.04 |
+| ff | 0.056 | 1.40 | 0.169 | 3.8 | 0.81 |
+| ss_hot | 0.173 | 1.39 | 0.326 | 2.8 | 0.53 |
+| ff_cold | 0.049 | 1.49 | 0.174 | 4.0 | 1.77 |
 
 | corner | power-down, core (nA) | power-down, control (nA) | ready falls after run (ns) |
 | --- | --- | --- | --- |
-| tt | 0.056 | 0.16 | 0.30 |
+| tt | 0.055 | 0.16 | 0.30 |
 | ss | 0.038 | 0.045 | 0.83 |
-| ff | 1.52 | 29.9 | 0.03 |
+| ff | 1.51 | 29.9 | 0.03 |
 | ss_hot | 0.24 | 1.09 | 0.29 |
 | ff_cold | 0.058 | 0.15 | 0.24 |
 
 The power-down currents are averages from 0.5 us to 0.95 us of the pd release case, which starts in power-down.
+
+## Supply power
+
+Every current of the filter copies the core unit, so the supply power spreads with the core over mismatch. 30 fixed-seed samples at tt read 1.162 mW nominal with a sigma of 0.0387 mW, which puts nominal plus 3 sigma at 1.278 mW against the specification's 1.2 mW. The cut was taken from the overhead: the buffer's sinks and two bias lines that carry no signal. The pairs, the fold stages, the common-mode amplifiers and the body drivers are unchanged.
+
+| Block | Before (uA) | After (uA) | Change |
+| --- | --- | --- | --- |
+| bias_core, with the lines it sources | 227.2 | 217.0 | ibias2 and ibias6 from one unit to half a unit |
+| bias_cascode | 45.2 | 40.0 | vcp line on half a tail unit |
+| node1, node2, node3 | 125.2, 83.9, 83.9 | 125.3, 83.9, 83.9 | none |
+| buffer | 80.0 | 38.9 | two sinks a side instead of four (the notes on the buffer) |
+| total | 645.5 | 589.0 | -56.5 uA |
+
+The block currents come from `signoff sim characterise/supply.toml block_currents --corner tt --samples 0 --schematic -j 3 --out build/pw_blocks3`, and the same command on the former cells. The power over mismatch comes from `signoff sim characterise/supply.toml power --corner tt -j 3 --out build/pw_mc3` (node1 extracted, every other block schematic).
+
+| Cells | Nominal (mW) | 30 samples (mW) | Sigma (mW) | Nominal plus 3 sigma (mW) |
+| --- | --- | --- | --- | --- |
+| before | 1.1619 | 1.0835 to 1.2580 | 0.0387 | 1.278 |
+| after | 1.0601 | 0.9884 to 1.1476 | 0.0352 | 1.166 |
+
+The changes in the bias cells, each with the line's voltage against the former one at the five locked corners (operating points of the filter, design runs with `signoff sim`, not kept):
+
+- ibias2 (vcn line): a half-unit copy, 8/4 with an 8/1 cascode like xp3, into a vcn diode of 1/4 instead of 1/2. vcn moves by 0.4 to 7 mV. A 0.5/2 diode moved it by up to 27 mV.
+- vcp line in bias_cascode: xmcp is half a tail unit (4/1) and the diode 4/4 instead of 4/2. vcp moves by -11 to +8 mV, the fold nodes by about the same.
+- ibias6: a half-unit copy into the buffer's 8/8 reference (the notes on the buffer).
+
+The rows of the specification at the five locked corners, before and after, from `signoff sim signoff/lpf3.toml ac thd wakeup power powerdown noise bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 3 --out build/pw_all3` and the same command on the former cells (schematic throughout): every locked row stays met. The -3 dB frequency moves by -0.14 to +0.04 % (3.0392 MHz at ss_hot, 4.9231 MHz at ff_cold), the DC gain by +0.03 to +0.08 dB, the noise falls by 0.2 to 0.7 % (267.8 uVrms at ss_hot), the wake-up at ss rises from 1.162 to 1.171 us, and the start-up falls by 2 to 5 %. The lowest DC gain of the nmos body-drive loops, a pending project row, stays at -3.9 dB at ff; it moves from 3.94 to 3.77 dB at ss and from -0.82 to -1.07 dB at ss_hot.
+
+Left whole, with the reason measured:
+
+- The two branches of the beta multiplier set the unit and its matching; the notes on mismatch (Supply power over mismatch) give the shares.
+- The follower loads. With one unit the diode loop keeps 45.3 degrees at ss and 45.0 at ff_cold, against 54.7 and 54.0 (`signoff sim crossings/lpf3.toml core --corner ss,ff_cold,tt --samples 0 --schematic -j 3` on a copy without xfollow_load2, not kept).
+- The pcasc sink and diode. Half-unit versions (sink 1/1 to 1.1/1 or 2/2, diode 0.85/2 to 1.7/4) moved pcasc by -73 to +106 mV across the corners; the best one left 10 mV less of mirror margin at ss (41 against 51 mV) and of cascode margin on branch2 at ff (28 against 37 mV) for 5 uA.
+- The source line (vbp), whose two devices carry about a quarter of the variance of the supply power (the notes on mismatch, Supply power over mismatch).
+- The pmos replica. At half a unit and half the width it moved the -3 dB frequency at ss by -0.5 % and the DC gain by -0.04 dB (vrefp 2.4 mV lower against vcp at tt).
+- The nmos replica (attempt 2 below) and the common-mode reference (a pair unit's vgs, which sets every node's common mode).
+
+### Attempts
+
+| Attempt | Change | Measurement | Cause | Fix |
+| --- | --- | --- | --- | --- |
+| 1 | buffer sinks two a side of the 4/1 unit; vcp line, pmos replica, nmos replica (ibias3 and its sink) and ibias2 each on half a unit | 581.1 uA, 1.0461 mW, sigma 0.0349 mW, 1.151 mW at 3 sigma; noise 271.1 uVrms at ss_hot and 1.0 to 1.7 % up at every corner; -3 dB frequency at ss 0.49 % down (`--out build/pw_all1` of the command above, `build/pw_mc1` of the power command) | buffer sink noise over the lower follower gm; the pmos replica at half a unit (-0.42 % of the -3 dB frequency at ss alone) | 8/4 sinks in the buffer; pmos replica whole |
+| 2 | attempt 1 with 8/4 buffer sinks and the pmos replica whole | 586.1 uA, 1.0550 mW, sigma 0.0349 mW, 1.160 mW at 3 sigma; every locked row met and the noise below its former figures; the nmos body-drive loop gain at ss fell from 3.94 to 0.21 dB and at ss_hot from -0.82 to -1.15 dB (`--out build/pw_all2`, `build/pw_mc2`) | the half replica (1.5/0.5 on half a unit) sets vrefn 6.5 mV lower at ss and 6.5 mV higher at ff; a width of 1.6 um gave 2.8 dB at ss and -4.7 dB at ff, 1.75 um 4.5 and -5.9 dB (auxloop at ss, ff and ss_hot, not kept) | nmos replica whole; the buffer's reference on half a unit instead |
+| 3 | attempt 2 with the nmos replica whole and ibias6 on half a unit into an 8/8 reference | the figures above: 589.0 uA, 1.0601 mW, 1.166 mW at 3 sigma | | |
 
 ## Design failures and fixes
 
@@ -132,4 +177,4 @@ On the first core `ready` pulsed high for 15 ns to 40 ns during the 20 us ramps 
 
 The absolute gm R is 0.87 rather than the square-law value of 1, because M1 runs in moderate inversion. The cutoff window is set by the MIM of the ladder, so only the spread of gm R over the corners counts.
 
-With five unit cores the supply power at tt is 1.165 mW against the specification's 1.2 mW, which leaves no room for more unit cores.
+With five unit cores the supply power at tt was 1.162 mW, and 1.060 mW after the cuts in Supply power, which still leaves no room for a sixth unit core (20.8 uA, 37 uW, at tt).
