@@ -100,7 +100,29 @@ Shares of the final circuit in percent of the cutoff, from `signoff sim crossing
 | body drivers (input pairs of aux_p) | 0.26 | 0.18 |
 | linear total | 1.77 | 2.71 |
 
-The body drivers rose from under 0.05% in the first circuit with the present aux_p, whose input pair offset now moves its well bias enough to reach the cutoff. A 0.47% sigma needs the first three groups to fall by four to ten times. That is out of reach inside the bias cells. Each unit core costs 10.4 uA in each branch at tt, and the supply power at tt is already 1.162 mW against the specification's 1.2 mW. The tail line needs long tail units and long copies in the common-mode amplifiers and body drivers of every node, or a separate line for those copies between the cells. Neither those cells nor the ports are part of this change.
+The body drivers rose from under 0.05% in the first circuit with the present aux_p, whose input pair offset now moves its well bias enough to reach the cutoff. A 0.47% sigma needs the first three groups to fall by four to ten times. That is out of reach inside the bias cells. Each unit core costs 10.4 uA in each branch at tt, and the supply power at tt is 1.060 mW with 1.166 mW at nominal plus 3 sigma of 30 samples (Supply power over mismatch), against the specification's 1.2 mW. The tail line needs long tail units and long copies in the common-mode amplifiers and body drivers of every node, or a separate line for those copies between the cells. Neither those cells nor the ports are part of this change.
+
+## Supply power over mismatch
+
+The supply power at tt over the 30 fixed seeds of `signoff sim characterise/supply.toml power --corner tt -j 3` read 1.1619 mW nominal with a sigma of 0.0387 mW (3.33 %) on the former cells, and reads 1.0601 mW with 0.0352 mW (3.32 %) after the cuts in the notes on the bias core (Supply power), so nominal plus 3 sigma falls from 1.278 to 1.166 mW. The cuts took current that copies the core, so the relative sigma stays where it was and the absolute sigma falls with the nominal.
+
+Shares of the supply current at tt, one threshold sigma a device from the kit's constants. Each group was moved together by plus and minus one sigma a device at the filter's operating point, and half the difference over the square root of the group's size is its share, which assumes equal sensitivity within a group (design runs on the former and the present cells with a copy of the power testbench's circuit at its operating point, not kept). The linear total runs 9 to 13 % above the 30-sample sigma, within the scatter of 30 samples.
+
+| Group | Former cells (%) | Present cells (%) |
+|---|---|---|
+| M1 against M2 (five and twenty units) | 3.00 | 2.97 |
+| source line (xmbp, xdp, one unit each) | 1.71 | 1.89 |
+| core mirror xp1, xp2 | 0.75 | 0.88 |
+| tail line diode (four units) | 0.76 | 0.87 |
+| buffer reference and its copy | 0.31 | 0.04 |
+| fold sources | 0.18 | 0.11 |
+| core follower loads | 0.15 | 0.06 |
+| core copies into the tail line | 0.09 | 0.11 |
+| buffer sinks | 0.09 | 0.08 |
+| linear total | 3.64 | 3.74 |
+| 30 samples | 3.33 | 3.32 |
+
+The core's I R of 94 mV at tt carries the error between M1 and M2 into every current, so it holds 63 % of the variance. More I R at the same gm needs M1 in stronger inversion than the pair unit, and more M1 and M2 area needs more unit cores, each 20.8 uA at tt; both were left (Limits on the means). The source line holds a quarter of the variance, because every fold source copies its two single devices. By these shares, halving its current would raise the sigma by about a tenth for 5 uA, so it was kept whole, and four times its area at the same current would halve its share and lower the sigma by about a tenth, but the line's devices would then differ from the tail units and fold sources they mirror in length; that was not tried. The buffer's 8/8 reference took its share from 0.31 % to 0.04 %.
 
 ## Design failures
 
