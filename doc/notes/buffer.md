@@ -62,7 +62,7 @@ The sinks were cut from four units a side (80 uA from vdd at tt) to two (38.9 uA
 | ss_hot | 35 | 147 | 40 | 216 |
 | ff_cold | 21 | 154 | 28 | 247 |
 
-The output common mode rises by about 35 mV (0.37 V at tt) because the followers run at half the current, which leaves the sinks 0.13 V or more of margin at every corner.
+The output common mode rises by about 35 mV (0.37 V at tt in the testbench above, 0.39 V in the filter at its operating point, design run not kept) because the followers run at half the current, which leaves the sinks 0.13 V or more of margin at every corner.
 
 ## Attempts
 
