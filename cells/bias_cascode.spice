@@ -1,6 +1,6 @@
 * bias lines of the transconductors, from core unit currents and replica branches
 .subckt bias_cascode vdd vss vbn vcn vsr vcm vbp vcp vrefp vrefn ready ready_b release release_b
-* core currents enter at vbn (four units), vcn (half a unit), vsr and vcm (one unit each)
+* core currents enter at vbn (four units), vcn and vsr (half a unit each) and vcm (one unit)
 
 * tail line, four tail units on four core units
 xdn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -28,14 +28,14 @@ xrpd rpd rpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * twice as long (a 0.5/2 diode moved vcn by up to 27 mV over the corners, this one 7 mV)
 xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nmos replica in its own p-well at 7/8 of the cascode width, so the cascodes rest near zero
-* body bias; at 3/4 the p-wells of nodes 2 and 3 sat on vss at ss_hot
-xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
-xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nmos replica in its own p-well at half a unit, at 7/8 of the cascode's width for its current,
+* so the cascodes rest near zero body bias; at 3/4 the p-wells of nodes 2 and 3 sat on vss at ss_hot
+xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.5 ad=0.51 as=0.51 pd=4.08 ps=4.08
+xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode load, so only the sink sets the replica current
-* sink and its diode sized as the fold-stage sinks
-xrnd rnd rnd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdsr vsr vsr vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink and its diode at the fold-stage sinks' length
+xrnd rnd rnd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdsr vsr vsr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * p-well to deep n-well junction as a capacitor estimate; the kit's pw2dn diode carries a
 * picohm series resistance in the combined models, which upsets ngspice
 cdwr vrefn vdd 10f

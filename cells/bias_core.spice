@@ -118,14 +118,15 @@ xp3_casc ncasc pcasc pmid3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 p
 xncasc_diode ncasc ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * outputs, cascoded copies, two units each on ibias1 and ibias5 for the tail line; half-unit
-* copies on ibias2 for the nmos cascode gate and on ibias6 for the buffer's reference
+* copies on ibias2 and ibias3 for the nmos cascode gate and its replica, and on ibias6 for the
+* buffer's reference
 xpo1a pmid_out1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpo1b pmid_out1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpo1_casc ibias1 pcasc pmid_out1 vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xpo2 pmid_out2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpo2_casc ibias2 pcasc pmid_out2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpo3 pmid_out3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpo3_casc ibias3 pcasc pmid_out3 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpo3 pmid_out3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo3_casc ibias3 pcasc pmid_out3 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpo4 pmid_out4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpo4_casc ibias4 pcasc pmid_out4 vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpo5a pmid_out5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
