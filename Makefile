@@ -6,7 +6,7 @@ BENCHES := ac thd wakeup power powerdown noise bodybias function offset startup 
 LOCKED := tt,ss,ff,ss_hot,ff_cold
 CROSSING_CORNERS := ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c
 CROSSING_COMMAND := signoff sim $(CROSSINGS) $(BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 7 --out build/crossings
-DESIGN_COMMAND := signoff sim $(CROSSINGS) core buffer --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/crossings_design
+DESIGN_COMMAND := signoff sim $(CROSSINGS) core buffer pair_transfer --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 8 --out build/crossings_design
 PLOTS_COMMAND := signoff sim $(CONFIG) ac wakeup thd noise --corner $(LOCKED) --samples 0 -j 4 --out build/plots
 
 .PHONY: setup test tt signoff layout picture crossings core buffer plots records characterise
@@ -30,13 +30,13 @@ layout:
 picture: layout
 	$(PYTHON_EXE) layout/png.py
 
-# outside CI: every bench at the crossings, and the two block testbenches; a missed row is
+# outside CI: every bench at the crossings, and the block testbenches; a missed row is
 # a result here, and the table fails when a figure is missing
 crossings: setup layout
 	-$(CROSSING_COMMAND)
 	-$(DESIGN_COMMAND)
 	$(PYTHON) crossings/table.py build/crossings/spec --command "$(CROSSING_COMMAND)" \
-		--design core buffer --design-run build/crossings_design/spec --design-command "$(DESIGN_COMMAND)" > doc/crossings.md.new
+		--design core buffer pair_transfer --design-run build/crossings_design/spec --design-command "$(DESIGN_COMMAND)" > doc/crossings.md.new
 	mv doc/crossings.md.new doc/crossings.md
 
 core: setup

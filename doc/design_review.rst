@@ -186,24 +186,38 @@ the sign-off configuration.
        differential level, the wake-up row's own input, reads -27.2 dB at ss, -35.3 dB at
        ff_cold and -39.6 dB at tt, nearly all second harmonic, which grows node by node.
      - critical
-     - Open. The pairs' linear range at ss must widen within the power. The project row
-       thd_dc_level (at most -40 dB at every corner) stands in the pending list with these figures.
-     - thd_dc_level row on the thd_level testbench at five corners; THD against level and
-       amplitude in the characteristics
+     - Partly fixed. At ss the signal takes 82% of a unit pair's 6.2 uA tail, because the
+       constant-gm bias lets the current fall at -40 C with resistors high. The tails' headroom
+       and deeper degeneration were tried and gain little. The pairs now run 1.25 tail units
+       with a 5.5 um strip, which meets the row at tt (-45.9 dB), ff, ss_hot and ff_cold
+       (-42.4 dB) and leaves -33.9 dB at ss. The 1.6 tail units that ss needs exceed the
+       supply budget, the noise row and the cutoff window, so thd_dc_level stays in the
+       pending list for ss.
+     - thd_dc_level row on the thd_level testbench at five corners (release run of
+       `signoff run signoff/lpf3.toml --release`); pair_transfer testbench of the attempts
+       (`make crossings`); THD against level and amplitude in the characteristics
    * - 24
      - Supply power over mismatch. 30 fixed seeds at tt read 1.083 to 1.258 mW with a sigma of
        0.0387 mW, so the nominal plus 3 sigma is 1.278 mW against 1.2 mW.
      - major
-     - Open. The nominal power must come down near 1.08 mW. The supply current of each block at
-       tt is now tabled, and the bias core's own branches draw 22% of it.
-     - power testbench over 30 seeds and the block current testbench, in the characteristics
+     - Fixed. The buffer's sinks, the vcn, vcp and nmos replica lines and the CMFB tails were
+       cut, which also pays for the wider pairs. 30 seeds at tt read 1.0792 mW nominal with a
+       sigma of 0.0376 mW, so nominal plus 3 sigma is 1.192 mW. The sigma stays 3.5% of the
+       nominal, because every current copies the core unit, whose M1 against M2 holds about
+       63% of its variance.
+     - supply_power row at tt; power testbench over 30 seeds and the block current testbench
+       (`make characterise`), in the characteristics
    * - 25
      - The NMOS body drive is below unity loop gain at ff, so the NMOS cascodes' output
        resistance is hardly raised there.
      - major
-     - Open. No DC loop gain figure of the body-drive loops is printed yet. The auxloop testbench
-       gives the phase margin only.
-     - aux_stability row for the phase margin; the DC loop gain is not covered yet
+     - Fixed. aux_n is two stages with Miller compensation and a clamp on its output, so its
+       input devices keep about 0.55 V of drain voltage at every corner, and the nmos replica
+       cascode is 7/8 of the real cascode's width, so the p-wells keep off vss at ss_hot. The
+       NMOS loops hold 28.7 dB (ff) to 45.6 dB of DC loop gain, and every body-drive loop keeps
+       at least 63.3 degrees with node1 extracted.
+     - bodydrive_dc_gain project row (the lowest NMOS DC loop gain of the auxloop testbench, at
+       least 10 dB at every corner) and aux_stability row, release run
    * - 26
      - node1's loop row was judged on the schematic, because its testbench instantiated the pair
        cell, which has no layout, as the next stage's input.
@@ -237,8 +251,10 @@ the sign-off configuration.
    * - 30
      - Noise at ss_hot is 268 uVrms against the 250 uVrms stretch row.
      - minor
-     - Open. The shares of each device group from .noise come first.
-     - noise row at five corners
+     - Fixed. By the per-device spectra of .noise at ss_hot the fold-stage sinks gave 48% of
+       the noise. They are 4/2 instead of 8/1, with the CMFB diode and the replica sink at the
+       same length, and the noise at ss_hot is 247 uVrms with the wider pairs.
+     - noise row at five corners, release run
    * - 31
      - The load was a fixed 1 pF, but an ADC samples through a switch, and a sampling capacitor
        precharged to a rail turns the follower off.
@@ -250,8 +266,8 @@ the sign-off configuration.
      - node1's tails were mirrored, not common-centroid, so a gradient went straight to offset
        and to the second harmonic.
      - minor
-     - pair_in's two tails a side are drawn ABBA with its inputs. The unit pairs have one 8/1
-       tail a side, which no arrangement can centre. Those tails stand on the axis, 1.34 um apart.
+     - pair_in's two tails a side are drawn ABBA with its inputs. The unit pairs have one tail a
+       side (now 10/1), which no arrangement can centre. Those tails stand on the axis, 1.34 um apart.
        Splitting them into two 4/1 fingers dropped the cutoff at ss to 2.83 MHz through the
        kit's width bins, so the split was not kept.
      - DRC, LVS and the merged n-well fault of node1's configuration. The offset row reads

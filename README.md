@@ -7,42 +7,43 @@ lpf3 is a fully differential third-order Butterworth Gm-C low-pass filter with a
             v                                              |
  inp ---> node1 ---- V1 ----> node2 ---- V2 ----> node3 ---+--- V3 ---> buffer ---> outp
  inn      Gi, -G V1, -G V2    +G V1, -G V3        +G V2, -G V3            (1 pF per side)   outn
-          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.32 um MIM units)
+          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.455 um MIM units)
             ^                                       |
             +---------------- V3 (-G) --------------+  (to node2)
 
  en, pd ---> control ---> bias_core ---> bias_cascode ---> every node and the buffer
 ```
 
-Every input pair has a tail for each side, and a res_high_po strip of the bias resistor's own size joins the two tails. The strip degenerates the pair without a DC drop and follows the bias resistor over the corners, so the transconductance still tracks 1/R.
+Every input pair has a tail of 1.25 units for each side, and a res_high_po strip of the bias resistor's width joins the two tails. The strip degenerates the pair without a DC drop and follows the bias resistor over the corners, so the transconductance still tracks 1/R.
 
 ## Results
 
 The datasheet (doc/datasheet.md) holds every figure with its conditions, the model's parameters per corner, the area and the plots. The table below is its summary.
 
-The figures below come from `signoff run signoff/lpf3.toml --release` on a clean clone at the commit that added the characteristics (7.5 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF FAIL`, because a release allows no open row, on the two rows f3db_mismatch and thd_dc_level. The `.ci/run` of the same commit ended `SIGNOFF OPEN` for lpf3, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for node1.
+The figures below come from `signoff run signoff/lpf3.toml --release` at the commit that widened the pairs' linear range and cut the supply power (10.4 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF FAIL`, because a release allows no open row, on the two rows f3db_mismatch and thd_dc_level. The `.ci/run` of the same commit ended `SIGNOFF OPEN` for lpf3, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for node1.
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.836 | 3.074 | 4.740 | 3.042 | 4.933 |
-| DC gain (dB) | -1 to 1 | -0.04 | 0.04 | -0.11 | -0.09 | 0.03 |
-| Rejection at 12 MHz (dB) | at least 22 | 31.4 | 37.8 | 25.1 | 37.9 | 24.4 |
-| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -59.7 | -49.7 | -68.2 | -60.7 | -56.8 |
-| Wake-up (us) | at most 3 (stretch 1) | 0.85 | 1.17 | 0.73 | 1.15 | 0.77 |
-| Largest forward body bias (mV) | at most 300 | 91 | 115 | 54 | 74 | 116 |
-| Bias core start-up (us) | at most 3 | 0.20 | 0.32 | 0.17 | 0.33 | 0.18 |
-| 1 MHz gain after wake-up (dB) | -1 to 1 | -0.03 | 0.07 | -0.10 | -0.06 | 0.02 |
-| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.5 | 38.0 | 25.2 | 38.0 | 24.5 |
-| Common-mode loops, worst phase margin (deg) | at least 45 | 87.3 | 88.2 | 86.3 | 87.4 | 88.0 |
-| Body-drive loops, worst phase margin (deg) | at least 45 | 74.9 | 97.1 | 65.6 | 80.6 | 71.5 |
-| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 209 | 197 | 225 | 268 | 169 |
-| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -39.6 | -27.2 | -49.0 | -41.2 | -35.3 |
+| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.829 | 3.138 | 4.677 | 3.022 | 4.961 |
+| DC gain (dB) | -1 to 1 | 0.01 | 0.10 | -0.05 | -0.03 | 0.07 |
+| Rejection at 12 MHz (dB) | at least 22 | 31.6 | 38.2 | 25.5 | 38.3 | 24.4 |
+| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.2 | -55.0 | -73.8 | -66.1 | -62.5 |
+| Wake-up (us) | at most 3 (stretch 1) | 0.85 | 1.17 | 0.73 | 1.15 | 0.75 |
+| Largest forward body bias (mV) | at most 300 | 95 | 119 | 70 | 77 | 176 |
+| Bias core start-up (us) | at most 3 | 0.19 | 0.29 | 0.17 | 0.32 | 0.17 |
+| 1 MHz gain after wake-up (dB) | -1 to 1 | 0.03 | 0.16 | -0.03 | 0.01 | 0.08 |
+| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.7 | 38.4 | 25.5 | 38.4 | 24.5 |
+| Common-mode loops, worst phase margin (deg) | at least 45 | 77.2 | 78.2 | 75.7 | 76.3 | 80.5 |
+| Body-drive loops, worst phase margin (deg) | at least 45 | 66.9 | 69.8 | 65.1 | 72.4 | 63.3 |
+| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 185 | 177 | 195 | 247 | 143 |
+| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.9 | -33.9 | -54.9 | -47.1 | -42.4 |
+| Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 45.6 | 42.7 | 28.7 | 42.2 | 45.4 |
 
-The supply power is 1.162 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The stretch rows are missed at ss and ss_hot: the wake-up takes 1.17 us at ss, and the noise reaches 268 uVrms at ss_hot, because the degenerated pairs have a quarter less transconductance. The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It misses at tt, ss and ff_cold and stands in the pending list. `make tt` leaves its testbench out, because `signoff sim` exits with an error on a missed row.
+The supply power is 1.079 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The noise stretch row holds at every corner (247 uVrms at ss_hot), and the wake-up stretch row is missed at ss and ss_hot (1.17 us at ss). The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-33.9 dB), where the signal takes most of the pairs' tail current, and stands in the pending list (doc/notes/filter.md gives the three attempts). The project row bodydrive_dc_gain asks at least 10 dB of DC loop gain of every NMOS body-drive loop. `make tt` leaves its testbench out, because `signoff sim` exits with an error on a missed row.
 
-Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.60 to 4.03 MHz at tt, 2.76 to 3.29 MHz at ss, 4.52 to 4.93 MHz at ff, 2.88 to 3.17 MHz at ss_hot and 4.55 to 5.26 MHz at ff_cold. That row is locked as out of reach after three recorded attempts (sigma 1.7% at ss_hot and 2.6% at ff_cold in the third) and stands in the pending list. The same samples keep the 12 MHz rejection at 22.8 dB or more and the DC gain within -0.41 to 0.54 dB. The output offset over 30 samples at tt runs from -32 to 36 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
+Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.65 to 4.00 MHz at tt, 2.85 to 3.29 MHz at ss, 4.52 to 4.84 MHz at ff, 2.89 to 3.13 MHz at ss_hot and 4.66 to 5.24 MHz at ff_cold. That row is locked as out of reach after three recorded attempts (sigma 1.7% at ss_hot and 2.6% at ff_cold in the third) and stands in the pending list. The same samples keep the 12 MHz rejection at 23.1 dB or more and the DC gain within -0.38 to 0.61 dB. The output offset over 30 samples at tt runs from -23 to 29 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
 
-The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.02% (tt), 0.26% (ss), 0.16% (ff), 0.47% (ss_hot) and 0.86% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.54 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
+The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.06% (tt), 1.18% (ss), 0.24% (ff), 0.55% (ss_hot) and 0.75% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.63 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
 
 The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth and a switched sampling load) is in doc/characteristics.md, generated by `make characterise`. The worst figures are -27.2 dB THD on a 100 mV level at ss, 173 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.75 to at least 1.20 V, 19.8 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.278 mW of supply power at nominal plus 3 sigma at tt, 0.089 dB of passband peaking at ss and 137 ns of acquisition time for a switched 1 pF load at ss.
 
@@ -64,7 +65,7 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 | `make layout` | draws node1 into build/layout/node1.gds |
 | `make tt` | prints the figures of every testbench of the specification's rows at tt from one `signoff sim` call |
 | `make signoff` | runs the whole sign-off of both configurations (corners, mismatch and planted faults) |
-| `make crossings` | runs every testbench at the crossings and the two block testbenches, and writes doc/crossings.md |
+| `make crossings` | runs every testbench at the crossings and the block testbenches, and writes doc/crossings.md |
 | `make core`, `make buffer` | run the bias-core and buffer testbenches at every corner and crossing |
 | `make picture` | draws doc/node1_layout.png from the built GDS |
 | `make plots` | runs four testbenches at the five corners and draws the datasheet's plots |
@@ -79,7 +80,7 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | differential input, common mode 0.9 V, 100 mVpp differential nominal |
-| outp, outn | output | buffered output into 1 pF per side, common mode about 0.35 V |
+| outp, outn | output | buffered output into 1 pF per side, common mode about 0.39 V |
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
