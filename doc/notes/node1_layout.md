@@ -93,9 +93,9 @@ The block was built with `make layout` and checked with `signoff run signoff/nod
 |---|---|
 | DRC, the kit's KLayout deck with FEOL, BEOL and off-grid rules, one thread | no violation |
 | DRC, Magic's full rules | no violation |
-| LVS | 116 devices and 28 ports match |
-| area (figure node1.area_um2) | 4846.5 um2, 41.84 x 115.84 um |
-| wiring capacitance, capacitance only (figure node1.wiring_fF) | 686.4 fF |
+| LVS | 101 devices and 28 ports match as signoff counts them (netgen's log counts 116 devices a side) |
+| area (figure node1.area_um2) | 4951.6 um2, 41.84 x 118.34 um |
+| wiring capacitance, capacitance only (figure node1.wiring_fF) | 688.4 fF |
 | planted fault, merged cascode n-wells (tests/faults/merged_nwells.patch) | caught by LVS: the ports wellp and welln are shorted |
 
 `make picture` redraws `doc/node1_layout.png` from this build. It shows the rows of the floorplan above, with the resistor group at the top.
@@ -106,36 +106,36 @@ signoff's LVS does not compare resistor bodies, so the extracted strips were rea
 
 | Group | Schematic | Magic | KLayout, parallel strips merged |
 |---|---|---|---|
-| xin (pair_in) | 2 x res_high_po_0p35, l=3.46 | 2 x res_high_po_0p35, l=3.46 | L=3.46, R=1580.7 ohm |
-| xterm (pair) | 1 x res_high_po_0p35, l=3.55 | 1 x res_high_po_0p35, l=3.55 | L=3.55, R=3243.7 ohm |
-| xgyr (pair) | 1 x res_high_po_0p35, l=3.55 | 1 x res_high_po_0p35, l=3.55 | L=3.55, R=3243.7 ohm |
+| xin (pair_in) | 2 x res_high_po_0p35, l=5.38 | 2 x res_high_po_0p35, l=5.38 | L=5.38, R=2457.9 ohm |
+| xterm (pair) | 1 x res_high_po_0p35, l=5.5 | 1 x res_high_po_0p35, l=5.5 | L=5.5, R=5025.4 ohm |
+| xgyr (pair) | 1 x res_high_po_0p35, l=5.5 | 1 x res_high_po_0p35, l=5.5 | L=5.5, R=5025.4 ohm |
 
 Wiring loads on the main nets are the sums of the wiring capacitors on each net in `build/signoff/node1/netlists/node1.spice` of the same run.
 
 | Net | Wiring load |
 |---|---|
-| v1p, v1n | 29.5 fF, 28.6 fF |
-| foldp, foldn | 24.9 fF, 25.8 fF |
-| vsink_drive, vsink | 25.8 fF, 10.0 fF |
-| xcm.sum, xcm.ref | 10.7 fF, 13.2 fF |
-| xap.x, xbnp.y, xbnp.d2 | 9.8 fF, 23.1 fF, 12.6 fF |
-| xin tails (tailb, taila) | 23.2 fF, 24.0 fF |
-| xterm tails (tailb, taila) | 13.5 fF, 13.4 fF |
-| xgyr tails (tailb, taila) | 7.7 fF, 7.7 fF |
+| v1p, v1n | 28.6 fF, 27.5 fF |
+| foldp, foldn | 28.6 fF, 29.3 fF |
+| vsink_drive, vsink | 31.6 fF, 10.0 fF |
+| xcm.sum, xcm.ref | 11.4 fF, 14.2 fF |
+| xap.x, xbnp.y, xbnp.d2 | 9.8 fF, 23.0 fF, 11.3 fF |
+| xin tails (tailb, taila) | 24.0 fF, 24.8 fF |
+| xterm tails (tailb, taila) | 15.3 fF, 15.3 fF |
+| xgyr tails (tailb, taila) | 7.9 fF, 7.9 fF |
 
-The xin tails carry the most wiring because each of their nets has fingers in both halves of the widest pair row. xbnp.y, the output of aux_n's second stage, comes next, because it reaches the follower in the deep n-well row, the second stage in the sinks row, the clamp and the source in the cascodes row, and the Miller capacitor. The two differ by 0.9 fF, since those rows hold fingers of both sides in each half and their metal is not a mirror image.
+The sink drive and the xin tails carry the most wiring after the node and fold nets, the tails because each of their nets has fingers in both halves of the widest pair row. xbnp.y, the output of aux_n's second stage, comes next, because it reaches the follower in the deep n-well row, the second stage in the sinks row, the clamp and the source in the cascodes row, and the Miller capacitor. The two differ by 0.9 fF, since those rows hold fingers of both sides in each half and their metal is not a mirror image.
 
 The common-mode loop row holds on the extracted node1 in the same run, with node 2's pair in the testbench as a schematic.
 
 | Corner | Phase margin | Unity gain | Gain margin |
 |---|---|---|---|
-| tt | 87.5 deg | 3.35 MHz | 28.9 dB |
-| ss | 88.3 deg | 2.37 MHz | 29.8 dB |
-| ff | 86.4 deg | 4.70 MHz | 27.5 dB |
-| ss_hot | 87.1 deg | 2.82 MHz | 28.8 dB |
-| ff_cold | 88.5 deg | 3.50 MHz | 30.5 dB |
+| tt | 77.4 deg | 3.70 MHz | 25.6 dB |
+| ss | 78.4 deg | 2.58 MHz | 26.1 dB |
+| ff | 75.9 deg | 4.87 MHz | 24.9 dB |
+| ss_hot | 76.4 deg | 3.22 MHz | 25.2 dB |
+| ff_cold | 80.9 deg | 3.64 MHz | 27.8 dB |
 
-The schematic gives 88.4 deg and 3.34 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic -j 1 --out build/layout_a`).
+The schematic gives 81.7 deg and 3.74 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic -j 1 --out build/layout_a`). The margins are about 10 degrees below those of the former CMFB at a third of a tail unit.
 
 With node1 extracted, `signoff sim signoff/lpf3.toml offset --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3 --out build/layout_a` gives an output offset below 1e-5 mV at every corner, the same as with the mirrored tails. Neither the extraction nor the kit's mismatch model carries a gradient, so the tail arrangement shows in the gate positions above and not in a simulated figure. The filter rows of the same five corners (`ac thd offset power wakeup` in that command) moved by at most 0.04% in the -3 dB frequency.
 
