@@ -11,7 +11,7 @@ The filter is a doubly terminated C1, L2, C3 ladder whose inductor is a gyrator.
             v                                              |
  inp ---> node1 ---- V1 ----> node2 ---- V2 ----> node3 ---+--- V3 ---> buffer ---> outp
  inn      Gi, -G V1, -G V2    +G V1, -G V3        +G V2, -G V3            (1 pF per side)   outn
-          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.32 um MIM units)
+          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.455 um MIM units)
             ^                                       |
             +---------------- V3 (-G) --------------+  (to node2)
 
@@ -32,7 +32,7 @@ where Gi = 2 G / Abuf cancels the ladder's 6 dB loss and the buffer's gain.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | differential input, common mode 0.9 V, 100 mVpp differential nominal |
-| outp, outn | output | buffered output into 1 pF per side, common mode about 0.35 V |
+| outp, outn | output | buffered output into 1 pF per side, common mode about 0.39 V |
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
@@ -52,32 +52,33 @@ The five corners of the sign-off are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resist
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures below come from `signoff run signoff/lpf3.toml --release` on a clean clone of the project at the commit that added the characteristics, whose rows are those of the `.ci/run` sign-off. In that run node1 is its Magic extraction and every other block is a schematic with junction areas and estimated wire loads. Min and max are over the five corners. The mismatch rows are the mean plus and minus 3 sigma of 30 fixed-seed samples at each corner.
+Unless a row says otherwise, the figures below come from `signoff run signoff/lpf3.toml --release` at the commit that widened the pairs' linear range and cut the supply power, whose rows are those of the `.ci/run` sign-off. In that run node1 is its Magic extraction and every other block is a schematic with junction areas and estimated wire loads. Min and max are over the five corners. The mismatch rows are the mean plus and minus 3 sigma of 30 fixed-seed samples at each corner.
 
 | Parameter | Condition | Min | Typical (tt) | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| -3 dB frequency | | 3.042 (ss_hot) | 3.836 | 4.933 (ff_cold) | MHz | 3.0 to 5.0 |
-| -3 dB frequency over mismatch | mean and 3 sigma | 2.759 (ss) | 3.60 to 4.03 | 5.256 (ff_cold) | MHz | 3.0 to 5.0, missed |
-| DC gain | | -0.11 (ff) | -0.04 | 0.04 (ss) | dB | -1 to 1 |
-| DC gain over mismatch | mean and 3 sigma | -0.41 (ss) | | 0.54 (ss) | dB | -1 to 1 |
-| Rejection at 12 MHz | below DC gain | 24.4 (ff_cold) | 31.4 | 37.9 (ss_hot) | dB | at least 22 |
-| Rejection at 12 MHz over mismatch | mean and 3 sigma | 22.8 (ff_cold) | | 40.2 | dB | at least 22 |
-| THD | 100 mVpp differential at 500 kHz | -68.2 (ff) | -59.7 | -49.7 (ss) | dB | at most -40 |
+| -3 dB frequency | | 3.022 (ss_hot) | 3.829 | 4.961 (ff_cold) | MHz | 3.0 to 5.0 |
+| -3 dB frequency over mismatch | mean and 3 sigma | 2.853 (ss) | 3.65 to 4.00 | 5.245 (ff_cold) | MHz | 3.0 to 5.0, missed |
+| DC gain | | -0.05 (ff) | 0.01 | 0.10 (ss) | dB | -1 to 1 |
+| DC gain over mismatch | mean and 3 sigma | -0.38 (ss) | | 0.61 (ss) | dB | -1 to 1 |
+| Rejection at 12 MHz | below DC gain | 24.4 (ff_cold) | 31.6 | 38.3 (ss_hot) | dB | at least 22 |
+| Rejection at 12 MHz over mismatch | mean and 3 sigma | 23.1 (ff_cold) | | 40.5 | dB | at least 22 |
+| THD | 100 mVpp differential at 500 kHz | -73.8 (ff) | -65.2 | -55.0 (ss) | dB | at most -40 |
 | Wake-up | from pd release, 100 mV differential DC input, to 1% and 10 mV common mode | 0.73 (ff) | 0.85 | 1.17 (ss) | us | at most 3 (stretch 1) |
-| Supply power | tt only | | 1.162 | | mW | at most 1.2 |
+| Supply power | tt only | | 1.079 | | mW | at most 1.2 |
 | Power-down current | ff only | | | 0.10 | uA | at most 2 |
-| Largest forward body bias | at rest and during wake-up | 54 (ff) | 91 | 116 (ff_cold) | mV | at most 300 |
-| Bias core start-up | worse of a supply ramp and a pd release | 0.17 | 0.20 | 0.33 (ss_hot) | us | at most 3 |
-| 1 MHz gain after wake-up | time domain | -0.10 (ff) | -0.03 | 0.07 (ss) | dB | -1 to 1 |
-| 12 MHz below 1 MHz | same time-domain run | 24.5 (ff_cold) | 31.5 | 38.0 (ss) | dB | at least 22 |
-| Input-referred noise | 1 kHz to 4 MHz, from .noise | 169 (ff_cold) | 209 | 268 (ss_hot) | uVrms | at most 250 (stretch), missed at ss_hot |
-| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -32 | | 36 | mV | none |
-| Common-mode loops, phase margin | worst of the three nodes | 86.3 (ff) | 87.3 | 88.2 (ss) | deg | at least 45 |
-| Body-drive loops, phase margin | worst of the twelve cascodes | 65.6 (ff) | 74.9 | 97.1 (ss) | deg | at least 45 |
-| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -49.0 (ff) | -39.6 | -27.2 (ss) | dB | at most -40, missed at tt, ss and ff_cold |
-| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` of `.ci/run` | 86.3 (ff) | | 88.2 | deg | at least 45 |
+| Largest forward body bias | at rest and during wake-up | 70 (ff) | 95 | 176 (ff_cold) | mV | at most 300 |
+| Bias core start-up | worse of a supply ramp and a pd release | 0.17 | 0.19 | 0.32 (ss_hot) | us | at most 3 |
+| 1 MHz gain after wake-up | time domain | -0.03 (ff) | 0.03 | 0.16 (ss) | dB | -1 to 1 |
+| 12 MHz below 1 MHz | same time-domain run | 24.5 (ff_cold) | 31.7 | 38.4 (ss) | dB | at least 22 |
+| Input-referred noise | 1 kHz to 4 MHz, from .noise | 143 (ff_cold) | 185 | 247 (ss_hot) | uVrms | at most 250 (stretch) |
+| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -23 | | 29 | mV | none |
+| Common-mode loops, phase margin | worst of the three nodes | 75.7 (ff) | 77.2 | 80.5 (ff_cold) | deg | at least 45 |
+| Body-drive loops, phase margin | worst of the twelve cascodes | 63.3 (ff_cold) | 66.9 | 72.4 (ss_hot) | deg | at least 45 |
+| NMOS body-drive DC loop gain, project row bodydrive_dc_gain | lowest of the six NMOS loops | 28.7 (ff) | 45.6 | 45.6 (tt) | dB | at least 10 |
+| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.9 (ff) | -45.9 | -33.9 (ss) | dB | at most -40, missed at ss |
+| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 75.9 (ff) | 77.4 | 80.9 (ff_cold) | deg | at least 45 |
 
-The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma was 1.7% at ss_hot and 2.6% at ff_cold in the third recorded attempt, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
+The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma was 1.7% at ss_hot and 2.6% at ff_cold in the third recorded attempt, and 1.3% and 2.0% with the present pairs, whose larger tail current dilutes the tails' offset, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
 
 ## Characteristics in use
 
@@ -158,13 +159,13 @@ Beyond the five locked corners, `make crossings` runs every testbench at ss with
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| node1 with its CMFB | 4,805 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` in `.ci/run` |
-| MIM array, 8 units of 39.32 um with 1.5 um spacing | 13,300 | estimate |
-| node2 and node3 | 6,700 | estimate |
-| bias core, bias cascodes, control and buffer | 29,800 | estimate |
-| Whole block | about 54,600 | estimate |
+| node1 with its CMFB | 4,952 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` |
+| MIM array, 8 units of 39.455 um with 1.5 um spacing | 13,400 | estimate |
+| node2 and node3 | 6,600 | estimate |
+| bias core, bias cascodes, control and buffer | 27,200 | estimate |
+| Whole block | about 52,200 | estimate |
 
-The estimates scale each block's device area (W times L plus 0.6 um, resistors at their strip area) by node1's ratio of drawn area to device area (12.2). That ratio comes from a cell of small devices in guard rings, so it probably overstates the bias core, whose long matched devices fill most of its device area. Only node1 is drawn.
+The estimates scale each block's device area (W times L plus 0.6 um, resistors at their strip area) by node1's ratio of drawn area to device area (11.2). That ratio comes from a cell of small devices in guard rings, so it probably overstates the bias core, whose long matched devices fill most of its device area. Only node1 is drawn.
 
 ## Using the IP
 
@@ -182,9 +183,9 @@ These are the rows of `signoff/pending` as this datasheet was written.
 
 | Item | Status |
 |---|---|
-| Cutoff over mismatch | 3 sigma band 2.76 to 5.26 MHz, locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz. signoff reads each locked record as a file name, so a release reports this row as an error |
+| Cutoff over mismatch | 3 sigma band 2.85 to 5.24 MHz, locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz. signoff reads each locked record as a file name, so a release reports this row as an error |
 | ac operating point | reaches ngspice's transient fallback in most ac runs; ready and release are checked at that point before any ac figure is read |
 | Crossings at passives against transistors | the cutoff leaves the window, out of reach for a cutoff that tracks 1/(RC) |
-| THD on a DC level (project row) | -27.2 dB at ss, -35.3 dB at ff_cold and -39.6 dB at tt against -40 dB |
+| THD on a DC level (project row) | -33.9 dB at ss against -40 dB, met at the other four corners; the 1.6 tail units that ss needs exceed the supply budget, the noise row and the cutoff window |
 
-The stretch rows are missed at two corners: the noise reaches 268 uVrms at ss_hot and the wake-up takes 1.17 us at ss.
+The wake-up stretch row is missed at ss (1.17 us) and ss_hot (1.15 us). The noise stretch row holds at every corner.
