@@ -83,4 +83,4 @@ With node1 extracted (`signoff sim signoff/lpf3.toml auxloop ac --corner tt,ss,f
 
 ### NMOS body drive on the floor at ss_hot
 
-With the fold sinks at 4/2, the two-stage aux_n kept only 11.0 dB of DC loop gain at ss_hot (`signoff sim signoff/lpf3.toml thd wakeup powerdown bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3`). The p-wells of nodes 2 and 3 rested on vss there, because the replica cascode at 3/4 of the real cascode's width asked for more reverse body bias than the 0.4 V between the sink drain and vss. The follower's current source was then in triode. At 7/8 of the width the p-wells rest at 0.09 to 0.11 V at ss_hot and ss and at most 7 mV above their sources at ff (operating point with a 100 mV differential input). The loops then hold 26.6 dB at ff, 43.0 dB at ss_hot and more elsewhere, with at least 66.9 degrees of phase margin, and the largest forward body bias stays 117.6 mV (`signoff sim signoff/lpf3.toml auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`). With node1 extracted the same release run reads 176 mV at ff_cold, at node 1's NMOS cascode source during the supply ramp, against 116 mV on the schematic, still within the row's 300 mV.
+With the fold sinks at 4/2, the two-stage aux_n kept only 11.0 dB of DC loop gain at ss_hot (`signoff sim signoff/lpf3.toml thd wakeup powerdown bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3`). The p-wells of nodes 2 and 3 rested on vss there, because the replica cascode at 3/4 of the real cascode's width asked for more reverse body bias than the 0.4 V between the sink drain and vss. The follower's current source was then in triode. At 7/8 of the width the p-wells rest at 0.09 to 0.11 V at ss_hot and ss and at most 7 mV above their sources at ff (operating point with a 100 mV differential input). The loops then hold 26.6 dB at ff, 43.0 dB at ss_hot and more elsewhere, with at least 66.9 degrees of phase margin, and the largest forward body bias stays 117.6 mV (`signoff sim signoff/lpf3.toml auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`). The release run of `signoff run signoff/lpf3.toml --release`, with node1 extracted, reads 176 mV at ff_cold, at node 1's NMOS cascode source during the supply ramp, against 116 mV on the schematic, still within the row's 300 mV.
