@@ -16,23 +16,23 @@ the tone on, less the mean with it off. Run: `signoff sim characterise/distortio
 
 | Corner | Level (mV) | THD (dB) | HD2 (dB) | HD3 (dB) | Output level shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -59.7 | -117.5 | -59.7 | +0.000 |
-| tt | 50 | -46.9 | -47.2 | -58.3 | +0.006 |
-| tt | 100 | -39.6 | -39.7 | -54.3 | +0.018 |
-| ss | 0 | -49.7 | -112.5 | -49.7 | +0.000 |
-| ss | 50 | -36.3 | -36.7 | -46.8 | +0.058 |
-| ss | 100 | -27.2 | -27.5 | -39.1 | +0.196 |
-| ff | 0 | -68.2 | -122.5 | -68.2 | +0.000 |
-| ff | 50 | -55.6 | -55.9 | -67.4 | -0.005 |
-| ff | 100 | -49.0 | -49.1 | -65.1 | -0.011 |
-| ss_hot | 0 | -60.7 | -118.7 | -60.7 | +0.000 |
-| ss_hot | 50 | -48.1 | -48.4 | -59.6 | -0.002 |
-| ss_hot | 100 | -41.2 | -41.3 | -56.5 | -0.001 |
-| ff_cold | 0 | -56.8 | -115.3 | -56.8 | +0.000 |
-| ff_cold | 50 | -43.6 | -44.0 | -54.6 | +0.024 |
-| ff_cold | 100 | -35.3 | -35.6 | -48.6 | +0.075 |
+| tt | 0 | -65.2 | -117.2 | -65.2 | +0.000 |
+| tt | 50 | -52.7 | -53.0 | -64.3 | -0.002 |
+| tt | 100 | -45.9 | -46.0 | -61.7 | -0.005 |
+| ss | 0 | -55.0 | -114.4 | -55.0 | +0.000 |
+| ss | 50 | -41.9 | -42.3 | -52.9 | +0.035 |
+| ss | 100 | -33.9 | -34.1 | -47.2 | +0.102 |
+| ff | 0 | -73.8 | -120.4 | -73.8 | +0.000 |
+| ff | 50 | -61.2 | -61.4 | -73.3 | -0.012 |
+| ff | 100 | -54.9 | -55.0 | -72.0 | -0.026 |
+| ss_hot | 0 | -66.1 | -119.4 | -66.1 | +0.000 |
+| ss_hot | 50 | -53.6 | -53.9 | -65.3 | -0.007 |
+| ss_hot | 100 | -47.1 | -47.2 | -63.3 | -0.014 |
+| ff_cold | 0 | -62.5 | -114.5 | -62.5 | +0.000 |
+| ff_cold | 50 | -49.7 | -50.1 | -61.1 | -0.001 |
+| ff_cold | 100 | -42.4 | -42.5 | -57.0 | -0.003 |
 
-The worst THD is -27.2 dB (ss, 100 mV level), where HD2 reads -27.5 dB and HD3 -39.1 dB. The largest output level shift is +0.196 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
+The worst THD is -33.9 dB (ss, 100 mV level), where HD2 reads -34.1 dB and HD3 -47.2 dB. The largest output level shift is +0.102 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
 
 ## THD against amplitude
 
@@ -41,37 +41,37 @@ The same testbench at zero DC level steps the differential amplitude of the 500 
 
 | Corner | Amplitude (mVpp) | THD (dB) | HD2 (dB) | HD3 (dB) |
 |---|---|---|---|---|
-| tt | 100 | -59.7 | -117.5 | -59.7 |
-| tt | 200 | -47.1 | -111.2 | -47.1 |
-| tt | 300 | -39.0 | -107.1 | -39.0 |
-| tt | 400 | -32.4 | -103.8 | -32.5 |
-| ss | 100 | -49.7 | -112.5 | -49.7 |
-| ss | 200 | -36.4 | -106.0 | -36.5 |
-| ss | 300 | -27.3 | -101.5 | -27.4 |
-| ss | 400 | -19.6 | -98.6 | -20.1 |
-| ff | 100 | -68.2 | -122.5 | -68.2 |
-| ff | 200 | -55.9 | -116.3 | -55.9 |
-| ff | 300 | -48.3 | -112.4 | -48.3 |
-| ff | 400 | -42.5 | -109.4 | -42.5 |
-| ss_hot | 100 | -60.7 | -118.7 | -60.7 |
-| ss_hot | 200 | -48.2 | -112.4 | -48.2 |
-| ss_hot | 300 | -40.4 | -108.5 | -40.4 |
-| ss_hot | 400 | -34.3 | -105.5 | -34.3 |
-| ff_cold | 100 | -56.8 | -115.3 | -56.8 |
-| ff_cold | 200 | -43.9 | -108.7 | -43.9 |
-| ff_cold | 300 | -35.1 | -104.3 | -35.2 |
-| ff_cold | 400 | -27.3 | -100.5 | -27.6 |
+| tt | 100 | -65.2 | -117.2 | -65.2 |
+| tt | 200 | -52.8 | -111.0 | -52.8 |
+| tt | 300 | -45.1 | -107.1 | -45.1 |
+| tt | 400 | -39.2 | -104.2 | -39.2 |
+| ss | 100 | -55.0 | -114.4 | -55.0 |
+| ss | 200 | -42.1 | -108.1 | -42.1 |
+| ss | 300 | -33.5 | -104.2 | -33.6 |
+| ss | 400 | -26.1 | -101.3 | -26.3 |
+| ff | 100 | -73.8 | -120.4 | -73.8 |
+| ff | 200 | -61.6 | -114.2 | -61.6 |
+| ff | 300 | -54.2 | -110.4 | -54.2 |
+| ff | 400 | -48.8 | -107.6 | -48.8 |
+| ss_hot | 100 | -66.1 | -119.4 | -66.1 |
+| ss_hot | 200 | -53.7 | -113.3 | -53.7 |
+| ss_hot | 300 | -46.2 | -109.6 | -46.2 |
+| ss_hot | 400 | -40.5 | -106.9 | -40.5 |
+| ff_cold | 100 | -62.5 | -114.5 | -62.5 |
+| ff_cold | 200 | -49.9 | -108.2 | -49.9 |
+| ff_cold | 300 | -41.8 | -104.2 | -41.9 |
+| ff_cold | 400 | -35.1 | -101.2 | -35.2 |
 
 The largest amplitude is interpolated linearly in dB between the two amplitudes that bracket
 -40 dB. A bound such as >400 means that -40 dB was not crossed inside the sweep.
 
 | Corner | Largest amplitude at -40 dB THD (mVpp) |
 |---|---|
-| tt | 288 (interpolated) |
-| ss | 173 (interpolated) |
+| tt | 386 (interpolated) |
+| ss | 224 (interpolated) |
 | ff | >400 |
-| ss_hot | 307 (interpolated) |
-| ff_cold | 244 (interpolated) |
+| ss_hot | >400 |
+| ff_cold | 327 (interpolated) |
 
 ## Input common-mode range
 
@@ -80,51 +80,51 @@ to 1.2 V in 50 mV steps, at tt, ss and ff_cold. A row holds when the -3 dB frequ
 
 | Input common mode at tt (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 3.478 | -6.710 | -51.8 | missed: dc_gain |
-| 0.65 | 3.801 | -2.593 | -60.0 | missed: dc_gain |
-| 0.70 | 3.804 | -1.278 | -60.9 | missed: dc_gain |
-| 0.75 | 3.823 | -0.575 | -60.5 | held |
-| 0.80 | 3.832 | -0.269 | -60.1 | held |
-| 0.85 | 3.835 | -0.130 | -59.8 | held |
-| 0.90 | 3.836 | -0.041 | -59.7 | held |
-| 0.95 | 3.837 | +0.028 | -59.5 | held |
-| 1.00 | 3.839 | +0.089 | -59.3 | held |
-| 1.05 | 3.839 | +0.146 | -59.2 | held |
-| 1.10 | 3.840 | +0.193 | -59.0 | held |
-| 1.15 | 3.841 | +0.249 | -58.9 | held |
-| 1.20 | 3.841 | +0.298 | -58.8 | held |
+| 0.60 | 3.178 | -9.243 | -54.5 | missed: dc_gain |
+| 0.65 | 3.412 | -4.774 | -51.7 | missed: dc_gain |
+| 0.70 | 3.785 | -1.100 | -63.0 | missed: dc_gain |
+| 0.75 | 3.799 | -0.411 | -64.4 | held |
+| 0.80 | 3.819 | -0.153 | -65.1 | held |
+| 0.85 | 3.826 | -0.061 | -65.3 | held |
+| 0.90 | 3.829 | +0.007 | -65.2 | held |
+| 0.95 | 3.831 | +0.066 | -65.0 | held |
+| 1.00 | 3.833 | +0.119 | -64.9 | held |
+| 1.05 | 3.833 | +0.169 | -64.7 | held |
+| 1.10 | 3.835 | +0.217 | -64.6 | held |
+| 1.15 | 3.836 | +0.264 | -64.5 | held |
+| 1.20 | 3.836 | +0.307 | -64.3 | held |
 
 | Input common mode at ss (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 2.738 | -10.276 | -46.6 | missed: f3db, dc_gain |
-| 0.65 | 3.041 | -3.811 | -54.8 | missed: dc_gain |
-| 0.70 | 3.029 | -1.552 | -52.5 | missed: dc_gain |
-| 0.75 | 3.042 | -0.564 | -51.0 | held |
-| 0.80 | 3.059 | -0.226 | -50.3 | held |
-| 0.85 | 3.068 | -0.068 | -49.9 | held |
-| 0.90 | 3.074 | +0.039 | -49.7 | held |
-| 0.95 | 3.078 | +0.133 | -49.4 | held |
-| 1.00 | 3.081 | +0.216 | -49.2 | held |
-| 1.05 | 3.084 | +0.295 | -49.0 | held |
-| 1.10 | 3.086 | +0.370 | -48.8 | held |
-| 1.15 | 3.088 | +0.427 | -48.6 | held |
-| 1.20 | 3.089 | +0.512 | -48.4 | held |
+| 0.60 | 2.611 | -12.018 | -47.6 | missed: f3db, dc_gain |
+| 0.65 | 2.823 | -5.559 | -47.7 | missed: f3db, dc_gain |
+| 0.70 | 3.057 | -1.389 | -55.9 | missed: dc_gain |
+| 0.75 | 3.072 | -0.424 | -55.7 | held |
+| 0.80 | 3.112 | -0.132 | -55.6 | held |
+| 0.85 | 3.131 | +0.002 | -55.2 | held |
+| 0.90 | 3.138 | +0.096 | -55.0 | held |
+| 0.95 | 3.142 | +0.174 | -54.7 | held |
+| 1.00 | 3.144 | +0.251 | -54.5 | held |
+| 1.05 | 3.146 | +0.317 | -54.3 | held |
+| 1.10 | 3.147 | +0.386 | -54.1 | held |
+| 1.15 | 3.147 | +0.449 | -53.9 | held |
+| 1.20 | 3.146 | +0.511 | -53.7 | held |
 
 | Input common mode at ff_cold (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 4.541 | -6.448 | -49.3 | missed: dc_gain |
-| 0.65 | 4.930 | -2.268 | -57.7 | missed: dc_gain |
-| 0.70 | 4.918 | -0.964 | -58.0 | held |
-| 0.75 | 4.925 | -0.395 | -57.6 | held |
-| 0.80 | 4.930 | -0.184 | -57.3 | held |
-| 0.85 | 4.931 | -0.062 | -57.0 | held |
-| 0.90 | 4.933 | +0.034 | -56.8 | held |
-| 0.95 | 4.930 | +0.115 | -56.6 | held |
-| 1.00 | 4.932 | +0.193 | -56.4 | held |
-| 1.05 | 4.934 | +0.263 | -56.2 | held |
-| 1.10 | 4.935 | +0.325 | -55.9 | held |
-| 1.15 | 4.935 | +0.405 | -55.7 | held |
-| 1.20 | 4.936 | +0.472 | -55.5 | held |
+| 0.60 | 4.193 | -8.647 | -50.6 | missed: dc_gain |
+| 0.65 | 4.644 | -3.321 | -51.7 | missed: dc_gain |
+| 0.70 | 4.948 | -0.778 | -60.2 | held |
+| 0.75 | 4.951 | -0.276 | -62.1 | held |
+| 0.80 | 4.957 | -0.111 | -62.8 | held |
+| 0.85 | 4.959 | -0.015 | -62.7 | held |
+| 0.90 | 4.961 | +0.073 | -62.5 | held |
+| 0.95 | 4.963 | +0.146 | -62.3 | held |
+| 1.00 | 4.962 | +0.215 | -62.1 | held |
+| 1.05 | 4.966 | +0.279 | -61.9 | held |
+| 1.10 | 4.967 | +0.341 | -61.7 | held |
+| 1.15 | 4.968 | +0.401 | -61.5 | held |
+| 1.20 | 4.969 | +0.459 | -61.3 | held |
 
 Every row holds at all three corners for an input common mode from 0.75 to 1.20 V, resolved to the 50 mV steps of the sweep. Below it, at 0.70 V, the dc_gain row misses at tt and ss. The sweep ends at 1.20 V with every row held, so the range reaches at least that far.
 
@@ -145,16 +145,16 @@ refused unless the ready and release flags sit above 0.9 of vdd at the operating
 
 | Corner | Ripple | Nominal (dB) | Mean (dB) | Sigma (dB) | Worst sample (dB) | Common mode, nominal (dB) |
 |---|---|---|---|---|---|---|
-| tt | 10 kHz | 125.1 | 63.2 | 10.1 | 50.8 | 23.8 |
-| tt | 1 MHz | 87.4 | 45.6 | 5.5 | 37.7 | 4.1 |
-| tt | 4 MHz | 72.1 | 27.9 | 6.2 | 19.8 | -5.3 |
-| ss_hot | 10 kHz | 124.2 | 58.2 | 7.2 | 44.4 | 23.4 |
-| ss_hot | 1 MHz | 87.4 | 42.8 | 5.2 | 35.1 | 1.9 |
-| ss_hot | 4 MHz | 73.3 | 28.1 | 5.2 | 20.6 | -5.4 |
+| tt | 10 kHz | 125.6 | 63.5 | 6.7 | 52.5 | 24.0 |
+| tt | 1 MHz | 87.4 | 45.6 | 4.8 | 37.7 | 4.0 |
+| tt | 4 MHz | 68.5 | 30.7 | 5.6 | 21.4 | -6.1 |
+| ss_hot | 10 kHz | 124.8 | 52.7 | 9.1 | 41.3 | 24.1 |
+| ss_hot | 1 MHz | 85.8 | 41.9 | 4.5 | 33.2 | 1.6 |
+| ss_hot | 4 MHz | 69.5 | 32.6 | 7.6 | 22.1 | -6.6 |
 
 On nominal devices only node1's extraction is unbalanced, so the mismatch samples set the
-differential rejection. Near the cutoff the output common mode moves more than the supply (-5.3 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
-differential signal. The lowest sample reads 19.8 dB at tt, with the ripple at
+differential rejection. Near the cutoff the output common mode moves more than the supply (-6.1 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
+differential signal. The lowest sample reads 21.4 dB at tt, with the ripple at
 4 MHz.
 
 ### Supply power over mismatch
@@ -164,10 +164,10 @@ and its input quiet. The specification limits the supply power to 1.2 mW at the 
 
 | Corner | Nominal (mW) | Mean (mW) | Sigma (mW) | Nominal + 3 sigma (mW) | Lowest (mW) | Highest (mW) | Samples above 1.2 mW |
 |---|---|---|---|---|---|---|---|
-| tt | 1.162 | 1.154 | 0.0387 | 1.278 | 1.083 | 1.258 | 2 of 30 |
+| tt | 1.079 | 1.070 | 0.0376 | 1.192 | 1.007 | 1.175 | 0 of 30 |
 
 The specification's row judges the nominal part only. The nominal figure plus three sigma of the
-samples, 1.278 mW, exceeds the same 1.2 mW.
+samples, 1.192 mW, stays inside the same 1.2 mW.
 
 ### Supply current by block
 
@@ -175,33 +175,33 @@ The block_currents testbench is a copy of the top cell with a 0 V ammeter in the
 block and in each bias line that leaves the bias core, with the input and load of the power
 testbench. The currents are averaged from 2 to 3 us at tt. The bias core sources the bias lines and
 diodes in bias_cascode and buffer sink them, so the bias core's current from vdd includes the
-83.4 uA that flow on into those two blocks. The last two columns of the first table
+68.1 uA that flow on into those two blocks. The last two columns of the first table
 count each line in the block that sinks it. The ladder and the wire loads draw no supply current.
 
 | Instance | Cell | From vdd (uA) | Share (%) | Lines counted where sunk (uA) | Share (%) |
 |---|---|---|---|---|---|
 | xctl | control | 0.0033 | 0.0 | 0.0033 | 0.0 |
-| xcore | bias_core | 227.2 | 35.2 | 143.8 | 22.3 |
-| xbias | bias_cascode | 45.2 | 7.0 | 118.2 | 18.3 |
-| xn1 | node1 | 125.2 | 19.4 | 125.2 | 19.4 |
-| xn2 | node2 | 83.9 | 13.0 | 83.9 | 13.0 |
-| xn3 | node3 | 83.9 | 13.0 | 83.9 | 13.0 |
-| xbuf | buffer | 80.0 | 12.4 | 90.5 | 14.0 |
-| sum | | 645.5 | 100.0 | 645.5 | 100.0 |
-| vdd source | | 645.5 | 100.0 | 645.5 | 100.0 |
+| xcore | bias_core | 211.9 | 35.3 | 143.8 | 24.0 |
+| xbias | bias_cascode | 35.2 | 5.9 | 98.0 | 16.4 |
+| xn1 | node1 | 138.4 | 23.1 | 138.4 | 23.1 |
+| xn2 | node2 | 87.6 | 14.6 | 87.6 | 14.6 |
+| xn3 | node3 | 87.6 | 14.6 | 87.6 | 14.6 |
+| xbuf | buffer | 38.9 | 6.5 | 44.2 | 7.4 |
+| sum | | 599.5 | 100.0 | 599.5 | 100.0 |
+| vdd source | | 599.5 | 100.0 | 599.5 | 100.0 |
 
 | Core port | Line | Sunk in | Current (uA) |
 |---|---|---|---|
 | ibias1 | ibn | bias_cascode | 20.8 |
-| ibias2 | icn | bias_cascode | 10.4 |
-| ibias3 | isr | bias_cascode | 10.4 |
+| ibias2 | icn | bias_cascode | 5.3 |
+| ibias3 | isr | bias_cascode | 5.3 |
 | ibias4 | icm | bias_cascode | 10.4 |
 | ibias5 | ibn | bias_cascode | 20.8 |
-| ibias6 | ibuf | buffer | 10.4 |
-| sum | | | 83.4 |
+| ibias6 | ibuf | buffer | 5.3 |
+| sum | | | 68.1 |
 
-The blocks add up to 645.5 uA, which the testbench reads as 1.1619 mW delivered by
-vdd. The power testbench reads 1.1619 mW at tt.
+The blocks add up to 599.5 uA, which the testbench reads as 1.0792 mW delivered by
+vdd. The power testbench reads 1.0792 mW at tt.
 
 ## Response shape
 
@@ -212,11 +212,11 @@ is compared with the ideal's on the same frequency grid (50 points a decade). Ru
 
 | Corner | -3 dB frequency (MHz) | Deviation at 0.5 fc (dB) | at 0.8 fc (dB) | at fc (dB) | Peaking (dB) | Delay peak (ns) | Ideal's peak (ns) | Excess (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.836 | +0.121 | +0.180 | +0.000 | 0.063 | 125.1 | 113.7 | 10.1 |
-| ss | 3.074 | +0.153 | +0.236 | +0.000 | 0.089 | 159.2 | 141.8 | 12.3 |
-| ff | 4.740 | +0.098 | +0.150 | +0.000 | 0.046 | 99.8 | 92.0 | 8.5 |
-| ss_hot | 3.042 | +0.123 | +0.183 | +0.000 | 0.064 | 157.7 | 143.3 | 10.0 |
-| ff_cold | 4.933 | +0.124 | +0.187 | +0.000 | 0.065 | 97.7 | 88.4 | 10.5 |
+| tt | 3.829 | +0.125 | +0.188 | +0.000 | 0.066 | 127.1 | 113.9 | 11.6 |
+| ss | 3.138 | +0.214 | +0.344 | +0.000 | 0.147 | 163.7 | 138.9 | 17.8 |
+| ff | 4.677 | +0.095 | +0.143 | +0.000 | 0.043 | 102.0 | 93.2 | 9.4 |
+| ss_hot | 3.022 | +0.129 | +0.194 | +0.000 | 0.068 | 160.9 | 144.3 | 11.5 |
+| ff_cold | 4.961 | +0.129 | +0.199 | +0.000 | 0.069 | 98.8 | 87.9 | 12.4 |
 
 The response stands above the ideal through the upper passband, so the complex pole pair has more
 Q than a Butterworth. The fold and buffer poles add phase lag in every integrator.
@@ -232,13 +232,13 @@ volts. Run: `signoff sim characterise/output.toml shape sampling --corner tt,ss,
 
 | Corner | Final differential (mV) | Settling from vss (ns) | from vdd (ns) | Common mode from vss (ns) | from vdd (ns) |
 |---|---|---|---|---|---|
-| tt | 99.55 | 20 | 102 | 21 | 171 |
-| ss | 100.76 | 22 | 137 | 24 | 234 |
-| ff | 98.70 | 18 | 79 | 19 | 126 |
-| ss_hot | 98.91 | 26 | 90 | 26 | 161 |
-| ff_cold | 100.49 | 16 | 110 | 18 | 189 |
+| tt | 100.06 | 26 | 146 | 32 | 197 |
+| ss | 101.25 | 29 | 202 | 44 | 299 |
+| ff | 99.39 | 23 | 111 | 25 | 133 |
+| ss_hot | 99.62 | 35 | 145 | 39 | 189 |
+| ff_cold | 100.84 | 21 | 149 | 27 | 227 |
 
 An ADC that samples this output differentially must allow an acquisition time of at least
-137 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
-mode within the band must allow 234 ns. A capacitor precharged to vdd turns the follower
+202 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
+mode within the band must allow 299 ns. A capacitor precharged to vdd turns the follower
 off, and only the buffer's sink current pulls it back down, so that case is the slow one.
