@@ -70,7 +70,7 @@ The first two attempts show that the tails' headroom is not the limit. At ss the
 
 The pairs now run 1.25 tail units a side (tails and fold sources 10/1, 10.2/1 in pair_in) with a 5.5 um strip (two of 5.38 um in pair_in), which holds Gm within 2% at every corner. In the filter that gives -33.5 dB at ss, -41.8 dB at ff_cold, -45.6 dB at tt, -47.1 dB at ss_hot and -54.8 dB at ff (`signoff sim signoff/lpf3.toml thd_level ac noise power --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, with the sinks below). The supply power at tt rose from 1.162 to 1.229 mW. Raising the current only in nodes 2 and 3 gave -31.7 dB at ss (`signoff sim signoff/lpf3.toml thd_level --corner ss --samples 0 --schematic` on a copy), so node 1 counts as much. In the filter, 1.5 tail units (12/1 tails and sources, a 7 um strip) gave -38.4 dB at ss, but 1.297 mW at tt, 256 uVrms of noise at ss_hot and a ratio of 1.654 between the ff_cold and ss_hot cutoffs against the window's 1.667 (the same command at ss, tt, ss_hot and ff_cold). Reaching -40 dB at ss needs about 1.6 tail units, which neither the supply budget, the noise row nor the cutoff window holds. The row stays open at ss.
 
-The larger current also widens the cutoff spread, because a pair with a smaller share of its own 1/gm follows the bias resistor's tracking less closely. The ratio of the ff_cold to the ss_hot cutoff rose from 1.62 to 1.64 of the window's 1.67. The heads' share of the strip is not the cause: three 3.55 um strips in place of one 5.5 um strip gave the same transconductance ratio over the corners in the pair_transfer testbench. The wider pairs also raise the Q of the response at ss. The shape testbench at ss reads 0.132 dB of passband peaking and a group delay peak 16.6% above the ideal's with them, against 0.093 dB and 13.7% with the former pairs on otherwise equal cells (`signoff sim characterise/output.toml shape --corner ss --samples 0 --schematic` on copies of the checkout). The buffer and aux_n of the same revision made no difference there. The cause was not traced.
+The larger current also widens the cutoff spread, because a pair with a smaller share of its own 1/gm follows the bias resistor's tracking less closely. The ratio of the ff_cold to the ss_hot cutoff rose from 1.62 to 1.64 of the window's 1.67. The heads' share of the strip is not the cause: three 3.55 um strips in place of one 5.5 um strip gave the same transconductance ratio over the corners in the pair_transfer testbench. The wider pairs also raise the Q of the response at ss. The shape testbench at ss reads 0.132 dB of passband peaking and a group delay peak 16.6% above the ideal's with them, against 0.093 dB and 13.7% with the former pairs on otherwise equal cells (`signoff sim characterise/output.toml shape --corner ss --samples 0 --schematic` on copies of the checkout). The buffer and aux_n of the same revision made no difference there. The model's fitted fold poles at ss fell from 73 to 52 MHz at node 1 and from 129 to 102 MHz at node 2 (`make records`), which points at the fold nodes, but the cause was not traced further.
 
 ## Fold sinks and the noise
 
