@@ -190,7 +190,7 @@ the sign-off configuration.
        constant-gm bias lets the current fall at -40 C with resistors high. The tails' headroom
        and deeper degeneration were tried and gain little. The pairs now run 1.25 tail units
        with a 5.5 um strip, which meets the row at tt (-45.9 dB), ff, ss_hot and ff_cold
-       (-42.4 dB) and leaves -33.9 dB at ss. The 1.6 tail units that ss needs exceed the
+       (-42.4 dB) and leaves -33.8 dB at ss. The 1.6 tail units that ss needs exceed the
        supply budget, the noise row and the cutoff window, so thd_dc_level stays in the
        pending list for ss.
      - thd_dc_level row on the thd_level testbench at five corners (release run of
@@ -213,9 +213,9 @@ the sign-off configuration.
      - major
      - Fixed. aux_n is two stages with Miller compensation and a clamp on its output, so its
        input devices keep about 0.55 V of drain voltage at every corner, and the nmos replica
-       cascode is 7/8 of the real cascode's width, so the p-wells keep off vss at ss_hot. The
-       NMOS loops hold 28.7 dB (ff) to 45.6 dB of DC loop gain, and every body-drive loop keeps
-       at least 63.3 degrees with node1 extracted.
+       cascode is 7/8 of the real cascode's width on an lvt diode load, so the p-wells keep off
+       vss at ss and -40 C. The NMOS loops hold 24.5 dB (ff) to 45.8 dB of DC loop gain, and
+       every body-drive loop keeps at least 63.1 degrees with node1 extracted.
      - bodydrive_dc_gain project row (the lowest NMOS DC loop gain of the auxloop testbench, at
        least 10 dB at every corner) and aux_stability row, release run
    * - 26

@@ -20,30 +20,30 @@ Every input pair has a tail of 1.25 units for each side, and a res_high_po strip
 
 The datasheet (doc/datasheet.md) holds every figure with its conditions, the model's parameters per corner, the area and the plots. The table below is its summary.
 
-The figures below come from `signoff run signoff/lpf3.toml --release` at the commit that widened the pairs' linear range and cut the supply power (10.4 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF FAIL`, because a release allows no open row, on the two rows f3db_mismatch and thd_dc_level. The `.ci/run` of the same commit ended `SIGNOFF OPEN` for lpf3, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for node1.
+The figures below come from `signoff run signoff/lpf3.toml --release` at the commit that widened the pairs' linear range and cut the supply power (9.7 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF FAIL`, because a release allows no open row, on the two rows f3db_mismatch and thd_dc_level. The `.ci/run` of the same commit ended `SIGNOFF OPEN` for lpf3, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for node1.
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.829 | 3.138 | 4.677 | 3.022 | 4.961 |
-| DC gain (dB) | -1 to 1 | 0.01 | 0.10 | -0.05 | -0.03 | 0.07 |
+| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.829 | 3.138 | 4.676 | 3.022 | 4.959 |
+| DC gain (dB) | -1 to 1 | 0.01 | 0.09 | -0.04 | -0.03 | 0.07 |
 | Rejection at 12 MHz (dB) | at least 22 | 31.6 | 38.2 | 25.5 | 38.3 | 24.4 |
-| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.2 | -55.0 | -73.8 | -66.1 | -62.5 |
+| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.2 | -55.0 | -73.8 | -66.0 | -62.5 |
 | Wake-up (us) | at most 3 (stretch 1) | 0.85 | 1.17 | 0.73 | 1.15 | 0.75 |
-| Largest forward body bias (mV) | at most 300 | 95 | 119 | 70 | 77 | 176 |
+| Largest forward body bias (mV) | at most 300 | 95 | 119 | 116 | 77 | 218 |
 | Bias core start-up (us) | at most 3 | 0.19 | 0.29 | 0.17 | 0.32 | 0.17 |
 | 1 MHz gain after wake-up (dB) | -1 to 1 | 0.03 | 0.16 | -0.03 | 0.01 | 0.08 |
 | 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.7 | 38.4 | 25.5 | 38.4 | 24.5 |
-| Common-mode loops, worst phase margin (deg) | at least 45 | 77.2 | 78.2 | 75.7 | 76.3 | 80.5 |
-| Body-drive loops, worst phase margin (deg) | at least 45 | 66.9 | 69.8 | 65.1 | 72.4 | 63.3 |
+| Common-mode loops, worst phase margin (deg) | at least 45 | 77.2 | 78.4 | 75.6 | 76.3 | 80.5 |
+| Body-drive loops, worst phase margin (deg) | at least 45 | 66.6 | 64.5 | 65.1 | 67.5 | 63.1 |
 | Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 185 | 177 | 195 | 247 | 143 |
-| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.9 | -33.9 | -54.9 | -47.1 | -42.4 |
-| Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 45.6 | 42.7 | 28.7 | 42.2 | 45.4 |
+| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.9 | -33.8 | -54.9 | -47.1 | -42.4 |
+| Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 44.4 | 45.8 | 24.5 | 44.8 | 43.6 |
 
-The supply power is 1.079 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The noise stretch row holds at every corner (247 uVrms at ss_hot), and the wake-up stretch row is missed at ss and ss_hot (1.17 us at ss). The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-33.9 dB), where the signal takes most of the pairs' tail current, and stands in the pending list (doc/notes/filter.md gives the three attempts). The project row bodydrive_dc_gain asks at least 10 dB of DC loop gain of every NMOS body-drive loop. `make tt` leaves its testbench out, because `signoff sim` exits with an error on a missed row.
+The supply power is 1.079 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The noise stretch row holds at every corner (247 uVrms at ss_hot), and the wake-up stretch row is missed at ss and ss_hot (1.17 us at ss). The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-33.8 dB), where the signal takes most of the pairs' tail current, and stands in the pending list (doc/notes/filter.md gives the three attempts). The project row bodydrive_dc_gain asks at least 10 dB of DC loop gain of every NMOS body-drive loop. `make tt` leaves its testbench out, because `signoff sim` exits with an error on a missed row.
 
-Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.65 to 4.00 MHz at tt, 2.85 to 3.29 MHz at ss, 4.52 to 4.84 MHz at ff, 2.89 to 3.13 MHz at ss_hot and 4.66 to 5.24 MHz at ff_cold. That row is locked as out of reach after three recorded attempts (sigma 1.7% at ss_hot and 2.6% at ff_cold in the third) and stands in the pending list. The same samples keep the 12 MHz rejection at 23.1 dB or more and the DC gain within -0.38 to 0.61 dB. The output offset over 30 samples at tt runs from -23 to 29 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
+Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.63 to 4.01 MHz at tt, 2.84 to 3.29 MHz at ss, 4.50 to 4.85 MHz at ff, 2.88 to 3.15 MHz at ss_hot and 4.65 to 5.27 MHz at ff_cold. That row is locked as out of reach after three recorded attempts (sigma 1.7% at ss_hot and 2.6% at ff_cold in the third) and stands in the pending list. The same samples keep the 12 MHz rejection at 23.0 dB or more and the DC gain within -0.36 to 0.62 dB. The output offset over 30 samples at tt runs from -28 to 31 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
 
-The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.06% (tt), 1.18% (ss), 0.24% (ff), 0.55% (ss_hot) and 0.75% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.63 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
+The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.04% (tt), 1.23% (ss), 0.24% (ff), 0.53% (ss_hot) and 0.74% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.63 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
 
 The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth and a switched sampling load) is in doc/characteristics.md, generated by `make characterise`. The worst figures are -33.9 dB THD on a 100 mV level at ss, 224 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.75 to at least 1.20 V, 21.4 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.192 mW of supply power at nominal plus 3 sigma at tt, 0.147 dB of passband peaking at ss and 202 ns of acquisition time for a switched 1 pF load at ss.
 

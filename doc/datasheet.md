@@ -56,29 +56,29 @@ Unless a row says otherwise, the figures below come from `signoff run signoff/lp
 
 | Parameter | Condition | Min | Typical (tt) | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| -3 dB frequency | | 3.022 (ss_hot) | 3.829 | 4.961 (ff_cold) | MHz | 3.0 to 5.0 |
-| -3 dB frequency over mismatch | mean and 3 sigma | 2.853 (ss) | 3.65 to 4.00 | 5.245 (ff_cold) | MHz | 3.0 to 5.0, missed |
-| DC gain | | -0.05 (ff) | 0.01 | 0.10 (ss) | dB | -1 to 1 |
-| DC gain over mismatch | mean and 3 sigma | -0.38 (ss) | | 0.61 (ss) | dB | -1 to 1 |
+| -3 dB frequency | | 3.022 (ss_hot) | 3.829 | 4.959 (ff_cold) | MHz | 3.0 to 5.0 |
+| -3 dB frequency over mismatch | mean and 3 sigma | 2.844 (ss) | 3.63 to 4.01 | 5.267 (ff_cold) | MHz | 3.0 to 5.0, missed |
+| DC gain | | -0.04 (ff) | 0.01 | 0.09 (ss) | dB | -1 to 1 |
+| DC gain over mismatch | mean and 3 sigma | -0.36 (ss) | | 0.62 (ss) | dB | -1 to 1 |
 | Rejection at 12 MHz | below DC gain | 24.4 (ff_cold) | 31.6 | 38.3 (ss_hot) | dB | at least 22 |
-| Rejection at 12 MHz over mismatch | mean and 3 sigma | 23.1 (ff_cold) | | 40.5 | dB | at least 22 |
+| Rejection at 12 MHz over mismatch | mean and 3 sigma | 23.0 (ff_cold) | | 40.6 | dB | at least 22 |
 | THD | 100 mVpp differential at 500 kHz | -73.8 (ff) | -65.2 | -55.0 (ss) | dB | at most -40 |
 | Wake-up | from pd release, 100 mV differential DC input, to 1% and 10 mV common mode | 0.73 (ff) | 0.85 | 1.17 (ss) | us | at most 3 (stretch 1) |
 | Supply power | tt only | | 1.079 | | mW | at most 1.2 |
 | Power-down current | ff only | | | 0.10 | uA | at most 2 |
-| Largest forward body bias | at rest and during wake-up | 70 (ff) | 95 | 176 (ff_cold) | mV | at most 300 |
+| Largest forward body bias | at rest and during wake-up | 77 (ss_hot) | 95 | 218 (ff_cold) | mV | at most 300 |
 | Bias core start-up | worse of a supply ramp and a pd release | 0.17 | 0.19 | 0.32 (ss_hot) | us | at most 3 |
 | 1 MHz gain after wake-up | time domain | -0.03 (ff) | 0.03 | 0.16 (ss) | dB | -1 to 1 |
 | 12 MHz below 1 MHz | same time-domain run | 24.5 (ff_cold) | 31.7 | 38.4 (ss) | dB | at least 22 |
 | Input-referred noise | 1 kHz to 4 MHz, from .noise | 143 (ff_cold) | 185 | 247 (ss_hot) | uVrms | at most 250 (stretch) |
-| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -23 | | 29 | mV | none |
-| Common-mode loops, phase margin | worst of the three nodes | 75.7 (ff) | 77.2 | 80.5 (ff_cold) | deg | at least 45 |
-| Body-drive loops, phase margin | worst of the twelve cascodes | 63.3 (ff_cold) | 66.9 | 72.4 (ss_hot) | deg | at least 45 |
-| NMOS body-drive DC loop gain, project row bodydrive_dc_gain | lowest of the six NMOS loops | 28.7 (ff) | 45.6 | 45.6 (tt) | dB | at least 10 |
-| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.9 (ff) | -45.9 | -33.9 (ss) | dB | at most -40, missed at ss |
+| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -28 | | 31 | mV | none |
+| Common-mode loops, phase margin | worst of the three nodes | 75.6 (ff) | 77.2 | 80.5 (ff_cold) | deg | at least 45 |
+| Body-drive loops, phase margin | worst of the twelve cascodes | 63.1 (ff_cold) | 66.6 | 67.5 (ss_hot) | deg | at least 45 |
+| NMOS body-drive DC loop gain, project row bodydrive_dc_gain | lowest of the six NMOS loops | 24.5 (ff) | 44.4 | 45.8 (ss) | dB | at least 10 |
+| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.9 (ff) | -45.9 | -33.8 (ss) | dB | at most -40, missed at ss |
 | node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 75.9 (ff) | 77.4 | 80.9 (ff_cold) | deg | at least 45 |
 
-The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma was 1.7% at ss_hot and 2.6% at ff_cold in the third recorded attempt, and 1.3% and 2.0% with the present pairs, whose larger tail current dilutes the tails' offset, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
+The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma was 1.7% at ss_hot and 2.6% at ff_cold in the third recorded attempt, and 1.4% and 2.1% with the present pairs, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
 
 ## Characteristics in use
 
@@ -200,9 +200,9 @@ These are the rows of `signoff/pending` as this datasheet was written.
 
 | Item | Status |
 |---|---|
-| Cutoff over mismatch | 3 sigma band 2.85 to 5.24 MHz, locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz. signoff reads each locked record as a file name, so a release reports this row as an error |
+| Cutoff over mismatch | 3 sigma band 2.84 to 5.27 MHz, locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz. signoff reads each locked record as a file name, so a release reports this row as an error |
 | ac operating point | reaches ngspice's transient fallback in most ac runs; ready and release are checked at that point before any ac figure is read |
 | Crossings at passives against transistors | the cutoff leaves the window, out of reach for a cutoff that tracks 1/(RC) |
-| THD on a DC level (project row) | -33.9 dB at ss against -40 dB, met at the other four corners; the 1.6 tail units that ss needs exceed the supply budget, the noise row and the cutoff window |
+| THD on a DC level (project row) | -33.8 dB at ss against -40 dB, met at the other four corners; the 1.6 tail units that ss needs exceed the supply budget, the noise row and the cutoff window |
 
 The wake-up stretch row is missed at ss (1.17 us) and ss_hot (1.15 us). The noise stretch row holds at every corner.

@@ -49,7 +49,7 @@ The loop gain at 1 Hz and the unity-gain frequency of each kind of loop in node 
 | ss_hot | 29.0 dB | 52.1 dB, negative | 12.9 dB | 7.0 MHz | 36.4 dB | 1.1 MHz |
 | ff_cold | 28.4 dB | 51.1 dB, negative | 16.1 dB | 12.9 MHz | 45.9 dB | 6.3 MHz |
 
-The tables above predate the CMFB at a sixth of a tail unit (the notes on the bias core, Supply power). The release run of `signoff run signoff/lpf3.toml --release` on the present cells, node1 extracted, gives the common-mode loops 77.2 (tt), 78.2 (ss), 75.7 (ff), 76.3 (ss_hot) and 80.5 (ff_cold) degrees and the body-drive loops 66.9, 69.8, 65.1, 72.4 and 63.3 degrees, with the lowest NMOS DC loop gain at 45.6, 42.7, 28.7, 42.2 and 45.4 dB.
+The tables above predate the CMFB at a sixth of a tail unit (the notes on the bias core, Supply power). The release run of `signoff run signoff/lpf3.toml --release` on the present cells, node1 extracted, gives the common-mode loops 77.2 (tt), 78.4 (ss), 75.6 (ff), 76.3 (ss_hot) and 80.5 (ff_cold) degrees and the body-drive loops 66.6, 64.5, 65.1, 67.5 and 63.1 degrees, with the lowest NMOS DC loop gain at 44.4, 45.8, 24.5, 44.8 and 43.6 dB (with the replica's lvt diode load below).
 
 Mismatch samples, the crossings and supply steps were not run on the loops.
 
@@ -83,8 +83,8 @@ With node1 extracted (`signoff sim signoff/lpf3.toml auxloop ac --corner tt,ss,f
 
 ### NMOS body drive on the floor at ss_hot
 
-With the fold sinks at 4/2, the two-stage aux_n kept only 11.0 dB of DC loop gain at ss_hot (`signoff sim signoff/lpf3.toml thd wakeup powerdown bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3`). The p-wells of nodes 2 and 3 rested on vss there, because the replica cascode at 3/4 of the real cascode's width asked for more reverse body bias than the 0.4 V between the sink drain and vss. The follower's current source was then in triode. At 7/8 of the width the p-wells rest at 0.09 to 0.11 V at ss_hot and ss and at most 7 mV above their sources at ff (operating point with a 100 mV differential input). The loops then hold 26.6 dB at ff, 43.0 dB at ss_hot and more elsewhere, with at least 66.9 degrees of phase margin, and the largest forward body bias stays 117.6 mV (`signoff sim signoff/lpf3.toml auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`). The release run of `signoff run signoff/lpf3.toml --release`, with node1 extracted, reads 176 mV at ff_cold, at node 1's NMOS cascode source during the supply ramp, against 116 mV on the schematic, still within the row's 300 mV.
+With the fold sinks at 4/2, the two-stage aux_n kept only 11.0 dB of DC loop gain at ss_hot (`signoff sim signoff/lpf3.toml thd wakeup powerdown bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3`). The p-wells of nodes 2 and 3 rested on vss there, because the replica cascode at 3/4 of the real cascode's width asked for more reverse body bias than the 0.4 V between the sink drain and vss. The follower's current source was then in triode. At 7/8 of the width the p-wells rest at 0.09 to 0.11 V at ss_hot and ss and at most 7 mV above their sources at ff (operating point with a 100 mV differential input). The loops then hold 26.6 dB at ff, 43.0 dB at ss_hot and more elsewhere, with at least 66.9 degrees of phase margin, and the largest forward body bias stays 117.6 mV (`signoff sim signoff/lpf3.toml auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`). The release run of `signoff run signoff/lpf3.toml --release`, with node1 extracted, read 176 mV at ff_cold, at node 1's NMOS cascode source during the supply ramp, against 116 mV on the schematic, still within the row's 300 mV.
 
 ### Replica cascode in triode at ss and -40 C
 
-`make crossings` then found no figure for the NMOS body-drive loops at ss_rc_low_cold (ss devices, 1.62 V, -40 C, resistors and capacitors low). The auxloop post refused them, because their loop gain had a phase of -80 to +12 degrees at 1 Hz. The p-wells rested on vss there, with the sink drains 44 mV above vrefn. The replica's standard pfet diode load (4/1) needed 1.29 V at -40 C and 1.62 V, so the replica cascode's drain sat only 39 mV above its source and vrefn fell with it. The same diode left 70 mV at ss, which is why the p-wells of nodes 2 and 3 had sat on vss at ss_hot with the 3/4 replica. The diode is now an lvt pfet of the same size. Its drain rests 0.77 V (ss_rc_low_cold) to 1.43 V (ff) above vss, the p-wells rest 0.13 to 0.53 V above vss and at most 27 mV above their sources (ff), and the loops hold at least 24.5 dB (ff) with at least 66.1 degrees on the schematic at the five locked corners and three of the crossings (`signoff sim crossings/lpf3.toml auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold,ss_rc_low_cold,ss_rc_low_27c,ff_rc_high_hot --samples 0 --schematic -j 8`). The largest forward body bias there is 142 mV (ss_rc_low_cold).
+`make crossings` then found no figure for the NMOS body-drive loops at ss_rc_low_cold (ss devices, 1.62 V, -40 C, resistors and capacitors low). The auxloop post refused them, because their loop gain had a phase of -80 to +12 degrees at 1 Hz. The p-wells rested on vss there, with the sink drains 44 mV above vrefn. The replica's standard pfet diode load (4/1) needed 1.29 V at -40 C and 1.62 V, so the replica cascode's drain sat only 39 mV above its source and vrefn fell with it. The same diode left 70 mV at ss, which is why the p-wells of nodes 2 and 3 had sat on vss at ss_hot with the 3/4 replica. The diode is now an lvt pfet of the same size. Its drain rests 0.77 V (ss_rc_low_cold) to 1.43 V (ff) above vss, the p-wells rest 0.13 to 0.53 V above vss and at most 27 mV above their sources (ff), and the loops hold at least 24.5 dB (ff) with at least 66.1 degrees on the schematic at the five locked corners and three of the crossings (`signoff sim crossings/lpf3.toml auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold,ss_rc_low_cold,ss_rc_low_27c,ff_rc_high_hot --samples 0 --schematic -j 8`). The largest forward body bias there is 142 mV (ss_rc_low_cold). The release run of `signoff run signoff/lpf3.toml --release` with this load, node1 extracted, reads 218 mV at ff_cold and 116 mV at ff, against 176 and 70 mV before it, because the p-wells now rest nearer their sources. That is still within the row's 300 mV.
