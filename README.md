@@ -53,7 +53,7 @@ The crossings beyond the locked corners are in doc/crossings.md, written by `mak
 
 ![node1](doc/node1_layout.png)
 
-node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 41.84 x 118.34 um (4,952 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 75.9 degrees at ff and more elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes on the layout (doc/notes/node1_layout.md) give the floorplan.
+node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 41.84 x 118.34 um (4,952 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 75.8 degrees at ff and more elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes on the layout (doc/notes/node1_layout.md) give the floorplan.
 
 ## Set-up and use
 

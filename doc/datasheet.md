@@ -76,7 +76,7 @@ Unless a row says otherwise, the figures below come from `signoff run signoff/lp
 | Body-drive loops, phase margin | worst of the twelve cascodes | 63.1 (ff_cold) | 66.6 | 67.5 (ss_hot) | deg | at least 45 |
 | NMOS body-drive DC loop gain, project row bodydrive_dc_gain | lowest of the six NMOS loops | 24.5 (ff) | 44.4 | 45.8 (ss) | dB | at least 10 |
 | THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.9 (ff) | -45.9 | -33.8 (ss) | dB | at most -40, missed at ss |
-| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 75.9 (ff) | 77.4 | 80.9 (ff_cold) | deg | at least 45 |
+| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 75.8 (ff) | 77.4 | 80.9 (ff_cold) | deg | at least 45 |
 
 The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma was 1.7% at ss_hot and 2.6% at ff_cold in the third recorded attempt, and 1.4% and 2.1% with the present pairs, where the window needs about 0.4%. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (doc/notes/mismatch.md).
 

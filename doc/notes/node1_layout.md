@@ -129,11 +129,11 @@ The common-mode loop row holds on the extracted node1 in the same run, with node
 
 | Corner | Phase margin | Unity gain | Gain margin |
 |---|---|---|---|
-| tt | 77.4 deg | 3.70 MHz | 25.6 dB |
-| ss | 78.4 deg | 2.58 MHz | 26.1 dB |
-| ff | 75.9 deg | 4.87 MHz | 24.9 dB |
-| ss_hot | 76.4 deg | 3.22 MHz | 25.2 dB |
-| ff_cold | 80.9 deg | 3.64 MHz | 27.8 dB |
+| tt | 77.4 deg | 3.70 MHz | 25.5 dB |
+| ss | 78.6 deg | 2.59 MHz | 26.1 dB |
+| ff | 75.8 deg | 4.88 MHz | 24.8 dB |
+| ss_hot | 76.4 deg | 3.25 MHz | 25.1 dB |
+| ff_cold | 80.9 deg | 3.65 MHz | 27.8 dB |
 
 The schematic gives 81.7 deg and 3.74 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic -j 1 --out build/layout_a`). The margins are about 10 degrees below those of the former CMFB at a third of a tail unit.
 
