@@ -135,7 +135,7 @@ The common-mode loop row holds on the extracted node1 in the same run, with node
 | ss_hot | 76.4 deg | 3.25 MHz | 25.1 dB |
 | ff_cold | 80.9 deg | 3.65 MHz | 27.8 dB |
 
-The schematic gives 81.7 deg and 3.74 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic -j 1 --out build/layout_a`). The margins are about 10 degrees below those of the former CMFB at a third of a tail unit.
+The schematic gives 81.7 deg and 3.75 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic -j 1 --out build/layout_a`). The margins are about 10 degrees below those of the former CMFB at a third of a tail unit.
 
 With node1 extracted, `signoff sim signoff/lpf3.toml offset --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3 --out build/layout_a` gives an output offset below 1e-5 mV at every corner, the same as with the mirrored tails. Neither the extraction nor the kit's mismatch model carries a gradient, so the tail arrangement shows in the gate positions above and not in a simulated figure. The filter rows of the same five corners (`ac thd offset power wakeup` in that command) moved by at most 0.04% in the -3 dB frequency.
 
