@@ -201,8 +201,8 @@ the sign-off configuration.
        0.0387 mW, so the nominal plus 3 sigma is 1.278 mW against 1.2 mW.
      - major
      - Fixed. The buffer's sinks, the vcn, vcp and nmos replica lines and the CMFB tails were
-       cut, which also pays for the wider pairs. 30 seeds at tt read 1.0792 mW nominal with a
-       sigma of 0.0376 mW, so nominal plus 3 sigma is 1.192 mW. The sigma stays 3.5% of the
+       cut, which also pays for the wider pairs. 30 seeds at tt read 1.079 mW nominal with a
+       sigma of 0.0368 mW, so nominal plus 3 sigma is 1.190 mW. The sigma stays 3.4% of the
        nominal, because every current copies the core unit, whose M1 against M2 holds about
        63% of its variance.
      - supply_power row at tt; power testbench over 30 seeds and the block current testbench

@@ -17,22 +17,22 @@ the tone on, less the mean with it off. Run: `signoff sim characterise/distortio
 | Corner | Level (mV) | THD (dB) | HD2 (dB) | HD3 (dB) | Output level shift (mV) |
 |---|---|---|---|---|---|
 | tt | 0 | -65.2 | -117.2 | -65.2 | +0.000 |
-| tt | 50 | -52.7 | -53.0 | -64.3 | -0.002 |
+| tt | 50 | -52.6 | -53.0 | -64.3 | -0.002 |
 | tt | 100 | -45.9 | -46.0 | -61.7 | -0.005 |
 | ss | 0 | -55.0 | -114.4 | -55.0 | +0.000 |
-| ss | 50 | -41.9 | -42.3 | -52.9 | +0.035 |
-| ss | 100 | -33.9 | -34.1 | -47.2 | +0.102 |
+| ss | 50 | -41.9 | -42.3 | -52.9 | +0.036 |
+| ss | 100 | -33.8 | -34.1 | -47.2 | +0.103 |
 | ff | 0 | -73.8 | -120.4 | -73.8 | +0.000 |
 | ff | 50 | -61.2 | -61.4 | -73.3 | -0.012 |
 | ff | 100 | -54.9 | -55.0 | -72.0 | -0.026 |
-| ss_hot | 0 | -66.1 | -119.4 | -66.1 | +0.000 |
+| ss_hot | 0 | -66.0 | -119.5 | -66.0 | +0.000 |
 | ss_hot | 50 | -53.6 | -53.9 | -65.3 | -0.007 |
-| ss_hot | 100 | -47.1 | -47.2 | -63.3 | -0.014 |
+| ss_hot | 100 | -47.1 | -47.2 | -63.3 | -0.013 |
 | ff_cold | 0 | -62.5 | -114.5 | -62.5 | +0.000 |
 | ff_cold | 50 | -49.7 | -50.1 | -61.1 | -0.001 |
-| ff_cold | 100 | -42.4 | -42.5 | -57.0 | -0.003 |
+| ff_cold | 100 | -42.4 | -42.5 | -57.0 | -0.002 |
 
-The worst THD is -33.9 dB (ss, 100 mV level), where HD2 reads -34.1 dB and HD3 -47.2 dB. The largest output level shift is +0.102 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
+The worst THD is -33.8 dB (ss, 100 mV level), where HD2 reads -34.1 dB and HD3 -47.2 dB. The largest output level shift is +0.103 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
 
 ## THD against amplitude
 
@@ -48,14 +48,14 @@ The same testbench at zero DC level steps the differential amplitude of the 500 
 | ss | 100 | -55.0 | -114.4 | -55.0 |
 | ss | 200 | -42.1 | -108.1 | -42.1 |
 | ss | 300 | -33.5 | -104.2 | -33.6 |
-| ss | 400 | -26.1 | -101.3 | -26.3 |
+| ss | 400 | -26.1 | -101.4 | -26.3 |
 | ff | 100 | -73.8 | -120.4 | -73.8 |
 | ff | 200 | -61.6 | -114.2 | -61.6 |
 | ff | 300 | -54.2 | -110.4 | -54.2 |
 | ff | 400 | -48.8 | -107.6 | -48.8 |
-| ss_hot | 100 | -66.1 | -119.4 | -66.1 |
+| ss_hot | 100 | -66.0 | -119.5 | -66.0 |
 | ss_hot | 200 | -53.7 | -113.3 | -53.7 |
-| ss_hot | 300 | -46.2 | -109.6 | -46.2 |
+| ss_hot | 300 | -46.2 | -109.7 | -46.2 |
 | ss_hot | 400 | -40.5 | -106.9 | -40.5 |
 | ff_cold | 100 | -62.5 | -114.5 | -62.5 |
 | ff_cold | 200 | -49.9 | -108.2 | -49.9 |
@@ -80,51 +80,51 @@ to 1.2 V in 50 mV steps, at tt, ss and ff_cold. A row holds when the -3 dB frequ
 
 | Input common mode at tt (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 3.178 | -9.243 | -54.5 | missed: dc_gain |
-| 0.65 | 3.412 | -4.774 | -51.7 | missed: dc_gain |
+| 0.60 | 3.179 | -9.233 | -54.4 | missed: dc_gain |
+| 0.65 | 3.414 | -4.760 | -51.7 | missed: dc_gain |
 | 0.70 | 3.785 | -1.100 | -63.0 | missed: dc_gain |
-| 0.75 | 3.799 | -0.411 | -64.4 | held |
+| 0.75 | 3.798 | -0.411 | -64.4 | held |
 | 0.80 | 3.819 | -0.153 | -65.1 | held |
-| 0.85 | 3.826 | -0.061 | -65.3 | held |
+| 0.85 | 3.826 | -0.060 | -65.3 | held |
 | 0.90 | 3.829 | +0.007 | -65.2 | held |
-| 0.95 | 3.831 | +0.066 | -65.0 | held |
-| 1.00 | 3.833 | +0.119 | -64.9 | held |
-| 1.05 | 3.833 | +0.169 | -64.7 | held |
-| 1.10 | 3.835 | +0.217 | -64.6 | held |
-| 1.15 | 3.836 | +0.264 | -64.5 | held |
-| 1.20 | 3.836 | +0.307 | -64.3 | held |
+| 0.95 | 3.831 | +0.065 | -65.0 | held |
+| 1.00 | 3.832 | +0.119 | -64.9 | held |
+| 1.05 | 3.834 | +0.168 | -64.7 | held |
+| 1.10 | 3.834 | +0.217 | -64.6 | held |
+| 1.15 | 3.835 | +0.263 | -64.5 | held |
+| 1.20 | 3.837 | +0.307 | -64.3 | held |
 
 | Input common mode at ss (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 2.611 | -12.018 | -47.6 | missed: f3db, dc_gain |
-| 0.65 | 2.823 | -5.559 | -47.7 | missed: f3db, dc_gain |
-| 0.70 | 3.057 | -1.389 | -55.9 | missed: dc_gain |
+| 0.60 | 2.612 | -11.999 | -47.6 | missed: f3db, dc_gain |
+| 0.65 | 2.825 | -5.535 | -47.8 | missed: f3db, dc_gain |
+| 0.70 | 3.057 | -1.386 | -55.9 | missed: dc_gain |
 | 0.75 | 3.072 | -0.424 | -55.7 | held |
-| 0.80 | 3.112 | -0.132 | -55.6 | held |
-| 0.85 | 3.131 | +0.002 | -55.2 | held |
-| 0.90 | 3.138 | +0.096 | -55.0 | held |
+| 0.80 | 3.112 | -0.139 | -55.6 | held |
+| 0.85 | 3.130 | -0.002 | -55.2 | held |
+| 0.90 | 3.138 | +0.092 | -55.0 | held |
 | 0.95 | 3.142 | +0.174 | -54.7 | held |
-| 1.00 | 3.144 | +0.251 | -54.5 | held |
-| 1.05 | 3.146 | +0.317 | -54.3 | held |
-| 1.10 | 3.147 | +0.386 | -54.1 | held |
-| 1.15 | 3.147 | +0.449 | -53.9 | held |
-| 1.20 | 3.146 | +0.511 | -53.7 | held |
+| 1.00 | 3.144 | +0.261 | -54.5 | held |
+| 1.05 | 3.146 | +0.322 | -54.3 | held |
+| 1.10 | 3.147 | +0.383 | -54.1 | held |
+| 1.15 | 3.146 | +0.450 | -53.9 | held |
+| 1.20 | 3.145 | +0.512 | -53.7 | held |
 
 | Input common mode at ff_cold (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 4.193 | -8.647 | -50.6 | missed: dc_gain |
-| 0.65 | 4.644 | -3.321 | -51.7 | missed: dc_gain |
-| 0.70 | 4.948 | -0.778 | -60.2 | held |
-| 0.75 | 4.951 | -0.276 | -62.1 | held |
-| 0.80 | 4.957 | -0.111 | -62.8 | held |
-| 0.85 | 4.959 | -0.015 | -62.7 | held |
-| 0.90 | 4.961 | +0.073 | -62.5 | held |
-| 0.95 | 4.963 | +0.146 | -62.3 | held |
-| 1.00 | 4.962 | +0.215 | -62.1 | held |
-| 1.05 | 4.966 | +0.279 | -61.9 | held |
+| 0.60 | 4.195 | -8.637 | -50.5 | missed: dc_gain |
+| 0.65 | 4.647 | -3.309 | -51.8 | missed: dc_gain |
+| 0.70 | 4.947 | -0.766 | -60.2 | held |
+| 0.75 | 4.950 | -0.275 | -62.1 | held |
+| 0.80 | 4.956 | -0.110 | -62.8 | held |
+| 0.85 | 4.959 | -0.009 | -62.7 | held |
+| 0.90 | 4.959 | +0.073 | -62.5 | held |
+| 0.95 | 4.963 | +0.147 | -62.3 | held |
+| 1.00 | 4.964 | +0.215 | -62.1 | held |
+| 1.05 | 4.963 | +0.279 | -61.9 | held |
 | 1.10 | 4.967 | +0.341 | -61.7 | held |
-| 1.15 | 4.968 | +0.401 | -61.5 | held |
-| 1.20 | 4.969 | +0.459 | -61.3 | held |
+| 1.15 | 4.966 | +0.401 | -61.5 | held |
+| 1.20 | 4.967 | +0.459 | -61.3 | held |
 
 Every row holds at all three corners for an input common mode from 0.75 to 1.20 V, resolved to the 50 mV steps of the sweep. Below it, at 0.70 V, the dc_gain row misses at tt and ss. The sweep ends at 1.20 V with every row held, so the range reaches at least that far.
 
@@ -145,16 +145,16 @@ refused unless the ready and release flags sit above 0.9 of vdd at the operating
 
 | Corner | Ripple | Nominal (dB) | Mean (dB) | Sigma (dB) | Worst sample (dB) | Common mode, nominal (dB) |
 |---|---|---|---|---|---|---|
-| tt | 10 kHz | 125.6 | 63.5 | 6.7 | 52.5 | 24.0 |
-| tt | 1 MHz | 87.4 | 45.6 | 4.8 | 37.7 | 4.0 |
-| tt | 4 MHz | 68.5 | 30.7 | 5.6 | 21.4 | -6.1 |
-| ss_hot | 10 kHz | 124.8 | 52.7 | 9.1 | 41.3 | 24.1 |
-| ss_hot | 1 MHz | 85.8 | 41.9 | 4.5 | 33.2 | 1.6 |
-| ss_hot | 4 MHz | 69.5 | 32.6 | 7.6 | 22.1 | -6.6 |
+| tt | 10 kHz | 125.7 | 68.2 | 8.1 | 56.3 | 24.0 |
+| tt | 1 MHz | 87.5 | 47.0 | 4.2 | 38.4 | 4.0 |
+| tt | 4 MHz | 68.5 | 30.5 | 5.6 | 24.0 | -6.1 |
+| ss_hot | 10 kHz | 124.8 | 66.3 | 7.1 | 55.9 | 23.4 |
+| ss_hot | 1 MHz | 85.9 | 44.9 | 4.5 | 36.7 | 1.6 |
+| ss_hot | 4 MHz | 69.5 | 31.9 | 5.1 | 24.2 | -6.6 |
 
 On nominal devices only node1's extraction is unbalanced, so the mismatch samples set the
 differential rejection. Near the cutoff the output common mode moves more than the supply (-6.1 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
-differential signal. The lowest sample reads 21.4 dB at tt, with the ripple at
+differential signal. The lowest sample reads 24.0 dB at tt, with the ripple at
 4 MHz.
 
 ### Supply power over mismatch
@@ -164,10 +164,10 @@ and its input quiet. The specification limits the supply power to 1.2 mW at the 
 
 | Corner | Nominal (mW) | Mean (mW) | Sigma (mW) | Nominal + 3 sigma (mW) | Lowest (mW) | Highest (mW) | Samples above 1.2 mW |
 |---|---|---|---|---|---|---|---|
-| tt | 1.079 | 1.070 | 0.0376 | 1.192 | 1.007 | 1.175 | 0 of 30 |
+| tt | 1.079 | 1.071 | 0.0368 | 1.190 | 1.009 | 1.170 | 0 of 30 |
 
 The specification's row judges the nominal part only. The nominal figure plus three sigma of the
-samples, 1.192 mW, stays inside the same 1.2 mW.
+samples, 1.190 mW, stays inside the same 1.2 mW.
 
 ### Supply current by block
 
@@ -182,13 +182,13 @@ count each line in the block that sinks it. The ladder and the wire loads draw n
 |---|---|---|---|---|---|
 | xctl | control | 0.0033 | 0.0 | 0.0033 | 0.0 |
 | xcore | bias_core | 211.9 | 35.3 | 143.8 | 24.0 |
-| xbias | bias_cascode | 35.2 | 5.9 | 98.0 | 16.4 |
+| xbias | bias_cascode | 35.3 | 5.9 | 98.1 | 16.4 |
 | xn1 | node1 | 138.4 | 23.1 | 138.4 | 23.1 |
 | xn2 | node2 | 87.6 | 14.6 | 87.6 | 14.6 |
 | xn3 | node3 | 87.6 | 14.6 | 87.6 | 14.6 |
 | xbuf | buffer | 38.9 | 6.5 | 44.2 | 7.4 |
-| sum | | 599.5 | 100.0 | 599.5 | 100.0 |
-| vdd source | | 599.5 | 100.0 | 599.5 | 100.0 |
+| sum | | 599.6 | 100.0 | 599.6 | 100.0 |
+| vdd source | | 599.6 | 100.0 | 599.6 | 100.0 |
 
 | Core port | Line | Sunk in | Current (uA) |
 |---|---|---|---|
@@ -200,8 +200,8 @@ count each line in the block that sinks it. The ladder and the wire loads draw n
 | ibias6 | ibuf | buffer | 5.3 |
 | sum | | | 68.1 |
 
-The blocks add up to 599.5 uA, which the testbench reads as 1.0792 mW delivered by
-vdd. The power testbench reads 1.0792 mW at tt.
+The blocks add up to 599.6 uA, which the testbench reads as 1.0793 mW delivered by
+vdd. The power testbench reads 1.0793 mW at tt.
 
 ## Response shape
 
@@ -213,10 +213,10 @@ is compared with the ideal's on the same frequency grid (50 points a decade). Ru
 | Corner | -3 dB frequency (MHz) | Deviation at 0.5 fc (dB) | at 0.8 fc (dB) | at fc (dB) | Peaking (dB) | Delay peak (ns) | Ideal's peak (ns) | Excess (%) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 3.829 | +0.125 | +0.188 | +0.000 | 0.066 | 127.1 | 113.9 | 11.6 |
-| ss | 3.138 | +0.214 | +0.344 | +0.000 | 0.147 | 163.7 | 138.9 | 17.8 |
-| ff | 4.677 | +0.095 | +0.143 | +0.000 | 0.043 | 102.0 | 93.2 | 9.4 |
-| ss_hot | 3.022 | +0.129 | +0.194 | +0.000 | 0.068 | 160.9 | 144.3 | 11.5 |
-| ff_cold | 4.961 | +0.129 | +0.199 | +0.000 | 0.069 | 98.8 | 87.9 | 12.4 |
+| ss | 3.138 | +0.214 | +0.344 | +0.000 | 0.147 | 163.6 | 138.9 | 17.8 |
+| ff | 4.676 | +0.095 | +0.143 | +0.000 | 0.043 | 102.0 | 93.2 | 9.4 |
+| ss_hot | 3.022 | +0.129 | +0.194 | +0.000 | 0.069 | 160.9 | 144.3 | 11.6 |
+| ff_cold | 4.959 | +0.129 | +0.199 | +0.000 | 0.069 | 98.8 | 87.9 | 12.4 |
 
 The response stands above the ideal through the upper passband, so the complex pole pair has more
 Q than a Butterworth. The fold and buffer poles add phase lag in every integrator.
@@ -235,7 +235,7 @@ volts. Run: `signoff sim characterise/output.toml shape sampling --corner tt,ss,
 | tt | 100.06 | 26 | 146 | 32 | 197 |
 | ss | 101.25 | 29 | 202 | 44 | 299 |
 | ff | 99.39 | 23 | 111 | 25 | 133 |
-| ss_hot | 99.62 | 35 | 145 | 39 | 189 |
+| ss_hot | 99.63 | 35 | 145 | 39 | 188 |
 | ff_cold | 100.84 | 21 | 149 | 27 | 227 |
 
 An ADC that samples this output differentially must allow an acquisition time of at least

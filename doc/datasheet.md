@@ -86,23 +86,23 @@ The figures below are quoted from doc/characteristics.md, which `characterise/ta
 
 | Characteristic | Condition | Worst figure (corner) | Typical (tt) | Limit |
 |---|---|---|---|---|
-| THD with the tone on a DC level | 100 mVpp at 500 kHz on a 100 mV differential level | -33.9 dB (ss) | -45.9 dB | at most -40 dB, project row thd_dc_level, missed at ss |
+| THD with the tone on a DC level | 100 mVpp at 500 kHz on a 100 mV differential level | -33.8 dB (ss) | -45.9 dB | at most -40 dB, project row thd_dc_level, missed at ss |
 | Second harmonic on that level | same | -34.1 dB (ss) | -46.0 dB | none |
 | Third harmonic on that level | same | -47.2 dB (ss) | -61.7 dB | none |
-| Output level shift with the tone on | 100 mV level, tone on against off | +0.102 mV (ss) | -0.005 mV | none |
+| Output level shift with the tone on | 100 mV level, tone on against off | +0.103 mV (ss) | -0.005 mV | none |
 | Largest tone at -40 dB THD | zero level, interpolated between 100 mVpp steps | 224 mVpp (ss) | 386 mVpp | none |
 | Input common-mode range | DC gain, -3 dB frequency and THD rows all held at tt, ss and ff_cold | 0.75 to at least 1.20 V | | none |
-| Supply rejection at 10 kHz | differential output, 30 mismatch samples, lowest | 41.3 dB (ss_hot) | mean 63.5 dB | none |
-| Supply rejection at 1 MHz | same | 33.2 dB (ss_hot) | mean 45.6 dB | none |
-| Supply rejection at 4 MHz | same | 21.4 dB (tt) | mean 30.7 dB | none |
-| Supply power over mismatch | tt, nominal plus 3 sigma of 30 samples | | 1.192 mW (nominal 1.079 mW, sigma 0.0376 mW) | 1.2 mW on the nominal part |
+| Supply rejection at 10 kHz | differential output, 30 mismatch samples, lowest | 55.9 dB (ss_hot) | mean 68.2 dB | none |
+| Supply rejection at 1 MHz | same | 36.7 dB (ss_hot) | mean 47.0 dB | none |
+| Supply rejection at 4 MHz | same | 24.0 dB (tt) | mean 30.5 dB | none |
+| Supply power over mismatch | tt, nominal plus 3 sigma of 30 samples | | 1.190 mW (nominal 1.079 mW, sigma 0.0368 mW) | 1.2 mW on the nominal part |
 | Passband peaking | against the ideal Butterworth at the same -3 dB frequency | 0.147 dB (ss) | 0.066 dB | none |
 | Gain above the ideal at 0.8 fc | same | 0.344 dB (ss) | 0.188 dB | none |
 | Group delay peak above the ideal's | same | 17.8% (ss) | 11.6% | none |
 | Acquisition time of a switched 1 pF load | differential to 0.1%, capacitor precharged to either rail | 202 ns (ss, from vdd) | 146 ns | none |
 | Same, common mode in the same band | | 299 ns (ss, from vdd) | 197 ns | none |
 
-The input common-mode range ends below 0.75 V because the DC gain falls under -1 dB there (-1.10 dB at 0.70 V at tt). The supply rejection of a balanced circuit comes from its mismatch alone, and near the cutoff the output common mode moves more than the supply, so the lowest sample at 4 MHz reads only 21.4 dB. A sampling capacitor precharged to vdd turns the buffer's follower off, and only the buffer's sink current, halved for the supply power, pulls it back down, so that case sets the acquisition time.
+The input common-mode range ends below 0.75 V because the DC gain falls under -1 dB there (-1.10 dB at 0.70 V at tt). The supply rejection of a balanced circuit comes from its mismatch alone, and near the cutoff the output common mode moves more than the supply, so the lowest sample at 4 MHz reads only 24.0 dB. A sampling capacitor precharged to vdd turns the buffer's follower off, and only the buffer's sink current, halved for the supply power, pulls it back down, so that case sets the acquisition time.
 
 ## Supply current budget
 
@@ -112,14 +112,14 @@ The supply current at tt by block, from the block_currents testbench of `make ch
 |---|---|---|---|---|
 | control | 0.003 | 0.0 | 0.003 | 0.0 |
 | bias_core | 211.9 | 35.3 | 143.8 | 24.0 |
-| bias_cascode | 35.2 | 5.9 | 98.0 | 16.4 |
+| bias_cascode | 35.3 | 5.9 | 98.1 | 16.4 |
 | node1 | 138.4 | 23.1 | 138.4 | 23.1 |
 | node2 | 87.6 | 14.6 | 87.6 | 14.6 |
 | node3 | 87.6 | 14.6 | 87.6 | 14.6 |
 | buffer | 38.9 | 6.5 | 44.2 | 7.4 |
-| total | 599.5 | 100.0 | 599.5 | 100.0 |
+| total | 599.6 | 100.0 | 599.6 | 100.0 |
 
-The total is 1.0792 mW at 1.8 V. Every current copies the bias core's unit, so over mismatch the supply power spreads by 3.5% (1 sigma), and nominal plus 3 sigma of 30 samples is 1.192 mW.
+The total is 1.0793 mW at 1.8 V. Every current copies the bias core's unit, so over mismatch the supply power spreads by 3.4% (1 sigma), and nominal plus 3 sigma of 30 samples is 1.190 mW.
 
 ## Response plots
 
@@ -139,32 +139,32 @@ The plots are drawn by `doc/plots.py` from the raw files of `make plots`, which 
 
 | Corner | Model -3 dB (MHz) | Transistors -3 dB (MHz) | Error (%) | Model DC gain (dB) |
 |---|---|---|---|---|
-| tt | 3.832 | 3.829 | 0.06 | 0.04 |
-| ss | 3.175 | 3.138 | 1.18 | 0.32 |
-| ff | 4.665 | 4.677 | 0.24 | -0.05 |
-| ss_hot | 3.039 | 3.022 | 0.55 | 0.04 |
-| ff_cold | 4.924 | 4.961 | 0.75 | 0.08 |
+| tt | 3.830 | 3.829 | 0.04 | 0.04 |
+| ss | 3.177 | 3.138 | 1.23 | 0.32 |
+| ff | 4.665 | 4.676 | 0.24 | -0.05 |
+| ss_hot | 3.038 | 3.022 | 0.53 | 0.05 |
+| ff_cold | 4.923 | 4.959 | 0.74 | 0.08 |
 
 The limit of the error is 5%. Parameters per side of the half circuit, as the node testbenches gave them (node1 extracted):
 
 | Parameter | Unit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | gin1 | uS | 153.2 | 138.9 | 167.0 | 134.3 | 177.7 |
-| g12 | uS | -75.18 | -67.42 | -82.51 | -66.25 | -86.17 |
-| go1 (with the termination) | uS | 75.02 | 65.02 | 82.80 | 65.63 | 86.79 |
-| c1 | pF | 3.194 | 3.493 | 2.873 | 3.562 | 2.843 |
-| g21 | uS | 75.58 | 68.26 | 82.78 | 66.75 | 86.70 |
-| g23 | uS | -75.58 | -68.26 | -82.78 | -66.75 | -86.70 |
-| go2 | uS | 0.0204 | 0.0395 | 0.0178 | 0.0398 | 0.0134 |
-| c2 | pF | 6.507 | 7.262 | 5.789 | 7.264 | 5.788 |
-| g32 | uS | 75.58 | 68.25 | 82.78 | 66.72 | 86.49 |
-| go3 (with the termination) | uS | 75.42 | 67.42 | 82.83 | 66.23 | 86.95 |
-| c3 | pF | 3.211 | 3.556 | 2.872 | 3.582 | 2.856 |
-| pin1, p12 | MHz | 106.3, 105.4 | 52.3, 52.1 | 180.1, 177.2 | 83.6, 82.8 | 134.0, 133.0 |
-| p21, p23 | MHz | 168.0 | 102.0 | 256.2 | 131.1 | 208.8 |
-| p32 | MHz | 166.5 | 100.9 | 255.1 | 130.7 | 206.4 |
+| g12 | uS | -75.17 | -67.42 | -82.51 | -66.25 | -86.17 |
+| go1 (with the termination) | uS | 75.02 | 65.01 | 82.80 | 65.62 | 86.76 |
+| c1 | pF | 3.194 | 3.493 | 2.873 | 3.562 | 2.842 |
+| g21 | uS | 75.56 | 68.36 | 82.78 | 66.72 | 86.61 |
+| g23 | uS | -75.56 | -68.36 | -82.78 | -66.72 | -86.61 |
+| go2 | uS | 0.0201 | 0.0387 | 0.0182 | 0.0376 | 0.0130 |
+| c2 | pF | 6.507 | 7.263 | 5.789 | 7.264 | 5.788 |
+| g32 | uS | 75.56 | 68.19 | 82.78 | 66.75 | 86.61 |
+| go3 (with the termination) | uS | 75.43 | 67.38 | 82.83 | 66.24 | 86.98 |
+| c3 | pF | 3.211 | 3.556 | 2.872 | 3.582 | 2.857 |
+| pin1, p12 | MHz | 106.4, 105.5 | 52.3, 52.1 | 180.2, 177.2 | 83.5, 82.7 | 133.3, 132.3 |
+| p21, p23 | MHz | 168.2 | 102.1 | 256.2 | 130.6 | 211.0 |
+| p32 | MHz | 167.3 | 100.8 | 255.1 | 131.1 | 208.6 |
 | abuf |  | 0.985 | 0.984 | 0.985 | 0.984 | 0.985 |
-| pbuf | MHz | 58.4 | 45.7 | 72.6 | 52.4 | 62.7 |
+| pbuf | MHz | 58.3 | 45.7 | 72.6 | 52.4 | 62.7 |
 
 The node-1 and node-3 terminations are pairs driven by their own node, so they appear in go1 and go3. The records that are too long for the sign-off (step response, group delay and a 200 us pilot tone on a monitor ramp) are in doc/records.md. At tt the model gives 9.4% step overshoot, 0.42 us settling to 1% and 90 ns of group delay at 100 kHz.
 

@@ -158,7 +158,7 @@ Left whole, with the reason measured:
 | 2 | attempt 1 with 8/4 buffer sinks and the pmos replica whole | 586.1 uA, 1.0550 mW, sigma 0.0349 mW, 1.160 mW at 3 sigma; every locked row met and the noise below its former figures; the nmos body-drive loop gain at ss fell from 3.94 to 0.21 dB and at ss_hot from -0.82 to -1.15 dB (`--out build/pw_all2`, `build/pw_mc2`) | the half replica (1.5/0.5 on half a unit) sets vrefn 6.5 mV lower at ss and 6.5 mV higher at ff; a width of 1.6 um gave 2.8 dB at ss and -4.7 dB at ff, 1.75 um 4.5 and -5.9 dB (auxloop at ss, ff and ss_hot, not kept) | nmos replica whole; the buffer's reference on half a unit instead |
 | 3 | attempt 2 with the nmos replica whole and ibias6 on half a unit into an 8/8 reference | the figures above: 589.0 uA, 1.0601 mW, 1.166 mW at 3 sigma | | |
 
-The pairs then took 1.25 tail units for their linear range on a DC level (the notes on the filter core, Second harmonic on a DC level), which raised the power at tt from 1.162 to 1.229 mW on the former bias cells. Two more cuts followed. The CMFB amplifiers' tails went from a third to a sixth of a tail unit, with the sink diode at 0.67/2 so that the sinks still carry six times its current, which saved 14.5 uA and kept the common-mode loops above 78 degrees. The nmos replica then went to half a unit as in attempt 2 above, with ibias3 a half-unit copy. With its cascode at 7/8 of the real cascode's width for its current (the notes on stability, NMOS body drive on the floor at ss_hot), the nmos body-drive loops keep at least 28.7 dB at every corner (`signoff sim signoff/lpf3.toml power auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 5`). The supply power at tt is then 1.0792 mW on the schematic, and 30 samples (`signoff sim characterise/supply.toml power --corner tt -j 8`, node1 extracted) read 1.0074 to 1.1746 mW with a sigma of 0.0376 mW, so nominal plus 3 sigma is 1.192 mW.
+The pairs then took 1.25 tail units for their linear range on a DC level (the notes on the filter core, Second harmonic on a DC level), which raised the power at tt from 1.162 to 1.229 mW on the former bias cells. Two more cuts followed. The CMFB amplifiers' tails went from a third to a sixth of a tail unit, with the sink diode at 0.67/2 so that the sinks still carry six times its current, which saved 14.5 uA and kept the common-mode loops above 78 degrees. The nmos replica then went to half a unit as in attempt 2 above, with ibias3 a half-unit copy. With its cascode at 7/8 of the real cascode's width for its current (the notes on stability, NMOS body drive on the floor at ss_hot), the nmos body-drive loops keep at least 28.7 dB at every corner (`signoff sim signoff/lpf3.toml power auxloop bodybias --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 5`). The supply power at tt is then 1.0792 mW on the schematic, and 30 samples (`signoff sim characterise/supply.toml power --corner tt -j 8`, node1 extracted) read 1.0074 to 1.1746 mW with a sigma of 0.0376 mW, so nominal plus 3 sigma is 1.192 mW. With the nmos replica's lvt diode load (the notes on stability) the supply run of `make characterise` reads 1.079 mW nominal, 1.009 to 1.170 mW over the 30 samples and a sigma of 0.0368 mW, so nominal plus 3 sigma is 1.190 mW.
 
 ## Design failures and fixes
 
