@@ -2,7 +2,7 @@
 
 The specification's ranges allow corners beyond the five locked ones. This table holds every
 row of the sign-off configuration at those crossings, on the cells as committed. It was
-written by `crossings/table.py` from the run of `make crossings`, which calls `signoff sim crossings/lpf3.toml ac thd wakeup power powerdown noise bodybias function offset startup cmfb auxloop --corner ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c --samples 0 -j 7 --out build/crossings`.
+written by `crossings/table.py` from the run of `make crossings`, which calls `signoff sim crossings/lpf3.toml ac thd wakeup power powerdown noise bodybias function offset startup cmfb auxloop model --corner ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c --samples 0 -j 7 --out build/crossings`.
 Stretch rows gate nothing and are marked so. A row missed here stands in `signoff/pending`
 with its figure and reason.
 
@@ -21,65 +21,65 @@ with its figure and reason.
 
 | Row | Limit | ss_1v98_cold | ss_1v98_hot | ff_1v62_cold | ff_1v62_hot | ff_rc_high_cold | ff_rc_high_hot | ss_rc_low_cold | ss_rc_low_27c |
 |---|---|---|---|---|---|---|---|---|---|
-| f3db (MHz) | at least 3 and at most 5 | 3.086 met | 3.052 met | 4.926 met | 4.728 met | 2.947 missed | 2.893 missed | 5.127 missed | 5.099 missed |
-| dc_gain (dB) | at least -1 and at most 1 | 0.001719 met | -0.0971 met | 0.05725 met | -0.1108 met | 0.1379 met | 0.008049 met | -0.08853 met | -0.2075 met |
-| rejection (dB) | at least 22 | 37.15 met | 37.41 met | 24.95 met | 25.45 met | 38.62 met | 38.77 met | 23.64 met | 23.6 met |
-| thd (dB) | at most -40 | -50.06 met | -60.85 met | -56.34 met | -67.9 met | -47.34 met | -57.33 met | -59.64 met | -67.08 met |
-| wakeup (us) | at most 3 | 1.278 met | 1.12 met | 0.7648 met | 0.7574 met | 1.287 met | 1.22 met | 0.6967 met | 0.726 met |
-| supply_power (mW) | at most 1.2 | 0.861 (not judged here) | 1.335 (not judged here) | 0.9231 (not judged here) | 1.474 (not judged here) | 0.7663 (not judged here) | 1.155 (not judged here) | 1.059 (not judged here) | 1.443 (not judged here) |
-| powerdown_current (uA) | at most 2 | 0.000391 (not judged here) | 0.00416 (not judged here) | 0.0002884 (not judged here) | 0.06995 (not judged here) | 0.0005123 (not judged here) | 0.1029 (not judged here) | 0.000242 (not judged here) | 0.0003177 (not judged here) |
-| body_bias (mV) | at most 300 | 119.4 met | 117.5 met | 118.2 met | 52.12 met | 96.38 met | 157.6 met | 147.2 met | 150.2 met |
+| f3db (MHz) | at least 3 and at most 5 | 3.123 met | 3.025 met | 4.972 met | 4.669 met | 2.995 missed | 2.877 missed | 5.19 missed | 5.063 missed |
+| dc_gain (dB) | at least -1 and at most 1 | 0.06438 met | -0.03155 met | 0.09708 met | -0.04483 met | 0.1701 met | 0.03859 met | -0.02205 met | -0.09587 met |
+| rejection (dB) | at least 22 | 37.37 met | 37.85 met | 25.09 met | 25.86 met | 38.59 met | 39.12 met | 24.02 met | 23.97 met |
+| thd (dB) | at most -40 | -55.72 met | -66.52 met | -61.64 met | -72.99 met | -52.97 met | -63.16 met | -64.85 met | -71.54 met |
+| wakeup (us) | at most 3 | 1.232 met | 1.119 met | 0.7677 met | 0.7618 met | 1.226 met | 1.21 met | 0.7023 met | 0.7239 met |
+| supply_power (mW) | at most 1.2 | 0.7983 (not judged here) | 1.241 (not judged here) | 0.8573 (not judged here) | 1.383 (not judged here) | 0.7146 (not judged here) | 1.08 (not judged here) | 0.98 (not judged here) | 1.342 (not judged here) |
+| powerdown_current (uA) | at most 2 | 0.0004372 (not judged here) | 0.00414 (not judged here) | 0.0003184 (not judged here) | 0.0698 (not judged here) | 0.0005546 (not judged here) | 0.1027 (not judged here) | 0.0002728 (not judged here) | 0.0003458 (not judged here) |
+| body_bias (mV) | at most 300 | 120.8 met | 123 met | 118.9 met | 53.93 met | 205.1 met | 99.61 met | 149 met | 120.5 met |
 | f3db_mismatch (MHz) | at least 3 and at most 5 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
 | dc_gain_mismatch (dB) | at least -1 and at most 1 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
 | rejection_mismatch (dB) | at least 22 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
-| noise (uVrms) | at most 250 | 211.4 met (stretch) | 278.7 missed (stretch) | 155.5 met (stretch) | 215 met (stretch) | 213.7 met (stretch) | 284.8 missed (stretch) | 156 met (stretch) | 192.9 met (stretch) |
-| wakeup_fast (us) | at most 1 | 1.278 missed (stretch) | 1.12 missed (stretch) | 0.7648 met (stretch) | 0.7574 met (stretch) | 1.287 missed (stretch) | 1.22 missed (stretch) | 0.6967 met (stretch) | 0.726 met (stretch) |
+| noise (uVrms) | at most 250 | 185.5 met (stretch) | 251.4 missed (stretch) | 136 met (stretch) | 190.8 met (stretch) | 191.8 met (stretch) | 260.7 missed (stretch) | 136.8 met (stretch) | 167.5 met (stretch) |
+| wakeup_fast (us) | at most 1 | 1.232 missed (stretch) | 1.119 missed (stretch) | 0.7677 met (stretch) | 0.7618 met (stretch) | 1.226 missed (stretch) | 1.21 missed (stretch) | 0.7023 met (stretch) | 0.7239 met (stretch) |
 | offset (mV) | reported | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
-| function_gain_tt (dB) | at least -1 and at most 1 | 0.01847 (not judged here) | -0.07066 (not judged here) | 0.05764 (not judged here) | -0.09871 (not judged here) | 0.1446 (not judged here) | 0.03048 (not judged here) | -0.08753 (not judged here) | -0.1983 (not judged here) |
-| function_rejection_tt (dB) | at least 22 | 37.32 (not judged here) | 37.49 (not judged here) | 25.1 (not judged here) | 25.52 (not judged here) | 38.82 (not judged here) | 38.87 (not judged here) | 23.78 (not judged here) | 23.68 (not judged here) |
-| function_gain (dB) | at least -1 and at most 1 | 0.01847 met | -0.07066 met | 0.05764 met | -0.09871 met | 0.1446 met | 0.03048 met | -0.08753 met | -0.1983 met |
-| function_rejection (dB) | at least 22 | 37.32 met | 37.49 met | 25.1 met | 25.52 met | 38.82 met | 38.87 met | 23.78 met | 23.68 met |
-| cmfb_stability (deg) | at least 45 | 88.48 met | 87.79 met | 86.88 met | 85.97 met | 88.6 met | 87.94 met | 86.53 met | 86.19 met |
-| aux_stability (deg) | at least 45 | 84.54 met | 75.96 met | 77.96 met | 69.62 met | 75.46 met | 69.73 met | 112.1 met | 90.67 met |
-| startup (us) | at most 3 | 0.2465 met | 0.2344 met | 0.2215 met | 0.2534 met | 0.2394 met | 0.2714 met | 0.2265 met | 0.306 met |
-| model_agreement (%) | at most 5 | no testbench yet | no testbench yet | no testbench yet | no testbench yet | no testbench yet | no testbench yet | no testbench yet | no testbench yet |
+| function_gain_tt (dB) | at least -1 and at most 1 | 0.09338 (not judged here) | 0.0001374 (not judged here) | 0.1126 (not judged here) | -0.02927 (not judged here) | 0.1951 (not judged here) | 0.06629 (not judged here) | -0.004813 (not judged here) | -0.08156 (not judged here) |
+| function_rejection_tt (dB) | at least 22 | 37.5 (not judged here) | 37.92 (not judged here) | 25.22 (not judged here) | 25.92 (not judged here) | 38.75 (not judged here) | 39.2 (not judged here) | 24.14 (not judged here) | 24.04 (not judged here) |
+| function_gain (dB) | at least -1 and at most 1 | 0.09338 met | 0.0001374 met | 0.1126 met | -0.02927 met | 0.1951 met | 0.06629 met | -0.004813 met | -0.08156 met |
+| function_rejection (dB) | at least 22 | 37.5 met | 37.92 met | 25.22 met | 25.92 met | 38.75 met | 39.2 met | 24.14 met | 24.04 met |
+| cmfb_stability (deg) | at least 45 | 83.05 met | 78.55 met | 75.75 met | 73.21 met | 86.07 met | 81.73 met | 72.02 met | 70.75 met |
+| aux_stability (deg) | at least 45 | 60.79 met | 65.33 met | 66.55 met | 68.83 met | 62.28 met | 68.91 met | 65.81 met | 67.88 met |
+| startup (us) | at most 3 | 0.2306 met | 0.2266 met | 0.1593 met | 0.2431 met | 0.2269 met | 0.1904 met | 0.2153 met | 0.2931 met |
+| model_agreement (%) | at most 5 | 0.7032 met | 0.02375 met | 0.5435 met | 0.177 met | 0.9836 met | 0.3054 met | 1.145 met | 0.5263 met |
 
-The block testbenches below ran on the schematic with `signoff sim crossings/lpf3.toml core buffer --corner ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c --samples 0 --schematic -j 8 --out build/crossings_design`.
+The block testbenches below ran on the schematic with `signoff sim crossings/lpf3.toml core buffer pair_transfer --corner ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c --samples 0 --schematic -j 8 --out build/crossings_design`.
 
 ## Design testbench core
 
 | Figure | ss_1v98_cold | ss_1v98_hot | ff_1v62_cold | ff_1v62_hot | ff_rc_high_cold | ff_rc_high_hot | ss_rc_low_cold | ss_rc_low_27c |
 |---|---|---|---|---|---|---|---|---|
 | beta_loop_dc | 0.6042 | 0.6322 | 0.6179 | 0.6484 | 0.5914 | 0.6137 | 0.6322 | 0.6469 |
-| core_supply_ua | 153.8 | 233.8 | 205.9 | 319.3 | 134 | 198.5 | 240.1 | 319.7 |
-| crossing_phase | -125.5 | -117.2 | -125.5 | -116.2 | -128.2 | -119.6 | -121.5 | -114.8 |
-| crossover_hz | 3.416e+06 | 3.08e+06 | 4.269e+06 | 3.813e+06 | 3.297e+06 | 3.026e+06 | 4.089e+06 | 3.712e+06 |
-| crossover_mhz | 3.416 | 3.08 | 4.269 | 3.813 | 3.297 | 3.026 | 4.089 | 3.712 |
-| current_at_ready | 5.194e-05 | 3.545e-05 | 3.597e-05 | 2.791e-05 | 6.478e-05 | 4.672e-05 | 2.881e-05 | 2.5e-05 |
+| core_supply_ua | 143.6 | 218.1 | 192 | 297.4 | 125.2 | 185.3 | 223.6 | 297.4 |
+| crossing_phase | -123.7 | -115.8 | -123.8 | -114.8 | -126.5 | -118.1 | -120 | -113.5 |
+| crossover_hz | 3.467e+06 | 3.11e+06 | 4.333e+06 | 3.849e+06 | 3.356e+06 | 3.062e+06 | 4.143e+06 | 3.744e+06 |
+| crossover_mhz | 3.467 | 3.11 | 4.333 | 3.849 | 3.356 | 3.062 | 4.143 | 3.744 |
+| current_at_ready | 5.492e-05 | 3.821e-05 | 3.725e-05 | 2.999e-05 | 6.843e-05 | 4.905e-05 | 3.025e-05 | 2.649e-05 |
 | gm_m1_us | 450.4 | 427.3 | 555.5 | 523 | 425.4 | 406.1 | 587.9 | 571.5 |
 | gm_pair_r | 0.8705 | 0.8698 | 0.8625 | 0.8553 | 0.8766 | 0.8815 | 0.8566 | 0.8529 |
 | gm_pair_us | 90.09 | 85.46 | 111.2 | 104.6 | 85.1 | 81.22 | 117.7 | 114.4 |
 | gm_r | 0.8703 | 0.8698 | 0.8621 | 0.8549 | 0.8763 | 0.8814 | 0.856 | 0.8524 |
 | impedance_dc | 5541 | 6283 | 4652 | 5364 | 5683 | 6295 | 4568 | 4892 |
-| impedance_peaking | 1.022 | 1 | 1.016 | 1 | 1.044 | 1.002 | 1.001 | 1 |
+| impedance_peaking | 1.013 | 1 | 1.009 | 1 | 1.032 | 1 | 1 | 1 |
 | loop_gain_db | 67.1 | 59.78 | 62.67 | 54.89 | 66.47 | 63.97 | 59.01 | 52.4 |
-| phase_margin_deg | 54.54 | 62.78 | 54.54 | 63.82 | 51.77 | 60.38 | 58.47 | 65.18 |
-| powerdown_control_na | 0.1109 | 1.243 | 0.4259 | 24.86 | 0.5953 | 29.87 | 0.04474 | 0.05739 |
-| powerdown_core_na | 0.05462 | 0.2751 | 0.4773 | 1.355 | 0.4844 | 1.515 | 0.03788 | 0.04254 |
-| powerdown_output_na | 0.004652 | 0.02417 | 0.03268 | 0.02106 | 0.004784 | 0.02403 | 0.003029 | 0.00337 |
+| phase_margin_deg | 56.26 | 64.21 | 56.17 | 65.23 | 53.5 | 61.9 | 59.99 | 66.55 |
+| powerdown_control_na | 0.5659 | 1.243 | 0.4259 | 24.86 | 0.5953 | 29.87 | 0.04474 | 0.05739 |
+| powerdown_core_na | 0.4814 | 0.2677 | 0.4546 | 1.348 | 0.484 | 1.508 | 0.03783 | 0.04244 |
+| powerdown_output_na | 0.004399 | 0.02417 | 0.03268 | 0.02106 | 0.004784 | 0.02403 | 0.003029 | 0.00337 |
 | r_kohm | 1.932 | 2.036 | 1.552 | 1.635 | 2.06 | 2.171 | 1.456 | 1.491 |
-| ramp20_settled_vdd | 1.98 | 1.426 | 1.47 | 1.348 | 1.98 | 1.458 | 1.515 | 1.488 |
-| ready_delay_ns | 0.394 | 0.119 | 0.534 | 0.1 | 0.186 | 0.072 | 0.842 | 0.513 |
+| ramp20_settled_vdd | 1.98 | 1.427 | 1.47 | 1.348 | 1.98 | 1.458 | 1.516 | 1.488 |
+| ready_delay_ns | 0.394 | 0.118 | 0.534 | 0.1 | 0.186 | 0.072 | 0.841 | 0.513 |
 | ready_fall | 2.502e-06 | 2.502e-06 | 2.502e-06 | 2.502e-06 | 2.502e-06 | 2.502e-06 | 2.503e-06 | 2.503e-06 |
-| ready_share | 1.848 | 0.8297 | 0.9411 | 0.4682 | 2.656 | 1.293 | 0.6401 | 0.4146 |
-| release_peak | 5.583 | 5.273 | 2.259 | 2.064 | 6.231 | 6.056 | 1.797 | 1.857 |
+| ready_share | 1.954 | 0.8942 | 0.9746 | 0.5031 | 2.805 | 1.357 | 0.6719 | 0.4394 |
+| release_peak | 5.82 | 5.422 | 2.318 | 2.089 | 6.563 | 6.27 | 1.809 | 1.87 |
 | run_fall | 2.502e-06 | 2.502e-06 | 2.502e-06 | 2.502e-06 | 2.501e-06 | 2.502e-06 | 2.502e-06 | 2.502e-06 |
 | run_rise | 1.002e-06 | 1.002e-06 | 1.002e-06 | 1.002e-06 | 1.002e-06 | 1.001e-06 | 1.002e-06 | 1.002e-06 |
-| settled_ramp1 | 1.139e-06 | 1.078e-06 | 1.151e-06 | 1.109e-06 | 1.16e-06 | 1.081e-06 | 1.163e-06 | 1.192e-06 |
-| settled_ramp20 | 2.002e-05 | 1.441e-05 | 1.814e-05 | 1.664e-05 | 2.003e-05 | 1.473e-05 | 1.871e-05 | 1.837e-05 |
-| settled_release | 1.248e-06 | 1.236e-06 | 1.242e-06 | 1.256e-06 | 1.241e-06 | 1.274e-06 | 1.229e-06 | 1.31e-06 |
-| startup_ramp1_us | 0.1386 | 0.07758 | 0.1509 | 0.1085 | 0.1603 | 0.08082 | 0.1633 | 0.192 |
-| startup_release_us | 0.2467 | 0.2339 | 0.2401 | 0.2545 | 0.2391 | 0.2724 | 0.2269 | 0.3076 |
+| settled_ramp1 | 1.07e-06 | 1.079e-06 | 1.134e-06 | 1.099e-06 | 1.15e-06 | 1.081e-06 | 1.152e-06 | 1.176e-06 |
+| settled_ramp20 | 2.002e-05 | 1.441e-05 | 1.815e-05 | 1.664e-05 | 2.003e-05 | 1.473e-05 | 1.871e-05 | 1.837e-05 |
+| settled_release | 1.233e-06 | 1.227e-06 | 1.225e-06 | 1.246e-06 | 1.228e-06 | 1.191e-06 | 1.218e-06 | 1.296e-06 |
+| startup_ramp1_us | 0.07004 | 0.07925 | 0.134 | 0.0988 | 0.1497 | 0.08056 | 0.1519 | 0.1761 |
+| startup_release_us | 0.2309 | 0.2258 | 0.223 | 0.2441 | 0.2264 | 0.1895 | 0.2153 | 0.2942 |
 | unit_current_ua | 7.025 | 10.68 | 9.555 | 14.9 | 6.098 | 9.035 | 11.25 | 15.07 |
 | vsd_mirror | 0.2561 | 0.4083 | 0.2445 | 0.3416 | 0.2328 | 0.3663 | 0.2349 | 0.2835 |
 
@@ -87,13 +87,45 @@ The block testbenches below ran on the schematic with `signoff sim crossings/lpf
 
 | Figure | ss_1v98_cold | ss_1v98_hot | ff_1v62_cold | ff_1v62_hot | ff_rc_high_cold | ff_rc_high_hot | ss_rc_low_cold | ss_rc_low_27c |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain_db | -0.1778 | -0.2023 | -0.1828 | -0.2142 | -0.1657 | -0.1773 | -0.2098 | -0.2471 |
-| f3db_mhz | 87.84 | 96.65 | 116.1 | 128.8 | 79.87 | 86.16 | 128.9 | 141.2 |
-| follower_gds | 6.59e-06 | 7.262e-06 | 9.712e-06 | 1.081e-05 | 6.184e-06 | 6.759e-06 | 1.038e-05 | 1.127e-05 |
-| follower_gm | 0.0005873 | 0.0006447 | 0.0007736 | 0.0008554 | 0.0005332 | 0.0005747 | 0.0008587 | 0.0009365 |
-| output_cm | 0.2898 | 0.3329 | 0.3232 | 0.3597 | 0.3478 | 0.3957 | 0.2635 | 0.2817 |
-| rejection_12mhz_db | 0.08027 | 0.06638 | 0.04607 | 0.03743 | 0.09693 | 0.08339 | 0.03738 | 0.03115 |
-| sink_current | 6.617e-06 | 1.022e-05 | 9.086e-06 | 1.433e-05 | 5.819e-06 | 8.771e-06 | 1.054e-05 | 1.42e-05 |
-| sink_margin | 0.1731 | 0.1495 | 0.1963 | 0.1571 | 0.2374 | 0.2254 | 0.1277 | 0.1005 |
-| sink_vdsat | 0.09228 | 0.159 | 0.1024 | 0.1782 | 0.0859 | 0.1458 | 0.1114 | 0.157 |
-| thd_db | -98.69 | -93.78 | -101.8 | -94.66 | -107.3 | -104.1 | -90.57 | -85.15 |
+| dc_gain_db | -0.1292 | -0.1472 | -0.1388 | -0.1603 | -0.126 | -0.1362 | -0.1484 | -0.1747 |
+| f3db_mhz | 45.73 | 51.52 | 62.35 | 71.55 | 41.33 | 45.33 | 69.77 | 78.49 |
+| follower_gds | 3.512e-06 | 4.116e-06 | 5.411e-06 | 6.288e-06 | 3.253e-06 | 3.772e-06 | 5.87e-06 | 6.559e-06 |
+| follower_gm | 0.0003102 | 0.0003501 | 0.0004212 | 0.0004841 | 0.0002789 | 0.000306 | 0.0004753 | 0.0005361 |
+| output_cm | 0.3215 | 0.3759 | 0.3553 | 0.4036 | 0.3788 | 0.4376 | 0.2967 | 0.3214 |
+| rejection_12mhz_db | 0.2893 | 0.2294 | 0.1579 | 0.1204 | 0.3514 | 0.2941 | 0.1265 | 0.1003 |
+| sink_current | 6.259e-06 | 9.956e-06 | 8.796e-06 | 1.425e-05 | 5.485e-06 | 8.494e-06 | 1.026e-05 | 1.407e-05 |
+| sink_margin | 0.1779 | 0.1342 | 0.1941 | 0.1267 | 0.2429 | 0.2126 | 0.1241 | 0.0807 |
+| sink_vdsat | 0.1191 | 0.2171 | 0.1366 | 0.2523 | 0.1113 | 0.2003 | 0.148 | 0.2163 |
+| thd_db | -104.7 | -95.97 | -107.4 | -95.06 | -114.2 | -108.1 | -94.82 | -86.18 |
+
+## Design testbench pair_transfer
+
+| Figure | ss_1v98_cold | ss_1v98_hot | ff_1v62_cold | ff_1v62_hot | ff_rc_high_cold | ff_rc_high_hot | ss_rc_low_cold | ss_rc_low_27c |
+|---|---|---|---|---|---|---|---|---|
+| cell_gm_us | 69.95 | 67.52 | 86.82 | 82.86 | 65.83 | 64.05 | 92.13 | 90.47 |
+| cell_hd2_db | -32.69 | -44.79 | -35.37 | -48.11 | -30.48 | -41.72 | -38.21 | -46.21 |
+| cell_hd3_db | -52.76 | -65.4 | -55.43 | -68.89 | -50.72 | -62.22 | -58.37 | -66.93 |
+| deep_current_ua | 6.452 | 10.38 | 8.97 | 14.72 | 5.652 | 8.843 | 10.5 | 14.56 |
+| deep_gm_us | 68.73 | 71.59 | 88.51 | 91.98 | 62.99 | 65.21 | 97.19 | 101 |
+| deep_hd2_db | -29.05 | -39.17 | -31.02 | -41.87 | -27.87 | -37.35 | -32.76 | -39.91 |
+| deep_hd3_db | -48.48 | -59.2 | -50.36 | -61.97 | -47.39 | -57.34 | -52.06 | -59.7 |
+| former_current_ua | 6.209 | 10.05 | 8.642 | 14.26 | 5.439 | 8.559 | 10.12 | 14.09 |
+| former_gm_us | 68.47 | 67.53 | 85.88 | 83.46 | 64.51 | 64.07 | 91.16 | 90.45 |
+| former_hd2_db | -27.24 | -38.91 | -29.97 | -42.48 | -25.45 | -36.1 | -32.51 | -40.55 |
+| former_hd3_db | -48.08 | -59.36 | -50.25 | -63.02 | -46.93 | -56.57 | -52.62 | -61 |
+| high_current_ua | 6.411 | 10.25 | 8.908 | 14.52 | 5.63 | 8.749 | 10.4 | 14.37 |
+| high_gm_us | 70.02 | 68.29 | 87.68 | 84.29 | 66.13 | 64.92 | 92.82 | 91.51 |
+| high_hd2_db | -27.39 | -39.11 | -30.14 | -42.68 | -25.57 | -36.31 | -32.7 | -40.72 |
+| high_hd3_db | -48.09 | -59.54 | -50.32 | -63.21 | -46.87 | -56.73 | -52.74 | -61.16 |
+| wide_current_ua | 6.145 | 10.06 | 8.585 | 14.31 | 5.398 | 8.583 | 10.03 | 14.05 |
+| wide_gm_us | 68.12 | 67.53 | 85.61 | 83.57 | 64.26 | 64.14 | 90.78 | 90.36 |
+| wide_hd2_db | -27.12 | -38.92 | -29.88 | -42.55 | -25.37 | -36.15 | -32.38 | -40.52 |
+| wide_hd3_db | -48 | -59.37 | -50.17 | -63.08 | -46.9 | -56.61 | -52.49 | -60.97 |
+| x15_current_ua | 9.27 | 14.98 | 12.76 | 21.06 | 8.04 | 12.65 | 15.09 | 20.98 |
+| x15_gm_us | 70.56 | 67.2 | 87.38 | 82.48 | 66.67 | 63.98 | 92.44 | 90.22 |
+| x15_hd2_db | -37.06 | -49.23 | -39.77 | -52.42 | -34.86 | -46.22 | -42.53 | -50.37 |
+| x15_hd3_db | -57.19 | -70.05 | -60.04 | -73.4 | -54.97 | -66.9 | -62.96 | -71.32 |
+| x20_current_ua | 12.19 | 19.62 | 16.66 | 27.42 | 10.52 | 16.52 | 19.79 | 27.46 |
+| x20_gm_us | 69.55 | 65.59 | 86.06 | 80.73 | 65.8 | 62.46 | 90.92 | 88.44 |
+| x20_hd2_db | -43.82 | -56.22 | -46.05 | -58.69 | -41.51 | -53.02 | -48.9 | -56.72 |
+| x20_hd3_db | -63.98 | -76.7 | -66.36 | -79.34 | -61.63 | -73.39 | -69.31 | -77.37 |
