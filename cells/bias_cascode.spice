@@ -28,15 +28,15 @@ xrpd rpd rpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * twice as long (a 0.5/2 diode moved vcn by up to 27 mV over the corners, this one 7 mV)
 xdcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nmos replica in its own p-well at half a unit, at 7/8 of the cascode's width for its current,
-* so the cascodes rest near zero body bias; at 3/4 the p-wells of nodes 2 and 3 sat on vss at ss_hot
+* nmos replica in its own p-well on half a unit, at 7/8 of the cascode's width for its current,
+* so the cascodes rest near zero body bias. At 3/4 the p-wells of nodes 2 and 3 sat on vss at ss_hot.
 xrnc rnd vcn vrefn vrefn sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.5 ad=0.51 as=0.51 pd=4.08 ps=4.08
-xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* diode load, so only the sink sets the replica current; lvt, because a standard pfet diode
-* took 1.29 V at ss and -40 C and left the replica cascode in triode
 * sink and its diode at the fold-stage sinks' length
-xrnd rnd rnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrns vrefn vsr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdsr vsr vsr vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Diode load, so only the sink sets the replica current. It is lvt because a standard pfet diode
+* took 1.29 V at ss and -40 C and left the replica cascode in triode.
+xrnd rnd rnd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * p-well to deep n-well junction as a capacitor estimate; the kit's pw2dn diode carries a
 * picohm series resistance in the combined models, which upsets ngspice
 cdwr vrefn vdd 10f
