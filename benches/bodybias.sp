@@ -77,6 +77,6 @@ let fwd_xramp_n3n_pmos_source = v(xramp.xn3.foldn) - v(xramp.welln3)
 let fwd_xramp_n3n_pmos_drain = v(xramp.v3n) - v(xramp.welln3)
 let fwd_xramp_n3n_nmos_source = v(xramp.pwelln3) - v(xramp.xn3.sinkn)
 let fwd_xramp_n3n_nmos_drain = v(xramp.pwelln3) - v(xramp.v3n)
-write bodybias.raw fwd_xwake_n1p_pmos_source fwd_xwake_n1p_pmos_drain fwd_xwake_n1p_nmos_source fwd_xwake_n1p_nmos_drain fwd_xwake_n1n_pmos_source fwd_xwake_n1n_pmos_drain fwd_xwake_n1n_nmos_source fwd_xwake_n1n_nmos_drain fwd_xwake_n2p_pmos_source fwd_xwake_n2p_pmos_drain fwd_xwake_n2p_nmos_source fwd_xwake_n2p_nmos_drain fwd_xwake_n2n_pmos_source fwd_xwake_n2n_pmos_drain fwd_xwake_n2n_nmos_source fwd_xwake_n2n_nmos_drain fwd_xwake_n3p_pmos_source fwd_xwake_n3p_pmos_drain fwd_xwake_n3p_nmos_source fwd_xwake_n3p_nmos_drain fwd_xwake_n3n_pmos_source fwd_xwake_n3n_pmos_drain fwd_xwake_n3n_nmos_source fwd_xwake_n3n_nmos_drain fwd_xramp_n1p_pmos_source fwd_xramp_n1p_pmos_drain fwd_xramp_n1p_nmos_source fwd_xramp_n1p_nmos_drain fwd_xramp_n1n_pmos_source fwd_xramp_n1n_pmos_drain fwd_xramp_n1n_nmos_source fwd_xramp_n1n_nmos_drain fwd_xramp_n2p_pmos_source fwd_xramp_n2p_pmos_drain fwd_xramp_n2p_nmos_source fwd_xramp_n2p_nmos_drain fwd_xramp_n2n_pmos_source fwd_xramp_n2n_pmos_drain fwd_xramp_n2n_nmos_source fwd_xramp_n2n_nmos_drain fwd_xramp_n3p_pmos_source fwd_xramp_n3p_pmos_drain fwd_xramp_n3p_nmos_source fwd_xramp_n3p_nmos_drain fwd_xramp_n3n_pmos_source fwd_xramp_n3n_pmos_drain fwd_xramp_n3n_nmos_source fwd_xramp_n3n_nmos_drain
+write bodybias.raw v(vddw) v(xwake.ready) v(xwake.release) v(vddr) v(xramp.ready) v(xramp.release) fwd_xwake_n1p_pmos_source fwd_xwake_n1p_pmos_drain fwd_xwake_n1p_nmos_source fwd_xwake_n1p_nmos_drain fwd_xwake_n1n_pmos_source fwd_xwake_n1n_pmos_drain fwd_xwake_n1n_nmos_source fwd_xwake_n1n_nmos_drain fwd_xwake_n2p_pmos_source fwd_xwake_n2p_pmos_drain fwd_xwake_n2p_nmos_source fwd_xwake_n2p_nmos_drain fwd_xwake_n2n_pmos_source fwd_xwake_n2n_pmos_drain fwd_xwake_n2n_nmos_source fwd_xwake_n2n_nmos_drain fwd_xwake_n3p_pmos_source fwd_xwake_n3p_pmos_drain fwd_xwake_n3p_nmos_source fwd_xwake_n3p_nmos_drain fwd_xwake_n3n_pmos_source fwd_xwake_n3n_pmos_drain fwd_xwake_n3n_nmos_source fwd_xwake_n3n_nmos_drain fwd_xramp_n1p_pmos_source fwd_xramp_n1p_pmos_drain fwd_xramp_n1p_nmos_source fwd_xramp_n1p_nmos_drain fwd_xramp_n1n_pmos_source fwd_xramp_n1n_pmos_drain fwd_xramp_n1n_nmos_source fwd_xramp_n1n_nmos_drain fwd_xramp_n2p_pmos_source fwd_xramp_n2p_pmos_drain fwd_xramp_n2p_nmos_source fwd_xramp_n2p_nmos_drain fwd_xramp_n2n_pmos_source fwd_xramp_n2n_pmos_drain fwd_xramp_n2n_nmos_source fwd_xramp_n2n_nmos_drain fwd_xramp_n3p_pmos_source fwd_xramp_n3p_pmos_drain fwd_xramp_n3p_nmos_source fwd_xramp_n3p_nmos_drain fwd_xramp_n3n_pmos_source fwd_xramp_n3n_pmos_drain fwd_xramp_n3n_nmos_source fwd_xramp_n3n_nmos_drain
 .endc
 .end

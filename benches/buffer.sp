@@ -39,7 +39,7 @@ ac dec 50 1k 10g
 write buffer.raw v(outp) v(outn)
 
 tran 2n 20u 0 2n
-write buffer.raw v(outp) v(outn)
+write buffer.raw v(outp) v(outn) v(vdd) v(ready)
 let sink_margin = vecmin(v(outp)) - op1.sink_vdsat
 print sink_margin
 .endc

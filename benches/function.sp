@@ -17,8 +17,8 @@ cln outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.ready) v(xdut.release)
 tran 1n 5u 0 1n
-write function.raw v(outp) v(outn) v(inp) v(inn)
+write function.raw v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.ready) v(xdut.release)
 .endc
 .end

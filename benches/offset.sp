@@ -14,8 +14,8 @@ cln outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd) v(xdut.ready) v(xdut.release)
 tran 2n 4u 0 2n
-write offset.raw v(outp) v(outn)
+write offset.raw v(outp) v(outn) v(vdd) v(xdut.ready) v(xdut.release)
 .endc
 .end

@@ -14,8 +14,8 @@ cln outn 0 1p
 
 .control
 set num_threads=1
-save v(vdd) i(vdd)
+save v(vdd) i(vdd) v(xdut.ready) v(xdut.release)
 tran 5n 3u 0 5n
-write power.raw v(vdd) i(vdd)
+write power.raw v(vdd) i(vdd) v(xdut.ready) v(xdut.release)
 .endc
 .end

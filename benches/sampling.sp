@@ -35,8 +35,8 @@ xppn railv pre_b capn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(capp) v(capn)
+save v(outp) v(outn) v(capp) v(capn) v(vdd) v(xdut.ready) v(xdut.release)
 tran 1n 6.5u 0 1n
-write sampling.raw v(outp) v(outn) v(capp) v(capn)
+write sampling.raw v(outp) v(outn) v(capp) v(capn) v(vdd) v(xdut.ready) v(xdut.release)
 .endc
 .end

@@ -17,14 +17,14 @@ cln outn 0 1p
 .control
 set num_threads=1
 set appendwrite
-save v(outp) v(outn)
+save v(outp) v(outn) v(vdd) v(xdut.ready) v(xdut.release)
 tran 2n 10u 0 2n
-write thd_level.raw v(outp) v(outn)
+write thd_level.raw v(outp) v(outn) v(vdd) v(xdut.ready) v(xdut.release)
 
 * the same level with the tone off gives the shift of the output level that the tone causes
 alterparam amplitude=0
 reset
 tran 2n 10u 0 2n
-write thd_level.raw v(outp) v(outn)
+write thd_level.raw v(outp) v(outn) v(vdd) v(xdut.ready) v(xdut.release)
 .endc
 .end

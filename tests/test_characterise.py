@@ -73,13 +73,19 @@ def sampled_raw(write_raw, uneven_time, tau, level_tau):
     after = np.clip(time - 5e-6, 0, None)
     difference = 0.1 * (1 - np.exp(-after / tau))
     level = 0.4 + 1.4 * np.exp(-after / level_tau)
-    vectors = {"time": time, "v(capp)": level + difference / 2, "v(capn)": level - difference / 2}
+    vectors = {"time": time, "v(capp)": level + difference / 2, "v(capn)": level - difference / 2,
+               "v(vdd)": np.full(time.size, 1.8), "v(ready)": np.full(time.size, 1.8),
+               "v(release)": np.full(time.size, 1.8)}
     return write_raw("sampling.raw", [("Transient Analysis", vectors)])
+
+
+def sampling(raw, capsys):
+    return run(["sampling", "--raw", raw, "--close", "5e-6", "--running", "v(ready)", "--running", "v(release)"], capsys)
 
 
 def test_sampling_settles_in_seven_time_constants(write_raw, uneven_time, capsys):
     raw = sampled_raw(write_raw, uneven_time, 10e-9, 20e-9)
-    status, figures, _ = run(["sampling", "--raw", raw, "--close", "5e-6"], capsys)
+    status, figures, _ = sampling(raw, capsys)
     assert status == 0
     assert figures["final_mv"] == pytest.approx(100, rel=1e-6)
     assert figures["settle_ns"] == pytest.approx(10 * np.log(1000), rel=2e-3)
@@ -90,6 +96,6 @@ def test_sampling_settles_in_seven_time_constants(write_raw, uneven_time, capsys
 
 def test_sampling_that_never_settles_is_refused(write_raw, uneven_time, capsys):
     raw = sampled_raw(write_raw, uneven_time, 1e-6, 20e-9)
-    status, figures, err = run(["sampling", "--raw", raw, "--close", "5e-6"], capsys)
+    status, figures, err = sampling(raw, capsys)
     assert status == 1 and figures == {}
     assert "never settles" in err

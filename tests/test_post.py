@@ -27,6 +27,23 @@ def differential_pair(common, difference):
     return {"v(outp)": common + difference / 2, "v(outn)": common - difference / 2}
 
 
+FLAGS = ["--running", "v(xdut.ready)", "--running", "v(xdut.release)"]
+
+
+def flags(time, rise=0.0, drop=None, instance="xdut", supply="v(vdd)"):
+    """Supply and flags of a filter whose release rises at rise and, when drop is given, falls at drop."""
+    release = np.where(time < rise, 0.0, 1.8)
+    if drop is not None:
+        release[time >= drop] = 0.0
+    return {supply: np.full(time.size, 1.8), f"v({instance}.ready)": np.full(time.size, 1.8),
+            f"v({instance}.release)": release}
+
+
+def assert_not_running(status, figures, err, flag="v(xdut.release)"):
+    assert status == 1 and figures == {}
+    assert f"{flag} falls to " in err and "not running" in err
+
+
 # benches on ngspice runs
 
 def test_ac_from_signoff_dir(simulate, tmp_path, monkeypatch, capsys):
@@ -73,9 +90,15 @@ def test_ac_refused_without_operating_point(simulate, tmp_path, capsys):
 
 def test_thd_of_sine_with_second_harmonic(simulate, tmp_path, capsys):
     simulate("sine_thd.cir")
-    status, figures, _ = run(["thd", "--raw", tmp_path / "thd.raw", "--f0", "500e3", "--periods", "4"], capsys)
+    status, figures, _ = run(["thd", "--raw", tmp_path / "thd.raw", "--f0", "500e3", "--periods", "4", *FLAGS], capsys)
     assert status == 0
     assert figures == {"thd_db": pytest.approx(-40.0, abs=0.01)}
+
+
+def test_thd_refused_when_release_falls_in_the_periods(simulate, tmp_path, capsys):
+    simulate("sine_thd.cir")
+    argv = ["thd", "--raw", tmp_path / "thd_release_low.raw", "--f0", "500e3", "--periods", "4", *FLAGS]
+    assert_not_running(*run(argv, capsys))
 
 
 def test_noise_of_divider(simulate, tmp_path, capsys):
@@ -126,7 +149,7 @@ def test_module_entry(simulate, tmp_path):
 
 # benches on written waveforms
 
-def test_function_gain_and_rejection(write_raw, capsys, uneven_time):
+def two_tone_record(write_raw, uneven_time, rise=0.1e-6, drop=None):
     time = uneven_time(5e-6, 40000)
     tone1, tone2 = 2 * np.pi * 1e6 * time, 2 * np.pi * 12e6 * time
     source = 0.1 * np.sin(tone1) + 0.1 * np.sin(tone2)
@@ -136,17 +159,33 @@ def test_function_gain_and_rejection(write_raw, capsys, uneven_time):
         **differential_pair(0.9, response),
         "v(inp)": 0.9 + source / 2,
         "v(inn)": 0.9 - source / 2,
+        **flags(time, rise, drop),
     }
-    raw = write_raw("function.raw", [("Transient Analysis", vectors)])
+    return write_raw("function.raw", [("Transient Analysis", vectors)])
 
-    status, figures, _ = run(["function", "--raw", raw, "--window", "2e-6"], capsys)
+
+def test_function_gain_and_rejection(write_raw, capsys, uneven_time):
+    raw = two_tone_record(write_raw, uneven_time)
+
+    status, figures, _ = run(["function", "--raw", raw, "--window", "2e-6", *FLAGS], capsys)
     assert status == 0
     assert figures["gain_db"] == pytest.approx(20 * math.log10(0.9), abs=2e-3)
     assert figures["rejection_db"] == pytest.approx(20 * math.log10(0.9 / 0.05), abs=2e-3)
 
-    status, figures, err = run(["function", "--raw", raw, "--window", "2.5e-6"], capsys)
+    status, figures, err = run(["function", "--raw", raw, "--window", "2.5e-6", *FLAGS], capsys)
     assert status == 1 and figures == {}
     assert "not a whole number of periods of 1e+06 Hz" in err
+
+
+def test_function_refused_when_release_falls_in_the_window(write_raw, capsys, uneven_time):
+    # low until 3.2 us, so high over the last 1 us but not over the last 2 us
+    raw = two_tone_record(write_raw, uneven_time, rise=3.2e-6)
+    status, figures, _ = run(["function", "--raw", raw, "--window", "1e-6", *FLAGS], capsys)
+    assert status == 0
+    assert_not_running(*run(["function", "--raw", raw, "--window", "2e-6", *FLAGS], capsys))
+
+    raw = two_tone_record(write_raw, uneven_time, drop=4.5e-6)
+    assert_not_running(*run(["function", "--raw", raw, "--window", "2e-6", *FLAGS], capsys))
 
 
 @pytest.mark.parametrize("tau_difference, tau_common, expected", [
@@ -156,33 +195,97 @@ def test_function_gain_and_rejection(write_raw, capsys, uneven_time):
 def test_wakeup_takes_slower_of_difference_and_common_mode(
     write_raw, capsys, uneven_time, tau_difference, tau_common, expected
 ):
-    release = 1e-6
-    time = uneven_time(release + 60e-6, 20000)
-    after = np.clip(time - release, 0, None)
-    difference = 0.2 * (1 - np.exp(-after / tau_difference))
-    common = 0.9 - 0.1 * np.exp(-after / tau_common)
-    raw = write_raw("wakeup.raw", [("Transient Analysis", {"time": time, **differential_pair(common, difference)})])
-
-    status, figures, _ = run(["wakeup", "--raw", raw, "--release", release], capsys)
+    raw = wake_record(write_raw, uneven_time, tau_difference, tau_common)
+    status, figures, _ = run(["wakeup", "--raw", raw, "--release", 1e-6, *FLAGS], capsys)
     assert status == 0
     assert figures == {"wake_us": pytest.approx(expected * 1e6, rel=1e-3)}
 
 
-def supply_record():
+def wake_record(write_raw, uneven_time, tau_difference=1e-6, tau_common=1e-6, rise=1.3e-6, drop=None):
+    # pd falls at 1 us, and the flags rise 0.3 us later
+    time = uneven_time(1e-6 + 60e-6, 20000)
+    after = np.clip(time - 1e-6, 0, None)
+    difference = 0.2 * (1 - np.exp(-after / tau_difference))
+    common = 0.9 - 0.1 * np.exp(-after / tau_common)
+    vectors = {"time": time, **differential_pair(common, difference), **flags(time, rise, drop)}
+    return write_raw("wakeup.raw", [("Transient Analysis", vectors)])
+
+
+@pytest.mark.parametrize("rise, drop", [
+    # falls after the output settles at about 5.6 us, or on the last point of the run
+    (1.3e-6, 30e-6),
+    (1.3e-6, 61e-6),
+    # rises only after the output has settled
+    (7e-6, None),
+])
+def test_wakeup_refused_unless_running_from_settling_to_the_end(write_raw, capsys, uneven_time, rise, drop):
+    raw = wake_record(write_raw, uneven_time, rise=rise, drop=drop)
+    assert_not_running(*run(["wakeup", "--raw", raw, "--release", 1e-6, *FLAGS], capsys))
+
+
+def supply_record(rise=0.0, drop=None):
     # 1 mA on many short steps, a step at 5 us, then 2 mA on few long steps
     time = np.concatenate((np.linspace(0, 5e-6, 1001), np.linspace(5e-6, 10e-6, 11)))
     current = np.where(np.arange(time.size) < 1001, -1e-3, -2e-3)
-    return {"time": time, "i(vdd)": current, "v(vdd)": np.full(time.size, 1.8)}
+    return {"time": time, "i(vdd)": current, **flags(time, rise, drop)}
 
 
 def test_power_is_time_weighted(write_raw, capsys):
     raw = write_raw("power.raw", [("Transient Analysis", supply_record())])
-    status, figures, _ = run(["power", "--raw", raw, "--from", "0", "--to", "10e-6"], capsys)
+    status, figures, _ = run(["power", "--raw", raw, "--from", "0", "--to", "10e-6", *FLAGS], capsys)
     assert status == 0
     assert figures == {"supply_mw": pytest.approx(1.8 * 1.5, rel=1e-6)}
 
-    status, figures, _ = run(["power", "--raw", raw, "--from", "6e-6", "--to", "8e-6"], capsys)
+    status, figures, _ = run(["power", "--raw", raw, "--from", "6e-6", "--to", "8e-6", *FLAGS], capsys)
     assert figures == {"supply_mw": pytest.approx(1.8 * 2, rel=1e-6)}
+
+
+@pytest.mark.parametrize("rise, drop", [(0, 7e-6), (0, 7.9e-6), (6.5e-6, None), (6e-6 + 1e-9, None)])
+def test_power_refused_when_release_is_low_in_the_window(write_raw, capsys, rise, drop):
+    raw = write_raw("power.raw", [("Transient Analysis", supply_record(rise, drop))])
+    assert_not_running(*run(["power", "--raw", raw, "--from", "6e-6", "--to", "8e-6", *FLAGS], capsys))
+
+
+def test_power_with_release_low_only_outside_the_window(write_raw, capsys):
+    raw = write_raw("power.raw", [("Transient Analysis", supply_record(rise=2e-6, drop=9e-6))])
+    status, figures, _ = run(["power", "--raw", raw, "--from", "6e-6", "--to", "8e-6", *FLAGS], capsys)
+    assert status == 0
+    assert figures == {"supply_mw": pytest.approx(1.8 * 2, rel=1e-6)}
+
+
+def test_power_refused_with_a_dead_bias_core(write_raw, capsys):
+    vectors = supply_record()
+    vectors["v(xdut.ready)"] = np.full(vectors["time"].size, 0.02)
+    raw = write_raw("power.raw", [("Transient Analysis", vectors)])
+    status, figures, err = run(["power", "--raw", raw, "--from", "2e-6", "--to", "3e-6", *FLAGS], capsys)
+    assert status == 1 and figures == {}
+    assert "v(xdut.ready) falls to 0.02 V" in err and "not running" in err
+
+
+@pytest.mark.parametrize("bench, argv", [
+    ("power", ["--from", "2e-6", "--to", "3e-6"]),
+    ("thd", ["--f0", "500e3", "--periods", "4"]),
+    ("thd_level", ["--f0", "500e3", "--periods", "4"]),
+    ("function", ["--window", "2e-6"]),
+    ("wakeup", ["--release", "1e-6"]),
+    ("offset", ["--window", "0.5e-6"]),
+    ("sampling", ["--close", "5e-6"]),
+    ("bodybias", []),
+])
+def test_transient_figures_need_running_flags(write_raw, capsys, bench, argv):
+    raw = write_raw(f"{bench}.raw", [("Transient Analysis", supply_record())])
+    status, figures, err = run([bench, "--raw", raw, *argv], capsys)
+    assert status == 1 and figures == {}
+    assert ("--instance" if bench == "bodybias" else "--running") in err
+
+
+def test_power_refused_without_flag_vectors(write_raw, capsys):
+    vectors = supply_record()
+    del vectors["v(xdut.release)"]
+    raw = write_raw("power.raw", [("Transient Analysis", vectors)])
+    status, figures, err = run(["power", "--raw", raw, "--from", "2e-6", "--to", "3e-6", *FLAGS], capsys)
+    assert status == 1 and figures == {}
+    assert "has no vector 'v(xdut.release)'" in err
 
 
 def test_powerdown_current(write_raw, capsys):
@@ -192,33 +295,88 @@ def test_powerdown_current(write_raw, capsys):
     assert figures == {"idd_ua": pytest.approx(1500, rel=1e-6)}
 
 
+INSTANCES = ["--instance", "v(vddw)=v(xwake.ready),v(xwake.release)",
+             "--instance", "v(vddr)=v(xramp.ready),v(xramp.release)"]
+
+
+def woken(time, wake=None, ramp=None):
+    """Flags of the wake-up instance and of the supply-ramp instance, each a flags() keyword dictionary."""
+    vectors = {**flags(time, **(wake or {"rise": 0.5e-6}), instance="xwake", supply="v(vddw)"),
+               **flags(time, **(ramp or {"rise": 0.6e-6}), instance="xramp", supply="v(vddr)")}
+    # the ramp's supply and ready flag come up from 0 V over the first 0.2 us
+    ramp_up = np.clip(time / 0.2e-6, 0, 1)
+    vectors["v(vddr)"] = 1.8 * ramp_up
+    vectors["v(xramp.ready)"] = 1.8 * ramp_up
+    return vectors
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_bodybias_names_worst_body(write_raw, capsys, order):
     time = np.linspace(0, 1e-6, 101)
     bodies = {"fwd_xm1": 0.12 * np.sin(np.pi * time / 1e-6), "fwd_xm2": np.full(101, 0.05)}
-    vectors = {"time": time, "v(out)": np.full(101, 0.9), **dict(list(bodies.items())[::order])}
+    vectors = {"time": time, "v(out)": np.full(101, 0.9), **woken(time), **dict(list(bodies.items())[::order])}
     raw = write_raw("bodybias.raw", [("Transient Analysis", vectors)])
 
-    status, figures, err = run(["bodybias", "--raw", raw], capsys)
+    status, figures, err = run(["bodybias", "--raw", raw, *INSTANCES], capsys)
     assert status == 0
     assert figures == {"forward_mv": pytest.approx(120, rel=1e-9)}
     assert "worst body: case 1 fwd_xm1" in err
+    assert "case 1: v(xwake.ready), v(xwake.release) high from 0.5 us" in err
+    assert "case 1: v(xramp.ready), v(xramp.release) high from 0.6 us" in err
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bodybias_takes_worst_of_every_case(write_raw, capsys, order):
     time = np.linspace(0, 1e-6, 101)
     cases = [
-        ("Transient Analysis", {"time": time, "fwd_xm1": np.full(101, 0.04)}),
-        ("Transient Analysis", {"time": time, "fwd_xm1": np.full(101, 0.21)}),
+        ("Transient Analysis", {"time": time, **woken(time), "fwd_xm1": np.full(101, 0.04)}),
+        ("Transient Analysis", {"time": time, **woken(time), "fwd_xm1": np.full(101, 0.21)}),
     ][::order]
     raw = write_raw("bodybias.raw", cases)
 
-    status, figures, err = run(["bodybias", "--raw", raw], capsys)
+    status, figures, err = run(["bodybias", "--raw", raw, *INSTANCES], capsys)
     assert status == 0
     assert figures == {"forward_mv": pytest.approx(210, rel=1e-9)}
     worst_case = 2 if order == 1 else 1
     assert f"worst body: case {worst_case} fwd_xm1" in err
+
+
+@pytest.mark.parametrize("wake, ramp, reason", [
+    ({"rise": 0.5e-6, "drop": 0.8e-6}, None, "v(xwake.release) ends the run at 0 V"),
+    (None, {"rise": 0.6e-6, "drop": 1e-6}, "v(xramp.release) ends the run at 0 V"),
+    (None, {"rise": 2e-6}, "v(xramp.release) ends the run at 0 V"),
+])
+def test_bodybias_refused_unless_each_instance_runs_at_the_end(write_raw, capsys, wake, ramp, reason):
+    time = np.linspace(0, 1e-6, 101)
+    small = {"time": time, **woken(time), "fwd_xm1": np.full(101, 0.04)}
+    failing = {"time": time, **woken(time, wake, ramp), "fwd_xm1": np.full(101, 0.04)}
+    raw = write_raw("bodybias.raw", [("Transient Analysis", small), ("Transient Analysis", failing)])
+
+    status, figures, err = run(["bodybias", "--raw", raw, *INSTANCES], capsys)
+    assert status == 1 and figures == {}
+    assert f"case 2: {reason}" in err and "not running" in err
+
+
+def test_bodybias_reads_the_wake_across_a_ringing_release_edge(write_raw, capsys):
+    # the release line of the filter rings down to half the supply just after it rises
+    time = np.linspace(0, 1e-6, 101)
+    vectors = {"time": time, **woken(time), "fwd_xm1": np.full(101, 0.04)}
+    vectors["v(xwake.release)"][time > 0.54e-6] = 0.9
+    vectors["v(xwake.release)"][time > 0.56e-6] = 1.78
+    raw = write_raw("bodybias.raw", [("Transient Analysis", vectors)])
+
+    status, figures, err = run(["bodybias", "--raw", raw, *INSTANCES], capsys)
+    assert status == 0
+    assert figures == {"forward_mv": pytest.approx(40, rel=1e-9)}
+    assert "case 1: v(xwake.ready), v(xwake.release) high from 0.57 us" in err
+
+
+def test_bodybias_instance_needs_supply_and_flags(write_raw, capsys):
+    time = np.linspace(0, 1e-6, 101)
+    raw = write_raw("bodybias.raw", [("Transient Analysis", {"time": time, **woken(time), "fwd_xm1": time})])
+    status, figures, err = run(["bodybias", "--raw", raw, "--instance", "v(vddw)"], capsys)
+    assert status == 1 and figures == {}
+    assert "expected SUPPLY=FLAG,FLAG" in err
 
 
 def test_startup_core_that_never_starts(write_raw, capsys):
@@ -269,7 +427,7 @@ def test_bad_raw_file_exits_1(simulate, tmp_path, capsys, damage, reason):
 
 
 @pytest.mark.parametrize("argv, reason", [
-    (["thd", "--f0", "500e3", "--periods", "4"], "no plot of kind 'Transient'"),
+    (["thd", "--f0", "500e3", "--periods", "4", *FLAGS], "no plot of kind 'Transient'"),
     (["loop", "--signal", "v(loop)"], "has no vector 'v(loop)'"),
     (["thd", "--periods", "4"], "--f0"),
     (["nonesuch"], "invalid choice"),
@@ -288,17 +446,27 @@ def test_no_raw_location(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in err
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_offset_keeps_sign_and_averages_the_end(write_raw, capsys, sign):
+def offset_record(write_raw, sign=1, rise=0.3e-6, drop=None):
     time = np.concatenate([np.linspace(0, 1e-6, 50), np.linspace(1.001e-6, 2e-6, 400)])
     settle = np.exp(-time / 0.1e-6)
     outp = 0.35 + sign * (6e-3 + 0.2 * settle) / 2
     outn = 0.35 - sign * (6e-3 + 0.2 * settle) / 2
-    raw = write_raw("offset.raw", [("Transient Analysis", {"time": time, "v(outp)": outp, "v(outn)": outn})])
+    vectors = {"time": time, "v(outp)": outp, "v(outn)": outn, **flags(time, rise, drop)}
+    return write_raw("offset.raw", [("Transient Analysis", vectors)])
 
-    status, figures, _ = run(["offset", "--raw", raw, "--window", "0.5e-6"], capsys)
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_keeps_sign_and_averages_the_end(write_raw, capsys, sign):
+    raw = offset_record(write_raw, sign)
+    status, figures, _ = run(["offset", "--raw", raw, "--window", "0.5e-6", *FLAGS], capsys)
     assert status == 0
     assert figures["output_offset_mv"] == pytest.approx(sign * 6.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("rise, drop", [(0.3e-6, 1.6e-6), (0.3e-6, 2e-6), (1.7e-6, None)])
+def test_offset_refused_when_release_is_low_in_the_window(write_raw, capsys, rise, drop):
+    raw = offset_record(write_raw, rise=rise, drop=drop)
+    assert_not_running(*run(["offset", "--raw", raw, "--window", "0.5e-6", *FLAGS], capsys))
 
 
 # tone on a level
@@ -321,7 +489,8 @@ def level_tone_expected(level, amplitude, second, third):
 
 def test_thd_level_of_known_stage(simulate, tmp_path, capsys):
     simulate("level_tone.cir")
-    status, figures, _ = run(["thd_level", "--raw", tmp_path / "thd_level.raw", "--f0", "500e3", "--periods", "4"], capsys)
+    status, figures, _ = run(
+        ["thd_level", "--raw", tmp_path / "thd_level.raw", "--f0", "500e3", "--periods", "4", *FLAGS], capsys)
     assert status == 0
     expected = level_tone_expected(0.1, 0.05, 1.5, 4)
     assert list(figures) == list(expected)
@@ -331,18 +500,25 @@ def test_thd_level_of_known_stage(simulate, tmp_path, capsys):
         assert figures[name] == pytest.approx(expected[name], abs=1e-3)
 
 
-def level_tone_runs(uneven_time, level, shift):
+def test_thd_level_refused_when_release_falls_in_the_quiet_run(simulate, tmp_path, capsys):
+    simulate("level_tone.cir")
+    argv = ["thd_level", "--raw", tmp_path / "thd_level_release_low.raw", "--f0", "500e3", "--periods", "4", *FLAGS]
+    assert_not_running(*run(argv, capsys))
+
+
+def level_tone_runs(uneven_time, level, shift, loud_drop=None, quiet_drop=None):
     time = uneven_time(10e-6, 20000)
     phase = np.cos(2 * np.pi * 500e3 * time)
-    loud = {"time": time, **differential_pair(0.9, level + shift + 0.05 * phase + 0.002 * phase**2)}
-    quiet = {"time": time, **differential_pair(0.9, np.full(time.size, level))}
+    loud = {"time": time, **differential_pair(0.9, level + shift + 0.05 * phase + 0.002 * phase**2),
+            **flags(time, 1e-6, loud_drop)}
+    quiet = {"time": time, **differential_pair(0.9, np.full(time.size, level)), **flags(time, 1e-6, quiet_drop)}
     return loud, quiet
 
 
 def test_thd_level_on_written_runs(write_raw, capsys, uneven_time):
     loud, quiet = level_tone_runs(uneven_time, -0.1, 0.003)
     raw = write_raw("thd_level.raw", [("Transient Analysis", loud), ("Transient Analysis", quiet)])
-    status, figures, _ = run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4"], capsys)
+    status, figures, _ = run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4", *FLAGS], capsys)
     assert status == 0
     # the square adds 1 mV of level and a second harmonic of 1 mV
     assert figures["hd2_db"] == pytest.approx(20 * math.log10(0.001 / 0.05), abs=0.01)
@@ -360,9 +536,25 @@ def test_thd_level_refuses_runs_out_of_order(write_raw, capsys, uneven_time, ord
     loud, quiet = level_tone_runs(uneven_time, 0.1, 0.0)
     runs = {"loud": loud, "quiet": quiet}
     raw = write_raw("thd_level.raw", [("Transient Analysis", runs[name]) for name in order.split()])
-    status, figures, err = run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4"], capsys)
+    status, figures, err = run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4", *FLAGS], capsys)
     assert status == 1 and figures == {}
     assert reason in err
+
+
+@pytest.mark.parametrize("loud_drop, quiet_drop", [(9.9e-6, None), (None, 2.5e-6)])
+def test_thd_level_refused_when_release_falls_in_either_run(write_raw, capsys, uneven_time, loud_drop, quiet_drop):
+    loud, quiet = level_tone_runs(uneven_time, 0.1, 0.0, loud_drop, quiet_drop)
+    raw = write_raw("thd_level.raw", [("Transient Analysis", loud), ("Transient Analysis", quiet)])
+    assert_not_running(*run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4", *FLAGS], capsys))
+
+
+def test_thd_level_with_release_low_before_the_periods(write_raw, capsys, uneven_time):
+    # the last four periods start at 2 us, and the quiet run's release falls just before
+    loud, quiet = level_tone_runs(uneven_time, 0.1, 0.0, quiet_drop=1.9e-6)
+    quiet["v(xdut.release)"][quiet["time"] >= 1.95e-6] = 1.8
+    raw = write_raw("thd_level.raw", [("Transient Analysis", loud), ("Transient Analysis", quiet)])
+    status, figures, _ = run(["thd_level", "--raw", raw, "--f0", "500e3", "--periods", "4", *FLAGS], capsys)
+    assert status == 0
 
 
 # supply rejection and block currents
@@ -496,3 +688,24 @@ def test_block_currents_deck_copies_the_top_cell():
                 own[first] = second
     copy = [[line[0], *(own.get(net, net) for net in line[1:])] for line in deck if line and line[0].startswith(("x", "cw"))]
     assert copy == top
+
+
+def sampling_record(write_raw, uneven_time, rise=0.5e-6, drop=None):
+    time = uneven_time(6.5e-6, 60000)
+    difference = 0.1 * (1 - np.exp(-np.clip(time - 5e-6, 0, None) / 10e-9))
+    vectors = {"time": time, "v(capp)": 0.4 + difference / 2, "v(capn)": 0.4 - difference / 2,
+               **flags(time, rise, drop)}
+    return write_raw("sampling.raw", [("Transient Analysis", vectors)])
+
+
+def test_sampling_from_a_running_filter(write_raw, uneven_time, capsys):
+    raw = sampling_record(write_raw, uneven_time)
+    status, figures, _ = run(["sampling", "--raw", raw, "--close", "5e-6", *FLAGS], capsys)
+    assert status == 0
+    assert figures["settle_ns"] == pytest.approx(10 * np.log(1000), rel=2e-3)
+
+
+@pytest.mark.parametrize("rise, drop", [(0.5e-6, 6e-6), (0.5e-6, 5.01e-6), (5.2e-6, None)])
+def test_sampling_refused_when_release_is_low_after_the_switch_closes(write_raw, uneven_time, capsys, rise, drop):
+    raw = sampling_record(write_raw, uneven_time, rise, drop)
+    assert_not_running(*run(["sampling", "--raw", raw, "--close", "5e-6", *FLAGS], capsys))

@@ -74,6 +74,7 @@ def shape(plots, options):
 
 def thd(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
+    _check_running_at_end(plot, options, options.periods / options.f0)
     return {"thd_db": measure.thd_db(plot["time"], differential(plot), options.f0, options.periods)}
 
 
@@ -87,6 +88,8 @@ def thd_level(plots, options):
     tone_run, quiet_run = runs
     time, output = tone_run["time"], differential(tone_run)
     f0, periods = options.f0, options.periods
+    for run in runs:
+        _check_running_at_end(run, options, periods / f0)
 
     fundamental, _ = measure.tone(time, output, f0, periods)
     if fundamental == 0:
@@ -115,6 +118,7 @@ def thd_level(plots, options):
 
 def function(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
+    _check_running_at_end(plot, options, options.window)
     time = plot["time"]
     output = differential(plot)
     source = plot["v(inp)"] - plot["v(inn)"]
@@ -143,12 +147,15 @@ def wakeup(plots, options):
         final = final_mean(time, signal, options.final_window)
         band = 0.01 * abs(final) if band is None else band
         settled.append(measure.settling_time(time, signal, options.release, final, band))
-    return {"wake_us": max(settled) * 1e6}
+    wake = max(settled)
+    _check_running_between(plot, options.running, options.supply, options.release + wake, time[-1])
+    return {"wake_us": wake * 1e6}
 
 
 def sampling(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
     time = plot["time"]
+    _check_running_between(plot, options.running, options.supply, options.close, time[-1])
     sampled = plot["v(capp)"] - plot["v(capn)"]
     level = (plot["v(capp)"] + plot["v(capn)"]) / 2
 
@@ -163,11 +170,13 @@ def sampling(plots, options):
 
 def offset(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
+    _check_running_at_end(plot, options, options.window)
     return {"output_offset_mv": final_mean(plot["time"], differential(plot), options.window) * 1e3}
 
 
 def power(plots, options):
     plot = rawfile.last_plot(plots, "Transient")
+    _check_running_between(plot, options.running, options.supply, options.start, options.stop)
     delivered = -plot["i(vdd)"] * plot["v(vdd)"]
     return {"supply_mw": measure.mean_between(plot["time"], delivered, options.start, options.stop) * 1e3}
 
@@ -200,8 +209,7 @@ def block_currents(plots, options):
     def mean(values):
         return measure.mean_between(time, values, options.start, options.stop)
 
-    supply = mean(plot[options.supply])
-    _check_running_between(plot, options.running, supply, options.start, options.stop)
+    _check_running_between(plot, options.running, options.supply, options.start, options.stop)
     figures = {f"{block}_ua": mean(plot[f"i(v{block})"]) * 1e6 for block in options.block}
     total = -mean(plot[options.source])
     if total <= 0:
@@ -231,9 +239,16 @@ def bodybias(plots, options):
     # fails when the file holds no transient plot at all
     rawfile.last_plot(plots, "Transient")
     cases = rawfile.plots_of_kind(plots, "Transient")
+    instances = [_instance(text) for text in options.instance]
 
     bodies = {}
     for number, plot in enumerate(cases, start=1):
+        for supply, flags in instances:
+            try:
+                woken = _running_from(plot, flags, supply)
+            except measure.MeasurementError as error:
+                raise measure.MeasurementError(f"case {number}: {error}") from None
+            print(f"case {number}: {', '.join(flags)} high from {woken * 1e6:.4g} us", file=sys.stderr)
         found = {name: values for name, values in plot.vectors.items() if name.startswith("fwd_")}
         if not found:
             raise rawfile.RawFileError(f"{plot.source}: plot '{plot.name}' has no fwd_ vectors")
@@ -342,6 +357,12 @@ def parser():
                              help="operating-point vector that must sit near the supply, repeatable")
         options.add_argument("--supply", default="v(vdd)", help="operating-point vector of the supply")
 
+    def running_over_window(options):
+        # a figure from a transient is refused unless these flags stay near the supply while it is measured
+        options.add_argument("--running", action="append", required=True,
+                             help="vector that must stay near the supply over the measured window, repeatable")
+        options.add_argument("--supply", default="v(vdd)", help="supply voltage vector")
+
     options = bench("ac", "cutoff, DC gain and 12 MHz rejection")
     running(options)
 
@@ -351,22 +372,26 @@ def parser():
     options = bench("thd", "harmonic distortion of the differential output")
     options.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
     options.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record")
+    running_over_window(options)
 
     options = bench("thd_level", "THD, second and third harmonic and output level shift of a tone on a DC level")
     options.add_argument("--f0", type=float, required=True, help="fundamental in Hz")
     options.add_argument("--periods", type=int, required=True,
                          help="whole periods at the end of the tone run and the quiet run")
+    running_over_window(options)
 
     options = bench("function", "gain and rejection from a two-tone transient")
     options.add_argument("--f1", type=float, default=1e6, help="passband tone in Hz")
     options.add_argument("--f2", type=float, default=12e6, help="stopband tone in Hz")
     options.add_argument("--window", type=float, required=True,
                          help="seconds at the end of the record, whole periods of both tones")
+    running_over_window(options)
 
     options = bench("wakeup", "settling of differential and common-mode output after release")
     options.add_argument("--release", type=float, required=True, help="release time in s")
     options.add_argument("--final-window", type=float, default=100e-9,
                          help="seconds at the end of the record that give the final value")
+    running_over_window(options)
 
     options = bench("sampling", "settling of a switched sampling capacitor, differential and common mode")
     options.add_argument("--close", type=float, required=True, help="time in s at which the switch starts to close")
@@ -374,14 +399,18 @@ def parser():
                          help="band as a share of the final differential value")
     options.add_argument("--final-window", type=float, default=200e-9,
                          help="seconds at the end of the record that give the final value")
+    running_over_window(options)
 
     options = bench("offset", "differential output offset at the end of the record")
     options.add_argument("--window", type=float, required=True, help="seconds at the end of the record to average")
+    running_over_window(options)
 
     for name, help in (("power", "supply power"), ("powerdown", "supply current in power-down")):
         options = bench(name, help)
         options.add_argument("--from", dest="start", type=float, required=True, help="window start in s")
         options.add_argument("--to", dest="stop", type=float, required=True, help="window end in s")
+        if name == "power":
+            running_over_window(options)
 
     options = bench("psrr", "supply rejection of the differential and common-mode output at chosen frequencies")
     options.add_argument("--frequency", type=float, action="append", required=True,
@@ -395,9 +424,7 @@ def parser():
                          help="line between blocks through the ammeter vNAME, left out of the sum, repeatable")
     options.add_argument("--from", dest="start", type=float, required=True, help="window start in s")
     options.add_argument("--to", dest="stop", type=float, required=True, help="window end in s")
-    options.add_argument("--running", action="append", required=True,
-                         help="vector that must stay near the supply over the window, repeatable")
-    options.add_argument("--supply", default="v(vdd)", help="supply voltage vector")
+    running_over_window(options)
     options.add_argument("--source", default="i(vdd)", help="current vector of the supply source")
 
     options = bench("noise", "integrated input-referred noise")
@@ -405,7 +432,10 @@ def parser():
     options.add_argument("--high", type=float, default=4e6, help="band end in Hz")
     running(options)
 
-    bench("bodybias", "largest forward body bias over the fwd_ vectors of every transient plot")
+    options = bench("bodybias", "largest forward body bias over the fwd_ vectors of every transient plot")
+    options.add_argument("--instance", action="append", required=True,
+                         help="SUPPLY=FLAG,FLAG,...: one filter's supply and flags, which must all end the run "
+                              "near that supply, repeatable")
 
     options = bench("startup", "worst start-up time over every transient plot")
     options.add_argument("--signal", required=True, help="vector that shows the core running")
@@ -501,15 +531,53 @@ def _loop_gain(plots, name):
 
 
 def _check_running_between(plot, names, supply, start, stop):
-    inside = (plot["time"] >= start) & (plot["time"] <= stop)
-    if not inside.any():
-        raise measure.MeasurementError(f"no time point lies between {start:.6g} and {stop:.6g} s")
+    # both window edges are checked as well as every time point between them
+    time = plot["time"]
+    margin = 1e-9 * max(abs(time[0]), abs(time[-1]))
+    if not (time[0] - margin <= start <= stop <= time[-1] + margin):
+        raise measure.MeasurementError(
+            f"window [{start:.6g}, {stop:.6g}] s for the running flags lies outside the record "
+            f"[{time[0]:.6g}, {time[-1]:.6g}] s")
+    start, stop = max(start, time[0]), min(stop, time[-1])
+    at = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    level = np.interp(at, time, plot[supply])
+
     for name in names:
-        lowest = float(np.min(plot[name][inside]))
-        if not lowest >= RUNNING_SHARE * supply:
+        value = np.interp(at, time, plot[name])
+        k = int(np.argmin(value - RUNNING_SHARE * level))
+        if not value[k] >= RUNNING_SHARE * level[k]:
             raise measure.MeasurementError(
-                f"{name} falls to {lowest:.4g} V in the window, below {RUNNING_SHARE:g} of the "
-                f"{supply:.4g} V supply, so the filter is not running")
+                f"{name} falls to {value[k]:.4g} V at {at[k] * 1e6:.4g} us, inside the window "
+                f"[{start * 1e6:.4g}, {stop * 1e6:.4g}] us and below {RUNNING_SHARE:g} of {supply} "
+                f"({level[k]:.4g} V), so the filter is not running")
+
+
+def _check_running_at_end(plot, options, window):
+    time = plot["time"]
+    _check_running_between(plot, options.running, options.supply, time[-1] - window, time[-1])
+
+
+def _running_from(plot, flags, supply):
+    # the start of the last stretch in which every flag is high, which must reach the end of the run;
+    # against the final supply, because on a supply ramp a flag can follow the supply up from 0 V
+    level = RUNNING_SHARE * float(plot[supply][-1])
+    high = np.ones(len(plot["time"]), dtype=bool)
+    for name in flags:
+        if not plot[name][-1] >= level:
+            raise measure.MeasurementError(
+                f"{name} ends the run at {plot[name][-1]:.4g} V, below {RUNNING_SHARE:g} of {supply} "
+                f"({level / RUNNING_SHARE:.4g} V), so the filter is not running")
+        high &= plot[name] >= level
+    low = np.flatnonzero(~high)
+    return float(plot["time"][low[-1] + 1 if low.size else 0])
+
+
+def _instance(text):
+    supply, _, flags = text.partition("=")
+    flags = [flag for flag in flags.split(",") if flag]
+    if not supply or not flags:
+        raise UsageError(f"--instance {text!r}: expected SUPPLY=FLAG,FLAG,...")
+    return supply, flags
 
 
 def _frequency_name(f):
