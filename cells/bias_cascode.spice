@@ -8,21 +8,29 @@ xdn2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 xdn3 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdn4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* source line, one source unit; kept whole, because every fold source copies it and its
-* two devices carry about a quarter of the supply power's mismatch variance
-xmbp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* source line, two source units in parallel, which every fold source copies
+* The line runs as a replica of one pair side, so each fold source returns its own tail's
+* current at every corner. The tail copy sits under pair devices at the pair's current
+* density on the common-mode line, and the source copy under the pmos replica cascode,
+* whose source vrefp sets where the body drivers hold the fold nodes. Node 1's fold sources
+* carry five of their branch's units, so this line's mismatch sets most of node 1's CMFB share
+* spread, and it takes two whole units in their own bins.
+xmbp1 rtail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbp2 rtail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrpair1 vbp vcm rtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpair2 vbp vcm rtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdp1 vrefp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp2 vrefp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pmos replica cascode at 3/4 of the cascodes' width for its current, so the real cascodes
+* rest slightly reverse biased
+xrpc1 vbp vcp vrefp vrefp sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrpc2 vbp vcp vrefp vrefp sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pmos cascode gate, long diode puts the fold node near vdd - 0.3 V
 * Half a tail unit is enough for a gate line. A 2/2 diode on it sat 21 to 33 mV above the
 * former 4/2 diode on a full unit (the narrow pfet is stronger), a 4/4 diode within 11 mV.
 xmcp vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* pmos replica at 3/4 of the cascode width, so the real cascodes rest slightly reverse biased
-xrps vrefp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrpc rpd vcp vrefp vrefp sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrpd rpd rpd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos cascode gate, long diode puts the sink drain near 0.3 V; on half a unit the diode is
 * twice as long (a 0.5/2 diode moved vcn by up to 27 mV over the corners, this one 7 mV)

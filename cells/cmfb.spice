@@ -5,17 +5,22 @@ xa2 ref vcm taila vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xb1 sum outn tailb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2 ref vcm tailb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tails, a sixth of a tail unit each
-xta taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.33 l=1 ad=0.39 as=0.39 pd=3.24 ps=3.24
-xtb tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.33 l=1 ad=0.39 as=0.39 pd=3.24 ps=3.24
+* tails, a sixth of a tail unit each, long for matching
+xta taila vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=2 ad=0.84 as=0.84 pd=6.48 ps=6.48
+xtb tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=2 ad=0.84 as=0.84 pd=6.48 ps=6.48
 
-* loads
-xls sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlr ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Loads and mirror are repeated units of standard pfet, whose threshold matches twice as well
+* as the lvt's. The sink diode is one unit of the sinks, so the ratio holds at every corner, and
+* the tails are sized so that the sinks carry one source unit at a share of 0.5.
+xls1 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls2 sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr1 ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr2 ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 vsink sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 vsink sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sensed current into the sink diode, sinks at 6 x this (same l as the sinks)
-xm vsink sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=2 ad=0.19 as=0.19 pd=2.02 ps=2.02
+* sink diode, one unit of the sinks
+xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xpd vsink run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends cmfb

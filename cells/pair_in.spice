@@ -16,8 +16,8 @@ xtb1 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.2 l=1 ad=2.96 as=2.96 pd
 xtb2 tailb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
 
 * fold sources, the same current
-xsp1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
-xsp2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
-xsn1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
-xsn2 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.2 l=1 ad=2.96 as=2.96 pd=20.98 ps=20.98
+xsp1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.35 l=1 ad=3.0 as=3.0 pd=21.28 ps=21.28
+xsp2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.35 l=1 ad=3.0 as=3.0 pd=21.28 ps=21.28
+xsn1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.35 l=1 ad=3.0 as=3.0 pd=21.28 ps=21.28
+xsn2 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.35 l=1 ad=3.0 as=3.0 pd=21.28 ps=21.28
 .ends pair_in

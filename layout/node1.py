@@ -418,11 +418,14 @@ def floorplan(devices):
         tap(("pwellp_drive", "pwelln_drive"), "p", follower_pwell),
         mos("xbnp.xf", "xbnn.xf", well=follower_pwell)]))
 
-    # sinks, output pull-downs and the nmos of the p-well drivers
+    # sinks and output pull-downs
     rows.append(Row("sinks", "n", tap("vss", "p")[0], [
-        mos("xfold.xsp", "xfold.xsn"),
+        mos("xfold.xsp*", "xfold.xsn*"),
         mos("xfold.xpdp", "xfold.xpdn"),
-        tap("vss", "p"),
+        tap("vss", "p")]))
+
+    # nmos of the p-well drivers
+    rows.append(Row("p-well drivers", "n", tap("vss", "p")[0], [
         mos("xbnp.x3", "xbnn.x3"),
         mos("xbnp.x4", "xbnn.x4"),
         mos("xbnp.x5", "xbnn.x5"),
@@ -455,8 +458,8 @@ def floorplan(devices):
         tap("vss", "p")]))
 
     # cmfb loads and the n-well driver pmos, its follower in a well of its own
-    rows.append(Row("loads", "p", single("xcm.xm", vdd_well), [
-        mos("xcm.xls", "xcm.xlr", well=vdd_well),
+    rows.append(Row("loads", "p", single("xcm.xm*", vdd_well), [
+        mos("xcm.xls*", "xcm.xlr*", well=vdd_well),
         tap("vdd", "n", vdd_well),
         mos("xap.x3", "xan.x3", well=vdd_well),
         mos("xap.x4", "xan.x4", well=vdd_well),

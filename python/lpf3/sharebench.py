@@ -1,0 +1,270 @@
+"""The share testbench: the sum-side share of each node's common-mode amplifier at rest,
+from a transient of the running filter, printed as 'name = value' lines.
+
+Run as ``python3 benches/share.py [--shift SIGMAS]`` from the project's root, with SIGNOFF_DIR,
+SIGNOFF_HEADER and SIGNOFF_NETLIST set. The amplifier's devices are found by their
+connections, so the same search serves a schematic and an extracted node. Any failed
+simulation, missing device or low flag ends it with status 1 and the reason on stderr.
+"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import measure, modelbench, post, rawfile
+from .modelbench import BenchError
+
+DECK = modelbench.BENCHES / "share.sp"
+NODES = {1: "xn1", 2: "xn2", 3: "xn3"}
+KIT = "sky130_fd_pr__"
+
+# threshold mismatch of the kit, in V um over sqrt(w l)
+THRESHOLD_SIGMA = {"nfet_01v8": 3.36e-3, "nfet_01v8_lvt": 5.46e-3, "pfet_01v8": 5.86e-3, "pfet_01v8_lvt": 10.9e-3}
+
+# flags checked over the last microsecond of the run
+WINDOW = 1e-6
+
+
+@dataclass
+class Device:
+    path: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float
+
+    @property
+    def current(self):
+        return f"@m.{self.path}.m{KIT}{self.model}[id]"
+
+    @property
+    def is_nmos(self):
+        return self.model.startswith("nfet")
+
+
+@dataclass
+class Amplifier:
+    node: int
+    sum_inputs: list
+    ref_inputs: list
+    tails: list
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    cells, current = {}, None
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            current = cells.setdefault(words[1].lower(), {"ports": ports, "instances": []})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            current["instances"].append((keyword, nodes[:-1], nodes[-1], params))
+    return cells
+
+
+def _size(params, key, where):
+    text = params.get(key)
+    match = re.fullmatch(r"([-+0-9.e]+)(u?)", text or "")
+    if not match:
+        raise BenchError(f"{where}: cannot read {key}={text!r}")
+    return float(match.group(1))
+
+
+def flatten(cells, cell, path, nets):
+    """Kit devices of CELL under instance PATH, with their nets in the caller's names."""
+    if cell not in cells:
+        raise BenchError(f"no .subckt {cell} in the netlist")
+    definition = cells[cell]
+    if len(definition["ports"]) != len(nets):
+        raise BenchError(f"{path}: {cell} has {len(definition['ports'])} ports, given {len(nets)} nets")
+    local = dict(zip(definition["ports"], nets))
+    devices = []
+    for name, nodes, child, params in definition["instances"]:
+        resolved = [local.get(node, f"{path}.{node}") for node in nodes]
+        where = f"{path}.{name}"
+        if child.startswith(KIT):
+            model = child[len(KIT):]
+            if model.startswith(("nfet", "pfet")):
+                if len(resolved) != 4:
+                    raise BenchError(f"{where}: a transistor needs four nets, has {len(resolved)}")
+                devices.append(Device(where, model, *resolved[:3], _size(params, "w", where), _size(params, "l", where)))
+        else:
+            devices += flatten(cells, child, where, resolved)
+    return devices
+
+
+def amplifier(devices, node, ports):
+    """The common-mode amplifier of one node, found from the mirror that drives its sink diode."""
+    drive, bias, vcm = ports["vsink_drive"], ports["vbn"], ports["vcm"]
+    mirror = [d for d in devices if not d.is_nmos and d.drain == drive and d.gate != drive]
+    sums = {d.gate for d in mirror}
+    if len(sums) != 1:
+        raise BenchError(f"node {node}: expected one mirror gate driving {drive}, found {sorted(sums) or 'none'}")
+    sum_net = sums.pop()
+    sum_inputs = [d for d in devices if d.is_nmos and d.drain == sum_net and d.gate != sum_net]
+    tail_nets = {d.source for d in sum_inputs}
+    tails = [d for d in devices if d.is_nmos and d.gate == bias and d.drain in tail_nets]
+    ref_inputs = [d for d in devices if d.is_nmos and d.gate == vcm and d.source in tail_nets]
+    if len(sum_inputs) < 2 or len(tails) < 2 or len(ref_inputs) < 2 or len(tail_nets) != 2:
+        raise BenchError(f"node {node}: found {len(sum_inputs)} sum-side inputs, {len(ref_inputs)} reference "
+                         f"inputs and {len(tails)} tails on {len(tail_nets)} tail nets; expected two of each")
+    return Amplifier(node, sum_inputs, ref_inputs, tails)
+
+
+def find_amplifiers(text):
+    cells = subcircuits(text)
+    top = cells.get("lpf3")
+    if top is None:
+        raise BenchError("no .subckt lpf3 in the netlist")
+    amplifiers = []
+    for node, instance in NODES.items():
+        match = [entry for entry in top["instances"] if entry[0] == instance]
+        if len(match) != 1:
+            raise BenchError(f"lpf3 has no instance {instance}")
+        _, nets, child, _ = match[0]
+        path = f"xdut.{instance}"
+        outer = [f"xdut.{net}" for net in nets]
+        devices = flatten(cells, child, path, outer)
+        ports = dict(zip(cells[child]["ports"], outer))
+        amplifiers.append(amplifier(devices, node, ports))
+    return amplifiers
+
+
+def threshold_sigma(device):
+    if device.model not in THRESHOLD_SIGMA:
+        raise BenchError(f"{device.path}: no threshold mismatch constant for {device.model}")
+    return THRESHOLD_SIGMA[device.model] / math.sqrt(device.w * device.l)
+
+
+def cases(amplifiers, shift):
+    """The nominal run, then, with a shift, one run for each input device moved by that many sigmas."""
+    runs = [("nominal", None, 0.0)]
+    if shift:
+        for amp in amplifiers:
+            for device in amp.sum_inputs + amp.ref_inputs:
+                for sign in (1, -1):
+                    runs.append((f"node{amp.node}_{device.path.split('.')[-1]}_{'up' if sign > 0 else 'down'}",
+                                 device, sign * shift * threshold_sigma(device)))
+    return runs
+
+
+def deck_text(template, amplifiers, runs):
+    # ngspice records a device's current only at the first point of a transient, so each
+    # current is read from the device at the end of its run and printed
+    devices = [d for amp in amplifiers for d in amp.sum_inputs + amp.tails]
+    control = []
+    for number, (name, device, delta) in enumerate(runs):
+        if device is not None:
+            control.append(f"alter {device.current.replace('[id]', '[delvto]')} = {delta:.6g}")
+        control += ["tran 5n 3u 0 5n", "write share.raw v(vdd) v(xdut.ready) v(xdut.release)"]
+        for index, d in enumerate(devices):
+            control += [f"let {_vector(number, index)} = {d.current}", f"print {_vector(number, index)}"]
+        if device is not None:
+            control.append(f"alter {device.current.replace('[id]', '[delvto]')} = 0")
+    marker = "* runs"
+    if marker not in template:
+        raise BenchError(f"{DECK}: no '{marker}' line to place the runs at")
+    return template.replace(marker, "\n".join(["save v(vdd) v(xdut.ready) v(xdut.release)", *control]))
+
+
+def _vector(run, index):
+    return f"current_{run}_{index}"
+
+
+def read_currents(log, amplifiers, runs):
+    printed = dict(re.findall(r"^(current_\d+_\d+) = (\S+)$", log, re.MULTILINE))
+    devices = [d for amp in amplifiers for d in amp.sum_inputs + amp.tails]
+    currents = []
+    for number in range(len(runs)):
+        values = {}
+        for index, d in enumerate(devices):
+            name = _vector(number, index)
+            if name not in printed:
+                raise BenchError(f"share.log has no {name}, the current of {d.path} in run {number}")
+            try:
+                values[d.path] = abs(float(printed[name]))
+            except ValueError:
+                raise BenchError(f"share.log: cannot read {name} = {printed[name]!r}") from None
+        currents.append(values)
+    return currents
+
+
+def shares(plot, currents, amplifiers):
+    time = plot["time"]
+    stop = time[-1]
+    post._check_running_between(plot, ["v(xdut.ready)", "v(xdut.release)"], "v(vdd)", stop - WINDOW, stop)
+    figures = {}
+    for amp in amplifiers:
+        tails = sum(currents[d.path] for d in amp.tails)
+        if not tails > 0:
+            raise measure.MeasurementError(f"node {amp.node}: its amplifier's tails carry no current")
+        figures[amp.node] = sum(currents[d.path] for d in amp.sum_inputs) / tails
+    return figures
+
+
+def run(folder, header, netlist, shift):
+    text = modelbench.compose(DECK, header, netlist)
+    body = Path(netlist).read_text() + "\n" + text.split("\n", 1)[1]
+    amplifiers = find_amplifiers(body)
+    runs = cases(amplifiers, shift)
+    plots = modelbench.simulate("share", deck_text(text, amplifiers, runs), folder)
+    transients = rawfile.plots_of_kind(plots, "Transient")
+    if len(transients) != len(runs):
+        raise BenchError(f"share.raw holds {len(transients)} transient runs, expected {len(runs)}")
+    currents = read_currents((folder / "share.log").read_text(), amplifiers, runs)
+
+    figures = {}
+    every = []
+    for (name, _, _), plot, values in zip(runs, transients, currents):
+        values = shares(plot, values, amplifiers)
+        every += values.values()
+        if name == "nominal":
+            figures.update({f"share{node}": value for node, value in values.items()})
+        else:
+            figures[f"{name}_largest"] = max(values.values())
+            figures[f"{name}_smallest"] = min(values.values())
+    figures["largest_share"] = max(every)
+    figures["smallest_share"] = min(every)
+    return figures
+
+
+def main(argv=None):
+    options = argparse.ArgumentParser(prog="benches/share.py")
+    options.add_argument("--shift", type=float, default=0.0,
+                         help="also move each input device's threshold by this many of its own sigmas")
+    try:
+        args = options.parse_args(argv)
+        folder = Path(modelbench._environment("SIGNOFF_DIR"))
+        header = modelbench._environment("SIGNOFF_HEADER")
+        netlist = modelbench._environment("SIGNOFF_NETLIST")
+        figures = run(folder, header, netlist, args.shift)
+        post.check_finite(figures)
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"lpf3.sharebench: {error}", file=sys.stderr)
+        return 1
+
+    post.print_figures(figures)
+    return 0
