@@ -12,7 +12,7 @@ LIMITS = ROOT / "signoff" / "lpf3.limits.toml"
 CORNERS = ("tt", "ss", "ff", "ss_hot", "ff_cold")
 LEVELS = (0.0, 0.05, 0.1)
 AMPLITUDES = (0.1, 0.2, 0.3, 0.4)
-CM_CORNERS = ("tt", "ss", "ff_cold")
+CM_CORNERS = CORNERS
 COMMON_MODES = tuple(round(0.6 + 0.05 * step, 2) for step in range(13))
 
 PARAMETER = re.compile(r"([a-z]+)_([-+0-9.e]+)")
@@ -170,7 +170,7 @@ def common_mode_section(spec, command, bounds):
     return f"""## Input common-mode range
 
 The ac and thd testbenches of the binding rows are run with the input common mode stepped from 0.6
-to 1.2 V in 50 mV steps, at tt, ss and ff_cold. {rule} Run: `{command}`.
+to 1.2 V in 50 mV steps, at the five locked corners. {rule} Run: `{command}`.
 
 {joined}
 
@@ -206,7 +206,7 @@ def common_mode_summary(missed_at):
         else:
             ends.append(f"The sweep ends at {COMMON_MODES[inside]:.2f} V with every row held, so the range "
                         f"reaches at least that far.")
-    return (f"Every row holds at all three corners for an input common mode from {COMMON_MODES[low]:.2f} to "
+    return (f"Every row holds at all five corners for an input common mode from {COMMON_MODES[low]:.2f} to "
             f"{COMMON_MODES[high]:.2f} V, resolved to the 50 mV steps of the sweep. " + " ".join(ends))
 
 
