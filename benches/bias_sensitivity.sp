@@ -14,9 +14,9 @@ cln outn 0 1p
 
 .control
 set num_threads=1
-* Most operating points here end in the transient fallback. Its default 10 us left
-* slow nodes unsettled and the cutoff up to 0.2% off, so it runs for 50 us.
-optran 1 1 1 100n 50u 0
+* the operating point as in the ac testbench, a transient from rest for about four wake-ups
+option method=gear
+optran 0 0 0 100n 5u 0
 
 * the shares are read only about a filter that runs: both flags near the supply
 op

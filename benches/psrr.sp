@@ -17,9 +17,12 @@ cln outn 0 1p
 set num_threads=1
 set appendwrite
 
-* Most operating points here end in ngspice's transient fallback, whose default 10 us
-* leaves the release timer and the wells unsettled, so it runs for 50 us.
-optran 1 1 1 100n 50u 0
+* Newton, gmin and source stepping miss the running point at most corners, so the
+* operating point is a transient from rest with the supplies on, for 5 us or about four
+* wake-ups. Gear integration ends it on the dc solution, where the trapezoidal rule left
+* the logic ringing by tens of millivolts.
+option method=gear
+optran 0 0 0 100n 5u 0
 
 * the flags at the operating point show that the filter runs
 op

@@ -48,7 +48,13 @@ ion v2n 0 dc 0 ac 0
 .control
 set num_threads=1
 set appendwrite
-optran 1 1 1 100n 50u 0
+
+* Newton, gmin and source stepping miss the running point at most corners, so the
+* operating point is a transient from rest with the supplies on, for 5 us or about four
+* wake-ups. Gear integration ends it on the dc solution, where the trapezoidal rule left
+* the logic ringing by tens of millivolts.
+option method=gear
+optran 0 0 0 100n 5u 0
 
 op
 write node2.raw v(vdd) v(ready) v(release) v(v2p) v(v2n)
