@@ -16,6 +16,10 @@ cln outn 0 1p
 set num_threads=1
 set filetype=binary
 set appendwrite
+
+* each run starts from the operating point of the ac testbench
+option method=gear
+optran 0 0 0 100n 5u 0
 * runs
 .endc
 .end

@@ -59,6 +59,10 @@ xrcm cmr vss vss sky130_fd_pr__res_high_po_0p35 l=18
 xtchg timer vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtcap timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xtrst timer ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Once the first inverter starts to switch, this pulls the timer to vdd, so the slow ramp
+* cannot leave release_b near mid-rail. Without it the release line dipped twice to half the
+* supply within 50 ns of rising. The reset device outdrives it.
+xtfb timer release_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1p release_b timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi1n release_b timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi2p release release_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
