@@ -198,7 +198,7 @@ def test_wakeup_takes_slower_of_difference_and_common_mode(
     raw = wake_record(write_raw, uneven_time, tau_difference, tau_common)
     status, figures, _ = run(["wakeup", "--raw", raw, "--release", 1e-6, *FLAGS], capsys)
     assert status == 0
-    assert figures == {"wake_us": pytest.approx(expected * 1e6, rel=1e-3)}
+    assert figures == {"wake_us": pytest.approx(expected * 1e6, rel=1e-3), "output_cm_v": pytest.approx(0.9, abs=1e-6)}
 
 
 def wake_record(write_raw, uneven_time, tau_difference=1e-6, tau_common=1e-6, rise=1.3e-6, drop=None):

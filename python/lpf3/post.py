@@ -149,7 +149,7 @@ def wakeup(plots, options):
         settled.append(measure.settling_time(time, signal, options.release, final, band))
     wake = max(settled)
     _check_running_between(plot, options.running, options.supply, options.release + wake, time[-1])
-    return {"wake_us": wake * 1e6}
+    return {"wake_us": wake * 1e6, "output_cm_v": final_mean(time, common_mode(plot), options.final_window)}
 
 
 def sampling(plots, options):

@@ -129,6 +129,6 @@ The core's I R of 94 mV at tt carries the error between M1 and M2 into every cur
 | Failure | Cause | Fix |
 |---|---|---|
 | plan core (K = 16, long M1, long strips) put ff_cold at 5.134 MHz and ss_hot at 2.982 MHz | gm R and the M1 to pair tracking drift with temperature and process away from K = 4 and the 2/1 unit, and long strips raise the temperature coefficient of R | parallel unit cores of the first circuit's structure |
-| sensitivity shares up to 0.2% of the cutoff off in single runs | the operating point of the filter falls back to ngspice's transient operating point, which by default stops after 10 us with the slow nodes (release timer, wells) not settled | `optran 1 1 1 100n 50u 0` in the testbench, which lands within a few ppm of a directly converged point |
+| sensitivity shares up to 0.2% of the cutoff off in single runs | the operating point of the filter falls back to ngspice's transient operating point, which by default stops after 10 us with the slow nodes (release timer, wells) not settled | a longer fallback first (`optran 1 1 1 100n 50u 0`), now a 5 us Gear transient from rest (`optran 0 0 0 100n 5u 0`), which ends on the dc solution |
 | core testbench figures about 10% off at ff_cold in a core-alone design deck | the same fallback, here ending in a wrong state | take figures only from points that converge directly, and keep the running core's guess (`.nodeset`) in `benches/core.sp` |
 | the bias sensitivity testbench named pair tails (`xt1` to `xt4`) that the cells no longer hold | the pairs were split into a tail a side (`xta`, `xtb`, and `xta1` to `xtb2` in pair_in) after the device list was written | the list names the present tails; the degeneration strips of the pairs are still not in it |

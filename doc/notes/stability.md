@@ -67,7 +67,7 @@ The loop gain of node 2's common-mode loop is negative at DC, about -400, while 
 
 ### Operating point with the break sources
 
-With the fifteen 0 V break sources in place, the Sparse solver found the tt operating point only through the transient fallback. KLU converged directly at the five corners at first, but after the bias core grew to five unit cores its transient fallback hung for more than 25 minutes at tt. The loop testbenches therefore keep the Sparse solver and give the fallback 50 us (`optran 1 1 1 100n 50u 0`), so the release timer and the wells settle before the loops are measured. The operating point is not reached directly, and the flags check that it is the running one.
+With the fifteen 0 V break sources in place, the Sparse solver found the tt operating point only through the transient fallback. KLU converged directly at the five corners at first, but after the bias core grew to five unit cores its transient fallback hung for more than 25 minutes at tt. The loop testbenches therefore keep the Sparse solver. Newton, gmin and source stepping are skipped (`optran 0 0 0 100n 5u 0` with `option method=gear`), so every operating point is a 5 us transient from rest with the supplies on, about four wake-ups. Gear integration ends that transient on the dc solution (a Newton solve started from it does not move it, at the five corners), where the trapezoidal rule left the logic nodes up to 46 mV off. Nodesets did not make the operating point converge directly: even the converged values of every net outside the node cells worked at tt only, and at ss Newton ran off inside the node cells. The operating point is never reached directly, and the flags check that it is the running one, so a window too short to finish the wake-up is refused (0.3 and 0.6 us were tried).
 
 ### NMOS body drive below unity loop gain
 
