@@ -1,10 +1,14 @@
 * body driver of a pmos cascode: the well moves against the fold node
 .subckt aux_p vdd vss sense ref well vbn vbp release release_b
-x1 d1 ref tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-x2 x sense tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The input drains sit one follower vgs under the well, and the tail one input vgs under
+* the fold node, so the input device's drain voltage is the difference of the two vgs.
+* Standard-threshold inputs, long, widen it over the lvt follower: 0.20 V at ss, where lvt
+* inputs of 1/0.5 kept 0.10 V and the pmos loops 5.6 dB of DC gain
+x1 d1 ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x2 x sense tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 uA tail, a fifth of a tail unit
 xt tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
-* lvt mirror keeps the input drains above the tail at 1.62 V
+* lvt mirror keeps d1 above the tail at 1.62 V
 x3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 x4 x d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -15,9 +19,11 @@ xf release_b x well well sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 * follower current about 2.4 uA at tt, which puts the well pole near 20 MHz
 xi well vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
-* about 40 fF on x makes it the dominant pole. Without it the poles of x and of the well
+* about 30 fF on x makes it the dominant pole. Without it the poles of x and of the well
 * sit together near the crossover and the loop keeps only about 23 degrees of margin.
-xcx x vdd sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* With the standard-threshold inputs, 40 fF left the unity gain at 3.4 MHz at ss against
+* 4.1 MHz with the lvt inputs; 30 fF gives 4.5 MHz
+xcx x vdd sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
 * well held on vdd and follower off until the release; lvt so the hold works early in a supply ramp
 xh well release vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -65,6 +65,14 @@ The slower body drive moves the cutoff up by 1.3 to 1.8%, measured with the ac t
 
 The loop gain of node 2's common-mode loop is negative at DC, about -400, while nodes 1 and 3 are positive. With the sinks held, node 2's common mode sees only the cascodes' output conductance of its own and the path through the gyrator pairs of nodes 1 and 3, whose common-mode transconductance inverts twice and so feeds back positively. Nodes 1 and 3 have their termination pairs, which give them a positive common-mode conductance, and node 2 has none. A transient of the tt testbench netlist with node 2's sink gates held by a source at their operating-point value (run by hand, not kept as a testbench) moved node 2's common mode from 0.922 V to 0.974 V in 300 us and to 1.45 V by 600 us, a growth time of about 50 us. The CMFB holds this pole with 88 degrees of margin and at least 49 dB of loop gain at DC, so no change was made. The figure depends on that DC gain, and any state in which node 2's CMFB loses its gain, such as a saturated amplifier during wake-up, lets the common mode run until the cascodes leave saturation.
 
+### PMOS body drive at 6 dB at ss
+
+The single-stage aux_p left the pmos body-drive loops 5.6 dB of DC loop gain at ss, 13.2 dB at ss_hot and 16.0 to 17.9 dB elsewhere (`signoff sim signoff/lpf3.toml ac auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, on the cells before the change). Its output x sits one follower vgs under the well, which rests near the fold node, and its tail one input vgs under the fold node, so the input device's drain voltage is the difference of two vgs. With lvt inputs of 1/0.5 against the lvt follower that left 0.10 V at ss (tail 0.713 V, x 0.809 V), 0.21 to 0.37 V elsewhere, and an amplifier gain near 10 at ss.
+
+The input devices are now standard-threshold nfets of 1/2. Their larger vgs moves the tail down, 0.20 V of drain voltage at ss (tail 0.589 V, x 0.800 V), and their length raises their output resistance. The lowest pmos DC loop gain is 18.1 dB at tt, 15.0 at ss, 18.1 at ff, 16.9 at ss_hot and 18.2 at ff_cold, which the pmos_dc_gain row holds at 10 dB. A longer mirror as well (1/2) gave 17.7 dB at ss but widened node1's widest row by 4 um, so it was not kept. The inputs' lower gm left the loops' unity gain at 3.4 MHz at ss on the 40 fF of x (4.1 MHz before); x now has a 3.8 um MIM, about 30 fF, which gives 4.5 MHz at ss and 8.4 to 13.2 MHz elsewhere. The pmos loops keep at least 68.6 degrees of phase margin (welln3 at ff) and 24.4 dB of gain margin, and the worst body-drive loop is still an nmos one (66.7 degrees, pwelln3 at ss).
+
+The better regulated pmos cascodes raised the cutoff, by 2.4% at ss (3.120 to 3.195 MHz), where the loop gain grew most, and by 0.4 to 0.6% at the other corners, which put ff_cold at 4.971 MHz. The ladder MIM units were set again, from 39.455 to 39.535 um, which gives 3.029 MHz at ss_hot and 4.951 MHz at ff_cold, 1.0% inside the window at each end. The supply power at tt stays 1.074 mW, and every locked row holds on the schematic (`signoff sim signoff/lpf3.toml ac thd thd_level wakeup power powerdown noise bodybias function offset startup cmfb share auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 8`).
+
 ### Operating point with the break sources
 
 With the fifteen 0 V break sources in place, the Sparse solver found the tt operating point only through the transient fallback. KLU converged directly at the five corners at first, but after the bias core grew to five unit cores its transient fallback hung for more than 25 minutes at tt. The loop testbenches therefore keep the Sparse solver. Newton, gmin and source stepping are skipped (`optran 0 0 0 100n 5u 0` with `option method=gear`), so every operating point is a 5 us transient from rest with the supplies on, about four wake-ups. Gear integration ends that transient on the dc solution (a Newton solve started from it does not move it, at the five corners), where the trapezoidal rule left the logic nodes up to 46 mV off. Nodesets did not make the operating point converge directly: even the converged values of every net outside the node cells worked at tt only, and at ss Newton ran off inside the node cells. The operating point is never reached directly, and the flags check that it is the running one, so a window too short to finish the wake-up is refused (0.3 and 0.6 us were tried).
