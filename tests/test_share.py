@@ -84,6 +84,19 @@ def test_extracted_amplifier_found_among_numbered_devices():
     assert {d.w for d in first.sum_inputs} == {1.0}
 
 
+def test_extracted_amplifier_with_drains_and_sources_swapped():
+    # Magic writes a device's two channel terminals in either order
+    swapped = (netlist(extracted=True)
+               .replace("X0 net_3 vp net_7 vss", "X0 net_7 vp net_3 vss")
+               .replace("X4 net_7 vbn vss vss", "X4 vss vbn net_7 vss")
+               .replace("X3 net_9 vcm net_8 vss", "X3 net_8 vcm net_9 vss")
+               .replace("X7 vsink_drive net_3 vdd vdd", "X7 vdd net_3 vsink_drive vdd"))
+    first = sharebench.find_amplifiers(swapped)[0]
+    assert sorted(d.path for d in first.sum_inputs) == ["xdut.xn1.x0", "xdut.xn1.x2"]
+    assert sorted(d.path for d in first.tails) == ["xdut.xn1.x4", "xdut.xn1.x5"]
+    assert sorted(d.path for d in first.ref_inputs) == ["xdut.xn1.x1", "xdut.xn1.x3"]
+
+
 def test_missing_mirror_is_an_error():
     broken = netlist().replace("xm1 vsink sum vdd vdd", "xm1 other sum vdd vdd")
     with pytest.raises(BenchError, match="node 1: expected one mirror gate"):

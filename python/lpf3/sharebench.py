@@ -116,18 +116,27 @@ def flatten(cells, cell, path, nets):
     return devices
 
 
+def _other(device, net):
+    """The channel terminal of DEVICE opposite NET, or None; an extraction may swap drain and source."""
+    if device.drain == net:
+        return device.source
+    if device.source == net:
+        return device.drain
+    return None
+
+
 def amplifier(devices, node, ports):
     """The common-mode amplifier of one node, found from the mirror that drives its sink diode."""
     drive, bias, vcm = ports["vsink_drive"], ports["vbn"], ports["vcm"]
-    mirror = [d for d in devices if not d.is_nmos and d.drain == drive and d.gate != drive]
+    mirror = [d for d in devices if not d.is_nmos and d.gate != drive and _other(d, drive) is not None]
     sums = {d.gate for d in mirror}
     if len(sums) != 1:
         raise BenchError(f"node {node}: expected one mirror gate driving {drive}, found {sorted(sums) or 'none'}")
     sum_net = sums.pop()
-    sum_inputs = [d for d in devices if d.is_nmos and d.drain == sum_net and d.gate != sum_net]
-    tail_nets = {d.source for d in sum_inputs}
-    tails = [d for d in devices if d.is_nmos and d.gate == bias and d.drain in tail_nets]
-    ref_inputs = [d for d in devices if d.is_nmos and d.gate == vcm and d.source in tail_nets]
+    sum_inputs = [d for d in devices if d.is_nmos and d.gate != sum_net and _other(d, sum_net) is not None]
+    tail_nets = {_other(d, sum_net) for d in sum_inputs}
+    tails = [d for d in devices if d.is_nmos and d.gate == bias and any(_other(d, n) for n in tail_nets)]
+    ref_inputs = [d for d in devices if d.is_nmos and d.gate == vcm and any(_other(d, n) for n in tail_nets)]
     if len(sum_inputs) < 2 or len(tails) < 2 or len(ref_inputs) < 2 or len(tail_nets) != 2:
         raise BenchError(f"node {node}: found {len(sum_inputs)} sum-side inputs, {len(ref_inputs)} reference "
                          f"inputs and {len(tails)} tails on {len(tail_nets)} tail nets; expected two of each")

@@ -22,4 +22,4 @@ The kit's resistor and capacitor corners alone span 1.66 of the window's 1.667, 
 
 ## Run
 
-`signoff sim signoff/lpf3.toml ac --corner tt,ss,ff,ss_hot,ff_cold --samples 30 -j 6 --out build/lead_mc`
+`signoff sim signoff/lpf3.toml ac --corner tt,ss,ff,ss_hot,ff_cold --samples 30 -j 6 --out build/mc`

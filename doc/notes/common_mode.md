@@ -18,7 +18,7 @@ The amplifier of the landed filter carried 0.61 of its tails on the sum side at 
 
 Both are now removed by putting each ratio inside one width and length bin. The sink diode is one 1/2 unit of the sinks. The source line is a replica of one pair side (bias cascode cell): two 8/1 units on vbn under two 2/1.25 devices at the pairs' current density whose gates are on vcm, so the replica tail rests where the pair tails do, and two 8/1 pfet units under the pmos replica cascode, whose source is vrefp, where the body drivers hold the fold nodes. The pmos replica that set vrefp before is this branch now, so the line costs no more current than before. The fold sources are 10.2/1 (10.35/1 in pair_in), because a 10/1 pfet copied only 0.982 to 0.989 of 1.25 times the 8/1 unit inside their common bin.
 
-Operating points of the schematic filter (`signoff sim build/lead/explore.toml opx --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, an op deck outside the project that prints device currents) give these fold-source excesses over the tails, in percent of the tails.
+Operating points of the schematic filter (`signoff sim build/explore/explore.toml opx --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, an op deck outside the project that prints device currents) give these fold-source excesses over the tails, in percent of the tails.
 
 | Node | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -75,4 +75,4 @@ The source line was tried as three ranks of three 8/1 units in series and parall
 
 ### Release line dipped after rising
 
-The release flag rose, fell twice to about half the supply within 50 ns, and rose again at every corner (wake-up testbench at tt, release at 0.817 us, dips at 0.841 and 0.859 us). The release timer ramps at about 1.5 V/us through the first inverter, whose output sat near mid-rail for about 60 ns, and the second inverter followed the disturbance of the wells as they were released. A pfet from vdd to the timer, gated by release_b, now pulls the timer to vdd as soon as the first inverter starts to switch, so the pair acts as a Schmitt trigger, and the reset device outdrives it. The release line then stays above 0.9 of the supply from its first rise at all five corners (`signoff sim build/lead/explore.toml wk --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, a copy of the wake-up testbench that saves the timer).
+The release flag rose, fell twice to about half the supply within 50 ns, and rose again at every corner (wake-up testbench at tt, release at 0.817 us, dips at 0.841 and 0.859 us). The release timer ramps at about 1.5 V/us through the first inverter, whose output sat near mid-rail for about 60 ns, and the second inverter followed the disturbance of the wells as they were released. A pfet from vdd to the timer, gated by release_b, now pulls the timer to vdd as soon as the first inverter starts to switch, so the pair acts as a Schmitt trigger, and the reset device outdrives it. The release line then stays above 0.9 of the supply from its first rise at all five corners (`signoff sim build/explore/explore.toml wk --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, a copy of the wake-up testbench that saves the timer).

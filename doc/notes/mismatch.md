@@ -67,7 +67,7 @@ The first circuit's band over all five corners was 2.46 to 5.59 MHz. Attempts 1 
 
 The plain runs of the same circuit read 3.848, 3.053, 4.756, 3.043 and 4.927 MHz. The sample means sit 0.4 to 1.9% below them, most at ss. 124 of the 150 samples and four of the five plain runs reached their operating point only through ngspice's transient fallback, whose default 10 us can leave slow nodes unsettled (see Design failures below), so part of that offset may be the fallback and not the mismatch.
 
-The pairs were then degenerated for distortion (see the notes on the filter core), the ladder MIM was centred again at 39.32 um units, one a side on nodes 1 and 3 and two on node 2, and node1 was replaced by its Magic extraction. The ac testbench now gives the transient fallback 50 us. That circuit, with no further change for matching, was run with `signoff sim signoff/lpf3.toml ac --corner tt,ss,ff,ss_hot,ff_cold --samples 30 -j 6 --out build/lead_mc`.
+The pairs were then degenerated for distortion (see the notes on the filter core), the ladder MIM was centred again at 39.32 um units, one a side on nodes 1 and 3 and two on node 2, and node1 was replaced by its Magic extraction. The ac testbench now gives the transient fallback 50 us. That circuit, with no further change for matching, was run with `signoff sim signoff/lpf3.toml ac --corner tt,ss,ff,ss_hot,ff_cold --samples 30 -j 6 --out build/mc`.
 
 | Corner | Sigma | Band (MHz) |
 |---|---|---|
