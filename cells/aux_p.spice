@@ -19,11 +19,12 @@ xf release_b x well well sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 * follower current about 2.4 uA at tt, which puts the well pole near 20 MHz
 xi well vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
-* about 30 fF on x makes it the dominant pole. Without it the poles of x and of the well
-* sit together near the crossover and the loop keeps only about 23 degrees of margin.
-* With the standard-threshold inputs, 40 fF left the unity gain at 3.4 MHz at ss against
-* 4.1 MHz with the lvt inputs; 30 fF gives 4.5 MHz
-xcx x vdd sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+* about 17 fF on x makes it the dominant pole and puts the loop's unity gain at 8 to 19 MHz,
+* two to four times the cutoff. Without it the poles of x and of the well sit together near
+* the crossover and the loop keeps only about 23 degrees of margin. A slower loop lags every
+* integrator at the cutoff: 30 fF (unity 4.5 MHz at ss) gave 0.17 dB of passband peaking at
+* ss and 130 fF 0.38 dB, against 0.10 dB here (schematic)
+xcx x vdd sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * well held on vdd and follower off until the release; lvt so the hold works early in a supply ramp
 xh well release vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

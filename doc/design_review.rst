@@ -5,7 +5,7 @@ The plan of lpf3 was reviewed before any circuit was drawn, by reading and by ar
 kit's model files. A second reading of the plan and the specification added one more case.
 Findings 11 to 22 come from a second round, after the first whole circuit had run at the
 corners, at the crossings and over mismatch with `signoff sim`. Findings 23 to 33 come from a
-third round on the landed filter with node1 extracted. Each row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
+third round on the landed filter with node1 extracted, and findings 34 to 42 from a fourth round on the wider pairs, the power cut and the characterisation. Each row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
 run that covers it. Where a row says a part is not built yet, it stands in the pending list of
 the sign-off configuration.
 
@@ -280,3 +280,92 @@ the sign-off configuration.
      - minor
      - Each corrected against the cells, and the picture redrawn from the present GDS.
      - read again against the cells when corrected
+   * - 34
+     - node1's common-mode amplifier had little range at the fast corners: 0.73 of its tails on
+       the sum side at rest at ff_cold, 0.61 at tt and 0.51 at ss, and 0.57 to 0.96 over 12
+       seeds at ff_cold, so it saturated at about 2.5 sigma.
+     - critical
+     - Centred. The sink diode is one 1/2 unit of the four-unit sinks, the mirror and loads are
+       standard pfet 2/2 units, the tails lvt 2.9/2, and the fold sources copy a source line that
+       is a replica of one pair side at the tails' drain voltage. The shares at rest run from
+       @@SHARE_RANGE@@ over the three nodes and five corners, and moving any input device by 4.5
+       of its threshold sigmas keeps them within 0.479 to 0.529 at ff_cold and 0.536 to 0.588 at
+       ff. Over 30 seeds the largest share's mean plus 3 sigma is @@SHARE_HIGH@@ (at most 0.75),
+       but node 1's smallest share falls to @@SHARE_LOW@@ at ff_cold, mean less 3 sigma, against
+       0.25. That spread is node 1's demand, its fold sources against its tails in weak
+       inversion, not the amplifier; the row is out of reach after three recorded attempts and
+       stands in the pending list.
+     - share testbench; rows cmfb_share and cmfb_share_low at five corners, cmfb_share_mismatch
+       and cmfb_share_mismatch_low over 30 seeds at ff and ff_cold (release run); the
+       `--shift 4.5` run in the notes on the common-mode amplifiers
+   * - 35
+     - Several binding rows could pass on a filter that was not running: power, thd, thd_level,
+       offset and function checked neither ready nor release.
+     - major
+     - Fixed. Every testbench whose figure comes from a transient saves ready and release, and
+       its figure is refused unless both stay high over the measured window.
+     - test_power_refused_when_release_is_low_in_the_window,
+       test_thd_refused_when_release_falls_in_the_periods,
+       test_thd_level_refused_when_release_falls_in_either_run,
+       test_offset_refused_when_release_is_low_in_the_window,
+       test_function_refused_when_release_falls_in_the_window,
+       test_wakeup_refused_unless_running_from_settling_to_the_end,
+       test_transient_figures_need_running_flags
+   * - 36
+     - The fold poles sat at 17 to 39 times the cutoff (52.3 MHz at ss at node 1), because node1's
+       fold sources undershot their tails at ss; the cause of the excess Q of finding 28.
+     - major
+     - Fixed in part. The fold sources copy the replica source line; nodes 2 and 3 return their
+       tails' current within 1% at every corner and node 1 within 2% (-1.95% at ss, +1.64% at
+       ff), because pair_in's inputs sit at the input common mode and not at the node's. Node 1's
+       fold pole is @@POLE_SS@@ MHz at ss (@@POLE_RANGE@@ over the five corners). The passband
+       peaking is @@PEAK@@ and the group delay peak @@DELAY@@ above the ideal Butterworth's,
+       so the excess Q of finding 28 stays open.
+     - fold poles from the model testbench at five corners (release run); shape testbench in the
+       characteristics
+   * - 37
+     - The pmos body drive barely regulated at ss: aux_p's input device had 0.10 V of drain
+       voltage and the pmos loops 6.0 dB of DC loop gain.
+     - major
+     - Fixed. aux_p's inputs are standard-threshold nfets of 1/2, whose larger vgs moves the tail
+       down: 0.20 V of drain voltage at ss, and the lowest pmos DC loop gain is @@PMOS@@. x has a
+       smaller MIM, so the loops keep their unity gain; every body-drive loop keeps
+       @@AUXPM@@ degrees or more.
+     - project row pmos_dc_gain at five corners beside bodydrive_dc_gain, aux_stability row
+       (release run)
+   * - 38
+     - The mismatch documents disagreed on the cutoff sigma, and the band's low end at ss was
+       never budgeted.
+     - minor
+     - Every cutoff sigma in the notes on mismatch, the datasheet, the README and the pending list
+       is now from the release run, at all five corners with ss.
+     - read against the release run's report when written
+   * - 39
+     - The lock's out-of-reach records were sentences, which signoff reads as file names.
+     - major
+     - Three record files for each out-of-reach row, one an attempt, with what was changed, what it
+       measured and the command of the run.
+     - `signoff run signoff/lpf3.toml --release`, which reads them
+   * - 40
+     - The ac operating point fell to ngspice's transient fallback in 129 of the 155 ac runs,
+       each given 50 us, about two thirds of the sign-off's wall time.
+     - major
+     - Fixed by a window sized from the wake-up. Newton and the stepping methods are skipped, and
+       every operating point is a 5 us Gear transient from rest (about four worst wake-ups), with
+       ready and release still checked; no run converges directly, by design. Nodesets did not
+       converge at ss. The lpf3 sign-off took @@BEFORE@@ before and @@AFTER@@ after on the same
+       machine in one session, with the share testbench's 130 runs added.
+     - sign-off wall time, two runs of `signoff run signoff/lpf3.toml`
+   * - 41
+     - The input common-mode range was swept at tt, ss and ff_cold only, not at ss_hot, where the
+       cutoff's low end sits.
+     - major
+     - Swept at the five locked corners; the datasheet states @@CMRANGE@@.
+     - the input common-mode sweep at five corners in the characteristics
+   * - 42
+     - The datasheet gave the output common mode as about 0.39 V; it runs from 0.28 V at ss to
+       0.51 V at ff.
+     - minor
+     - The datasheet's electrical table gives it per corner from the wake-up testbench's settled
+       output (release run).
+     - wake-up testbench, figure output_cm_v

@@ -16,23 +16,23 @@ the tone on, less the mean with it off. Run: `signoff sim characterise/distortio
 
 | Corner | Level (mV) | THD (dB) | HD2 (dB) | HD3 (dB) | Output level shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -65.2 | -117.2 | -65.2 | +0.000 |
-| tt | 50 | -52.6 | -53.0 | -64.3 | -0.002 |
-| tt | 100 | -45.9 | -46.0 | -61.7 | -0.005 |
-| ss | 0 | -55.0 | -114.4 | -55.0 | +0.000 |
-| ss | 50 | -41.9 | -42.3 | -52.9 | +0.036 |
-| ss | 100 | -33.8 | -34.1 | -47.2 | +0.103 |
-| ff | 0 | -73.8 | -120.4 | -73.8 | +0.000 |
-| ff | 50 | -61.2 | -61.4 | -73.3 | -0.012 |
-| ff | 100 | -54.9 | -55.0 | -72.0 | -0.026 |
-| ss_hot | 0 | -66.0 | -119.5 | -66.0 | +0.000 |
-| ss_hot | 50 | -53.6 | -53.9 | -65.3 | -0.007 |
-| ss_hot | 100 | -47.1 | -47.2 | -63.3 | -0.013 |
-| ff_cold | 0 | -62.5 | -114.5 | -62.5 | +0.000 |
-| ff_cold | 50 | -49.7 | -50.1 | -61.1 | -0.001 |
-| ff_cold | 100 | -42.4 | -42.5 | -57.0 | -0.002 |
+| tt | 0 | -64.8 | -121.3 | -64.8 | +0.000 |
+| tt | 50 | -52.3 | -52.6 | -63.9 | +0.003 |
+| tt | 100 | -45.5 | -45.6 | -61.1 | +0.009 |
+| ss | 0 | -54.7 | -117.1 | -54.7 | +0.000 |
+| ss | 50 | -41.7 | -42.1 | -52.6 | +0.046 |
+| ss | 100 | -33.6 | -33.8 | -46.8 | +0.132 |
+| ff | 0 | -73.5 | -124.6 | -73.5 | +0.000 |
+| ff | 50 | -60.9 | -61.2 | -73.0 | -0.010 |
+| ff | 100 | -54.6 | -54.7 | -71.6 | -0.021 |
+| ss_hot | 0 | -66.2 | -119.0 | -66.2 | +0.000 |
+| ss_hot | 50 | -53.9 | -54.2 | -65.6 | -0.011 |
+| ss_hot | 100 | -47.4 | -47.5 | -63.7 | -0.022 |
+| ff_cold | 0 | -61.4 | -122.3 | -61.4 | +0.000 |
+| ff_cold | 50 | -48.4 | -48.8 | -59.8 | +0.031 |
+| ff_cold | 100 | -40.8 | -41.0 | -55.1 | +0.085 |
 
-The worst THD is -33.8 dB (ss, 100 mV level), where HD2 reads -34.1 dB and HD3 -47.2 dB. The largest output level shift is +0.103 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
+The worst THD is -33.6 dB (ss, 100 mV level), where HD2 reads -33.8 dB and HD3 -46.8 dB. The largest output level shift is +0.132 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
 
 ## THD against amplitude
 
@@ -41,92 +41,124 @@ The same testbench at zero DC level steps the differential amplitude of the 500 
 
 | Corner | Amplitude (mVpp) | THD (dB) | HD2 (dB) | HD3 (dB) |
 |---|---|---|---|---|
-| tt | 100 | -65.2 | -117.2 | -65.2 |
-| tt | 200 | -52.8 | -111.0 | -52.8 |
-| tt | 300 | -45.1 | -107.1 | -45.1 |
-| tt | 400 | -39.2 | -104.2 | -39.2 |
-| ss | 100 | -55.0 | -114.4 | -55.0 |
-| ss | 200 | -42.1 | -108.1 | -42.1 |
-| ss | 300 | -33.5 | -104.2 | -33.6 |
-| ss | 400 | -26.1 | -101.4 | -26.3 |
-| ff | 100 | -73.8 | -120.4 | -73.8 |
-| ff | 200 | -61.6 | -114.2 | -61.6 |
-| ff | 300 | -54.2 | -110.4 | -54.2 |
-| ff | 400 | -48.8 | -107.6 | -48.8 |
-| ss_hot | 100 | -66.0 | -119.5 | -66.0 |
-| ss_hot | 200 | -53.7 | -113.3 | -53.7 |
-| ss_hot | 300 | -46.2 | -109.7 | -46.2 |
-| ss_hot | 400 | -40.5 | -106.9 | -40.5 |
-| ff_cold | 100 | -62.5 | -114.5 | -62.5 |
-| ff_cold | 200 | -49.9 | -108.2 | -49.9 |
-| ff_cold | 300 | -41.8 | -104.2 | -41.9 |
-| ff_cold | 400 | -35.1 | -101.2 | -35.2 |
+| tt | 100 | -64.8 | -121.3 | -64.8 |
+| tt | 200 | -52.4 | -115.2 | -52.4 |
+| tt | 300 | -44.7 | -111.4 | -44.7 |
+| tt | 400 | -38.7 | -108.6 | -38.7 |
+| ss | 100 | -54.7 | -117.1 | -54.7 |
+| ss | 200 | -41.8 | -110.9 | -41.8 |
+| ss | 300 | -33.2 | -107.1 | -33.3 |
+| ss | 400 | -25.8 | -104.2 | -26.0 |
+| ff | 100 | -73.5 | -124.6 | -73.5 |
+| ff | 200 | -61.3 | -118.4 | -61.3 |
+| ff | 300 | -53.9 | -114.7 | -53.9 |
+| ff | 400 | -48.4 | -111.9 | -48.4 |
+| ss_hot | 100 | -66.2 | -119.0 | -66.2 |
+| ss_hot | 200 | -53.9 | -112.8 | -53.9 |
+| ss_hot | 300 | -46.4 | -109.1 | -46.4 |
+| ss_hot | 400 | -40.8 | -106.4 | -40.8 |
+| ff_cold | 100 | -61.4 | -122.3 | -61.4 |
+| ff_cold | 200 | -48.7 | -116.1 | -48.7 |
+| ff_cold | 300 | -40.5 | -112.4 | -40.5 |
+| ff_cold | 400 | -33.5 | -109.5 | -33.6 |
 
 The largest amplitude is interpolated linearly in dB between the two amplitudes that bracket
 -40 dB. A bound such as >400 means that -40 dB was not crossed inside the sweep.
 
 | Corner | Largest amplitude at -40 dB THD (mVpp) |
 |---|---|
-| tt | 386 (interpolated) |
-| ss | 224 (interpolated) |
+| tt | 378 (interpolated) |
+| ss | 221 (interpolated) |
 | ff | >400 |
 | ss_hot | >400 |
-| ff_cold | 327 (interpolated) |
+| ff_cold | 307 (interpolated) |
 
 ## Input common-mode range
 
 The ac and thd testbenches of the binding rows are run with the input common mode stepped from 0.6
-to 1.2 V in 50 mV steps, at tt, ss and ff_cold. A row holds when the -3 dB frequency lies from 3 to 5 MHz, the DC gain from -1 to 1 dB and THD is at most -40 dB. Run: `signoff sim characterise/distortion.toml thd_level ac thd --samples 0 -j 8 --out build/characterise/distortion`.
+to 1.2 V in 50 mV steps, at the five locked corners. A row holds when the -3 dB frequency lies from 3 to 5 MHz, the DC gain from -1 to 1 dB and THD is at most -40 dB. Run: `signoff sim characterise/distortion.toml thd_level ac thd --samples 0 -j 8 --out build/characterise/distortion`.
 
 | Input common mode at tt (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 3.179 | -9.233 | -54.4 | missed: dc_gain |
-| 0.65 | 3.414 | -4.760 | -51.7 | missed: dc_gain |
-| 0.70 | 3.785 | -1.100 | -63.0 | missed: dc_gain |
-| 0.75 | 3.798 | -0.411 | -64.4 | held |
-| 0.80 | 3.819 | -0.153 | -65.1 | held |
-| 0.85 | 3.826 | -0.060 | -65.3 | held |
-| 0.90 | 3.829 | +0.007 | -65.2 | held |
-| 0.95 | 3.831 | +0.065 | -65.0 | held |
-| 1.00 | 3.832 | +0.119 | -64.9 | held |
-| 1.05 | 3.834 | +0.168 | -64.7 | held |
-| 1.10 | 3.834 | +0.217 | -64.6 | held |
-| 1.15 | 3.835 | +0.263 | -64.5 | held |
-| 1.20 | 3.837 | +0.307 | -64.3 | held |
+| 0.60 | 3.166 | -9.386 | -53.4 | missed: dc_gain |
+| 0.65 | 3.423 | -4.688 | -50.2 | missed: dc_gain |
+| 0.70 | 3.818 | -1.081 | -63.2 | missed: dc_gain |
+| 0.75 | 3.826 | -0.400 | -64.2 | held |
+| 0.80 | 3.833 | -0.143 | -64.8 | held |
+| 0.85 | 3.837 | -0.051 | -65.0 | held |
+| 0.90 | 3.840 | +0.016 | -64.8 | held |
+| 0.95 | 3.842 | +0.075 | -64.7 | held |
+| 1.00 | 3.843 | +0.129 | -64.5 | held |
+| 1.05 | 3.844 | +0.179 | -64.4 | held |
+| 1.10 | 3.845 | +0.226 | -64.2 | held |
+| 1.15 | 3.846 | +0.272 | -64.1 | held |
+| 1.20 | 3.847 | +0.316 | -63.9 | held |
 
 | Input common mode at ss (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 2.612 | -11.999 | -47.6 | missed: f3db, dc_gain |
-| 0.65 | 2.825 | -5.535 | -47.8 | missed: f3db, dc_gain |
-| 0.70 | 3.057 | -1.386 | -55.9 | missed: dc_gain |
-| 0.75 | 3.072 | -0.424 | -55.7 | held |
-| 0.80 | 3.112 | -0.139 | -55.6 | held |
-| 0.85 | 3.130 | -0.002 | -55.2 | held |
-| 0.90 | 3.138 | +0.092 | -55.0 | held |
-| 0.95 | 3.142 | +0.174 | -54.7 | held |
-| 1.00 | 3.144 | +0.261 | -54.5 | held |
-| 1.05 | 3.146 | +0.322 | -54.3 | held |
-| 1.10 | 3.147 | +0.383 | -54.1 | held |
-| 1.15 | 3.146 | +0.450 | -53.9 | held |
-| 1.20 | 3.145 | +0.512 | -53.7 | held |
+| 0.60 | 2.592 | -12.631 | -47.8 | missed: f3db, dc_gain |
+| 0.65 | 2.785 | -6.175 | -46.5 | missed: f3db, dc_gain |
+| 0.70 | 3.119 | -1.383 | -55.9 | missed: dc_gain |
+| 0.75 | 3.166 | -0.409 | -55.5 | held |
+| 0.80 | 3.181 | -0.119 | -55.3 | held |
+| 0.85 | 3.184 | +0.010 | -54.9 | held |
+| 0.90 | 3.186 | +0.105 | -54.7 | held |
+| 0.95 | 3.186 | +0.187 | -54.4 | held |
+| 1.00 | 3.187 | +0.261 | -54.2 | held |
+| 1.05 | 3.186 | +0.331 | -54.0 | held |
+| 1.10 | 3.186 | +0.397 | -53.8 | held |
+| 1.15 | 3.184 | +0.462 | -53.6 | held |
+| 1.20 | 3.182 | +0.524 | -53.4 | held |
+
+| Input common mode at ff (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
+|---|---|---|---|---|
+| 0.60 | 3.831 | -8.947 | -57.9 | missed: dc_gain |
+| 0.65 | 4.052 | -5.423 | -53.1 | missed: dc_gain |
+| 0.70 | 4.516 | -1.609 | -63.7 | missed: dc_gain |
+| 0.75 | 4.674 | -0.509 | -70.3 | held |
+| 0.80 | 4.678 | -0.196 | -71.6 | held |
+| 0.85 | 4.683 | -0.082 | -72.9 | held |
+| 0.90 | 4.687 | -0.039 | -73.5 | held |
+| 0.95 | 4.689 | +0.000 | -73.5 | held |
+| 1.00 | 4.691 | +0.040 | -73.4 | held |
+| 1.05 | 4.692 | +0.077 | -73.2 | held |
+| 1.10 | 4.693 | +0.112 | -73.1 | held |
+| 1.15 | 4.694 | +0.146 | -73.0 | held |
+| 1.20 | 4.695 | +0.178 | -72.9 | held |
+
+| Input common mode at ss_hot (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
+|---|---|---|---|---|
+| 0.60 | 2.405 | -11.450 | -61.4 | missed: f3db, dc_gain |
+| 0.65 | 2.478 | -7.985 | -56.5 | missed: f3db, dc_gain |
+| 0.70 | 2.647 | -4.323 | -52.7 | missed: f3db, dc_gain |
+| 0.75 | 2.934 | -0.931 | -63.4 | missed: f3db |
+| 0.80 | 3.022 | -0.225 | -65.7 | held |
+| 0.85 | 3.030 | -0.088 | -66.2 | held |
+| 0.90 | 3.034 | -0.034 | -66.2 | held |
+| 0.95 | 3.036 | +0.012 | -66.1 | held |
+| 1.00 | 3.037 | +0.056 | -66.0 | held |
+| 1.05 | 3.038 | +0.096 | -65.9 | held |
+| 1.10 | 3.039 | +0.134 | -65.8 | held |
+| 1.15 | 3.040 | +0.169 | -65.7 | held |
+| 1.20 | 3.041 | +0.203 | -65.6 | held |
 
 | Input common mode at ff_cold (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 4.195 | -8.637 | -50.5 | missed: dc_gain |
-| 0.65 | 4.647 | -3.309 | -51.8 | missed: dc_gain |
-| 0.70 | 4.947 | -0.766 | -60.2 | held |
-| 0.75 | 4.950 | -0.275 | -62.1 | held |
-| 0.80 | 4.956 | -0.110 | -62.8 | held |
-| 0.85 | 4.959 | -0.009 | -62.7 | held |
-| 0.90 | 4.959 | +0.073 | -62.5 | held |
-| 0.95 | 4.963 | +0.147 | -62.3 | held |
-| 1.00 | 4.964 | +0.215 | -62.1 | held |
-| 1.05 | 4.963 | +0.279 | -61.9 | held |
-| 1.10 | 4.967 | +0.341 | -61.7 | held |
-| 1.15 | 4.966 | +0.401 | -61.5 | held |
-| 1.20 | 4.967 | +0.459 | -61.3 | held |
+| 0.60 | 4.298 | -7.689 | -47.3 | missed: dc_gain |
+| 0.65 | 4.975 | -2.059 | -58.8 | missed: dc_gain |
+| 0.70 | 4.940 | -0.735 | -60.4 | held |
+| 0.75 | 4.949 | -0.233 | -61.6 | held |
+| 0.80 | 4.957 | -0.068 | -61.9 | held |
+| 0.85 | 4.962 | +0.033 | -61.7 | held |
+| 0.90 | 4.965 | +0.115 | -61.4 | held |
+| 0.95 | 4.967 | +0.189 | -61.2 | held |
+| 1.00 | 4.969 | +0.257 | -61.0 | held |
+| 1.05 | 4.971 | +0.321 | -60.7 | held |
+| 1.10 | 4.973 | +0.383 | -60.5 | held |
+| 1.15 | 4.974 | +0.443 | -60.3 | held |
+| 1.20 | 4.975 | +0.501 | -60.1 | held |
 
-Every row holds at all three corners for an input common mode from 0.75 to 1.20 V, resolved to the 50 mV steps of the sweep. Below it, at 0.70 V, the dc_gain row misses at tt and ss. The sweep ends at 1.20 V with every row held, so the range reaches at least that far.
+Every row holds at all five corners for an input common mode from 0.80 to 1.20 V, resolved to the 50 mV steps of the sweep. Below it, at 0.75 V, the f3db row misses at ss_hot. The sweep ends at 1.20 V with every row held, so the range reaches at least that far.
 
 ## Supply
 
@@ -145,16 +177,16 @@ refused unless the ready and release flags sit above 0.9 of vdd at the operating
 
 | Corner | Ripple | Nominal (dB) | Mean (dB) | Sigma (dB) | Worst sample (dB) | Common mode, nominal (dB) |
 |---|---|---|---|---|---|---|
-| tt | 10 kHz | 125.7 | 68.2 | 8.1 | 56.3 | 24.0 |
-| tt | 1 MHz | 87.5 | 47.0 | 4.2 | 38.4 | 4.0 |
-| tt | 4 MHz | 68.5 | 30.5 | 5.6 | 24.0 | -6.1 |
-| ss_hot | 10 kHz | 124.8 | 66.3 | 7.1 | 55.9 | 23.4 |
-| ss_hot | 1 MHz | 85.9 | 44.9 | 4.5 | 36.7 | 1.6 |
-| ss_hot | 4 MHz | 69.5 | 31.9 | 5.1 | 24.2 | -6.6 |
+| tt | 10 kHz | 124.8 | 72.5 | 7.3 | 60.6 | 36.8 |
+| tt | 1 MHz | 85.2 | 44.0 | 4.6 | 36.5 | 2.7 |
+| tt | 4 MHz | 66.1 | 29.9 | 5.8 | 20.7 | -7.1 |
+| ss_hot | 10 kHz | 123.8 | 70.2 | 7.0 | 59.6 | 36.3 |
+| ss_hot | 1 MHz | 83.1 | 41.9 | 4.7 | 34.9 | 0.4 |
+| ss_hot | 4 MHz | 68.2 | 32.5 | 6.6 | 23.6 | -6.6 |
 
 On nominal devices only node1's extraction is unbalanced, so the mismatch samples set the
-differential rejection. Near the cutoff the output common mode moves more than the supply (-6.1 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
-differential signal. The lowest sample reads 24.0 dB at tt, with the ripple at
+differential rejection. Near the cutoff the output common mode moves more than the supply (-7.1 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
+differential signal. The lowest sample reads 20.7 dB at tt, with the ripple at
 4 MHz.
 
 ### Supply power over mismatch
@@ -164,10 +196,10 @@ and its input quiet. The specification limits the supply power to 1.2 mW at the 
 
 | Corner | Nominal (mW) | Mean (mW) | Sigma (mW) | Nominal + 3 sigma (mW) | Lowest (mW) | Highest (mW) | Samples above 1.2 mW |
 |---|---|---|---|---|---|---|---|
-| tt | 1.079 | 1.071 | 0.0368 | 1.190 | 1.009 | 1.170 | 0 of 30 |
+| tt | 1.074 | 1.064 | 0.0369 | 1.184 | 0.982 | 1.145 | 0 of 30 |
 
 The specification's row judges the nominal part only. The nominal figure plus three sigma of the
-samples, 1.190 mW, stays inside the same 1.2 mW.
+samples, 1.184 mW, stays inside the same 1.2 mW.
 
 ### Supply current by block
 
@@ -181,14 +213,14 @@ count each line in the block that sinks it. The ladder and the wire loads draw n
 | Instance | Cell | From vdd (uA) | Share (%) | Lines counted where sunk (uA) | Share (%) |
 |---|---|---|---|---|---|
 | xctl | control | 0.0033 | 0.0 | 0.0033 | 0.0 |
-| xcore | bias_core | 211.9 | 35.3 | 143.8 | 24.0 |
-| xbias | bias_cascode | 35.3 | 5.9 | 98.1 | 16.4 |
-| xn1 | node1 | 138.4 | 23.1 | 138.4 | 23.1 |
-| xn2 | node2 | 87.6 | 14.6 | 87.6 | 14.6 |
-| xn3 | node3 | 87.6 | 14.6 | 87.6 | 14.6 |
-| xbuf | buffer | 38.9 | 6.5 | 44.2 | 7.4 |
-| sum | | 599.6 | 100.0 | 599.6 | 100.0 |
-| vdd source | | 599.6 | 100.0 | 599.6 | 100.0 |
+| xcore | bias_core | 211.9 | 35.5 | 143.8 | 24.1 |
+| xbias | bias_cascode | 33.9 | 5.7 | 96.7 | 16.2 |
+| xn1 | node1 | 136.6 | 22.9 | 136.6 | 22.9 |
+| xn2 | node2 | 87.7 | 14.7 | 87.7 | 14.7 |
+| xn3 | node3 | 87.7 | 14.7 | 87.7 | 14.7 |
+| xbuf | buffer | 38.8 | 6.5 | 44.2 | 7.4 |
+| sum | | 596.6 | 100.0 | 596.6 | 100.0 |
+| vdd source | | 596.6 | 100.0 | 596.6 | 100.0 |
 
 | Core port | Line | Sunk in | Current (uA) |
 |---|---|---|---|
@@ -200,8 +232,8 @@ count each line in the block that sinks it. The ladder and the wire loads draw n
 | ibias6 | ibuf | buffer | 5.3 |
 | sum | | | 68.1 |
 
-The blocks add up to 599.6 uA, which the testbench reads as 1.0793 mW delivered by
-vdd. The power testbench reads 1.0793 mW at tt.
+The blocks add up to 596.6 uA, which the testbench reads as 1.0738 mW delivered by
+vdd. The power testbench reads 1.0738 mW at tt.
 
 ## Response shape
 
@@ -212,11 +244,11 @@ is compared with the ideal's on the same frequency grid (50 points a decade). Ru
 
 | Corner | -3 dB frequency (MHz) | Deviation at 0.5 fc (dB) | at 0.8 fc (dB) | at fc (dB) | Peaking (dB) | Delay peak (ns) | Ideal's peak (ns) | Excess (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.829 | +0.125 | +0.188 | +0.000 | 0.066 | 127.1 | 113.9 | 11.6 |
-| ss | 3.138 | +0.214 | +0.344 | +0.000 | 0.147 | 163.6 | 138.9 | 17.8 |
-| ff | 4.676 | +0.095 | +0.143 | +0.000 | 0.043 | 102.0 | 93.2 | 9.4 |
-| ss_hot | 3.022 | +0.129 | +0.194 | +0.000 | 0.069 | 160.9 | 144.3 | 11.6 |
-| ff_cold | 4.959 | +0.129 | +0.199 | +0.000 | 0.069 | 98.8 | 87.9 | 12.4 |
+| tt | 3.840 | +0.152 | +0.230 | +0.000 | 0.088 | 128.9 | 113.6 | 13.5 |
+| ss | 3.186 | +0.261 | +0.415 | +0.000 | 0.197 | 165.5 | 136.9 | 20.9 |
+| ff | 4.687 | +0.118 | +0.179 | +0.000 | 0.061 | 103.3 | 93.0 | 11.1 |
+| ss_hot | 3.034 | +0.147 | +0.222 | +0.000 | 0.084 | 162.2 | 143.7 | 12.9 |
+| ff_cold | 4.965 | +0.167 | +0.261 | +0.000 | 0.101 | 101.2 | 87.8 | 15.2 |
 
 The response stands above the ideal through the upper passband, so the complex pole pair has more
 Q than a Butterworth. The fold and buffer poles add phase lag in every integrator.
@@ -232,13 +264,13 @@ volts. Run: `signoff sim characterise/output.toml shape sampling --corner tt,ss,
 
 | Corner | Final differential (mV) | Settling from vss (ns) | from vdd (ns) | Common mode from vss (ns) | from vdd (ns) |
 |---|---|---|---|---|---|
-| tt | 100.06 | 26 | 146 | 32 | 197 |
-| ss | 101.25 | 29 | 202 | 44 | 299 |
-| ff | 99.39 | 23 | 111 | 25 | 133 |
-| ss_hot | 99.63 | 35 | 145 | 39 | 188 |
-| ff_cold | 100.84 | 21 | 149 | 27 | 227 |
+| tt | 100.20 | 25 | 147 | 32 | 208 |
+| ss | 101.44 | 29 | 202 | 45 | 295 |
+| ff | 99.47 | 23 | 112 | 26 | 149 |
+| ss_hot | 99.55 | 35 | 145 | 40 | 221 |
+| ff_cold | 101.50 | 20 | 152 | 29 | 218 |
 
 An ADC that samples this output differentially must allow an acquisition time of at least
 202 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
-mode within the band must allow 299 ns. A capacitor precharged to vdd turns the follower
+mode within the band must allow 295 ns. A capacitor precharged to vdd turns the follower
 off, and only the buffer's sink current pulls it back down, so that case is the slow one.

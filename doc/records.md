@@ -6,10 +6,10 @@ The step is 100 mV differential with a 1 ns edge. The pilot record is 200 us of 
 
 | Record | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Group delay at 100 kHz (ns) | 89.5 | 110.9 | 72.7 | 112.8 | 69.9 |
-| Group delay at 3 MHz (ns) | 126.3 | 152.2 | 95.1 | 145.6 | 89.8 |
-| Step overshoot (%) | 9.42 | 10.34 | 9.10 | 9.53 | 9.35 |
-| Step settling to 1% (us) | 0.415 | 0.515 | 0.337 | 0.525 | 0.322 |
-| Pilot at 1 MHz, gain (dB) | 0.072 | 0.390 | -0.031 | 0.096 | 0.102 |
-| Ramp gain | 1.0048 | 1.0375 | 0.9948 | 1.0055 | 1.0098 |
-| Ramp lag (ns) | 89.5 | 110.9 | 72.7 | 112.7 | 69.9 |
+| Group delay at 100 kHz (ns) | 89.7 | 110.0 | 72.9 | 113.0 | 70.1 |
+| Group delay at 3 MHz (ns) | 127.7 | 155.6 | 95.8 | 146.9 | 90.4 |
+| Step overshoot (%) | 9.72 | 10.85 | 9.35 | 9.71 | 9.86 |
+| Step settling to 1% (us) | 0.416 | 0.511 | 0.338 | 0.526 | 0.324 |
+| Pilot at 1 MHz, gain (dB) | 0.127 | 0.491 | -0.003 | 0.128 | 0.199 |
+| Ramp gain | 1.0105 | 1.0481 | 0.9975 | 1.0084 | 1.0204 |
+| Ramp lag (ns) | 89.7 | 110.0 | 72.9 | 112.9 | 70.1 |

@@ -29,7 +29,7 @@ During a 1 us supply ramp the deep n-well capacitance lifted each p-well to abou
 
 ## Cutoff below the window
 
-With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junction and wire capacitance add about 6% to each node. The units were then cut to 31 x 31 um (1.94 pF), which gave 3.79 MHz at tt. After the pairs were degenerated and the bias core was rebuilt from five unit cores, the units were set again. They are now 39.32 x 39.32 um, which puts the cutoffs at ss_hot and ff_cold at equal ratios below and above the centre of the window and gives 3.837 MHz at tt (sign-off run of `.ci/run`). With the pairs at 1.25 tail units, the sinks at 4/2 and the halved bias lines, the same centring gave 39.455 x 39.455 um, 3.022 MHz at ss_hot, 3.829 MHz at tt and 4.961 MHz at ff_cold (`signoff sim signoff/lpf3.toml ac --corner tt,ss,ff,ss_hot,ff_cold --samples 0`, node1 extracted). With more drain room in the pmos body drivers (the notes on loop stability) the same centring gives 39.535 x 39.535 um, 3.029 MHz at ss_hot, 3.832 MHz at tt and 4.951 MHz at ff_cold (the same command with `--schematic`).
+With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junction and wire capacitance add about 6% to each node. The units were then cut to 31 x 31 um (1.94 pF), which gave 3.79 MHz at tt. After the pairs were degenerated and the bias core was rebuilt from five unit cores, the units were set again. They are now 39.32 x 39.32 um, which puts the cutoffs at ss_hot and ff_cold at equal ratios below and above the centre of the window and gives 3.837 MHz at tt (sign-off run of `.ci/run`). With the pairs at 1.25 tail units, the sinks at 4/2 and the halved bias lines, the same centring gave 39.455 x 39.455 um, 3.022 MHz at ss_hot, 3.829 MHz at tt and 4.961 MHz at ff_cold (`signoff sim signoff/lpf3.toml ac --corner tt,ss,ff,ss_hot,ff_cold --samples 0`, node1 extracted). With more drain room and a faster loop in the pmos body drivers (the notes on loop stability) the same centring gives 39.375 x 39.375 um, 3.033 MHz at ss_hot, 3.835 MHz at tt and 4.951 MHz at ff_cold (the same command with `--schematic`).
 
 ## Wake-up overshoot at ss
 

@@ -69,9 +69,15 @@ The loop gain of node 2's common-mode loop is negative at DC, about -400, while 
 
 The single-stage aux_p left the pmos body-drive loops 5.6 dB of DC loop gain at ss, 13.2 dB at ss_hot and 16.0 to 17.9 dB elsewhere (`signoff sim signoff/lpf3.toml ac auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, on the cells before the change). Its output x sits one follower vgs under the well, which rests near the fold node, and its tail one input vgs under the fold node, so the input device's drain voltage is the difference of two vgs. With lvt inputs of 1/0.5 against the lvt follower that left 0.10 V at ss (tail 0.713 V, x 0.809 V), 0.21 to 0.37 V elsewhere, and an amplifier gain near 10 at ss.
 
-The input devices are now standard-threshold nfets of 1/2. Their larger vgs moves the tail down, 0.20 V of drain voltage at ss (tail 0.589 V, x 0.800 V), and their length raises their output resistance. The lowest pmos DC loop gain is 18.1 dB at tt, 15.0 at ss, 18.1 at ff, 16.9 at ss_hot and 18.2 at ff_cold, which the pmos_dc_gain row holds at 10 dB. A longer mirror as well (1/2) gave 17.7 dB at ss but widened node1's widest row by 4 um, so it was not kept. The inputs' lower gm left the loops' unity gain at 3.4 MHz at ss on the 40 fF of x (4.1 MHz before); x now has a 3.8 um MIM, about 30 fF, which gives 4.5 MHz at ss and 8.4 to 13.2 MHz elsewhere. The pmos loops keep at least 68.6 degrees of phase margin (welln3 at ff) and 24.4 dB of gain margin, and the worst body-drive loop is still an nmos one (66.7 degrees, pwelln3 at ss).
+The input devices are now standard-threshold nfets of 1/2. Their larger vgs moves the tail down, to 0.20 V of drain voltage at ss (tail 0.589 V, x 0.800 V), and their length raises their output resistance. The lowest pmos DC loop gain is 18.1 dB at tt, 15.0 at ss, 18.1 at ff, 16.9 at ss_hot and 18.2 at ff_cold, which the pmos_dc_gain row holds at 10 dB. A longer mirror as well (1/2) gave 17.7 dB at ss but widened node1's widest row by 4 um, so it was not kept.
 
-The better regulated pmos cascodes raised the cutoff, by 2.4% at ss (3.120 to 3.195 MHz), where the loop gain grew most, and by 0.4 to 0.6% at the other corners, which put ff_cold at 4.971 MHz. The ladder MIM units were set again, from 39.455 to 39.535 um, which gives 3.029 MHz at ss_hot and 4.951 MHz at ff_cold, 1.0% inside the window at each end. The supply power at tt stays 1.074 mW, and every locked row holds on the schematic (`signoff sim signoff/lpf3.toml ac thd thd_level wakeup power powerdown noise bodybias function offset startup cmfb share auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 8`).
+### Body-drive loops that lag the integrators
+
+A body-drive loop boosts its cascode's transconductance, and near the loop's unity gain the boost turns reactive, so each pair's current into its node lags. The model testbench's fold poles, the single poles that match each pair's lag at its fit frequency, carry that lag. With the new inputs on the first aux_p's 40 fF, and then on 30 fF (unity gain 3.4 and 4.5 MHz at ss, near the cutoff, with 15 dB below it), the fold poles of nodes 2 and 3 fell on the schematic from 108.2 MHz (the single-stage inputs' 5.6 dB) to 85.9 MHz at ss, and the passband peaking at ss rose from 0.114 to 0.168 dB (`signoff sim signoff/lpf3.toml model --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, and the ac testbench at the same corners with the shape post of the characteristics run on its raw files). A slower loop is worse: 130 fF (unity near 1 MHz) gave 0.38 dB at ss, and the model's cutoff missed the transistors' by 6.3%.
+
+x now has a 2.8 um MIM, about 17 fF, which puts the pmos loops' unity gain at 13.3 (tt), 8.1 (ss), 19.4 (ff), 10.2 (ss_hot) and 17.6 MHz (ff_cold), two to four times the cutoff. The fold poles of nodes 2 and 3 are then 190, 107, 273, 152 and 231 MHz and node 1's 138, 66, 224, 114 and 159 MHz, above those of the single-stage aux_p (161, 108, 238, 132, 190 and 111, 61, 186, 96, 123 MHz), and the peaking is 0.048, 0.099, 0.036, 0.047 and 0.054 dB, against 0.067, 0.114, 0.045, 0.063 and 0.078 dB with the single-stage aux_p (schematic, the same runs). The pmos loops keep 55.6 degrees at ff (welln3) and at least 19.8 dB of gain margin, and 58.5 to 74.4 degrees elsewhere.
+
+The faster loops moved the cutoff down, to 3.008 MHz at ss_hot. The ladder MIM units were set again, from 39.455 to 39.375 um, which gives 3.033 MHz at ss_hot, 3.835 MHz at tt and 4.951 MHz at ff_cold, 1.1% and 1.0% inside the window. The supply power at tt stays 1.074 mW, the wake-up falls to at most 1.10 us (ss_hot), and every locked row holds on the schematic (`signoff sim signoff/lpf3.toml ac thd thd_level wakeup power powerdown noise bodybias function offset startup cmfb share auxloop model --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic -j 8`).
 
 ### Operating point with the break sources
 
