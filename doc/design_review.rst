@@ -288,10 +288,10 @@ the sign-off configuration.
      - Centred. The sink diode is one 1/2 unit of the four-unit sinks, the mirror and loads are
        standard pfet 2/2 units, the tails lvt 2.9/2, and the fold sources copy a source line that
        is a replica of one pair side at the tails' drain voltage. The shares at rest run from
-       @@SHARE_RANGE@@ over the three nodes and five corners, and moving any input device by 4.5
+       0.470 to 0.585 over the three nodes and five corners, and moving any input device by 4.5
        of its threshold sigmas keeps them within 0.479 to 0.529 at ff_cold and 0.536 to 0.588 at
-       ff. Over 30 seeds the largest share's mean plus 3 sigma is @@SHARE_HIGH@@ (at most 0.75),
-       but node 1's smallest share falls to @@SHARE_LOW@@ at ff_cold, mean less 3 sigma, against
+       ff. Over 30 seeds the largest share's mean plus 3 sigma is 0.740 at ff_cold (at most 0.75),
+       but node 1's smallest share falls to 0.219 at ff_cold, mean less 3 sigma, against
        0.25. That spread is node 1's demand, its fold sources against its tails in weak
        inversion, not the amplifier; the row is out of reach after three recorded attempts and
        stands in the pending list.
@@ -317,9 +317,13 @@ the sign-off configuration.
      - major
      - Fixed in part. The fold sources copy the replica source line; nodes 2 and 3 return their
        tails' current within 1% at every corner and node 1 within 2% (-1.95% at ss, +1.64% at
-       ff), because pair_in's inputs sit at the input common mode and not at the node's. Node 1's
-       fold pole is @@POLE_SS@@ MHz at ss (@@POLE_RANGE@@ over the five corners). The passband
-       peaking is @@PEAK@@ and the group delay peak @@DELAY@@ above the ideal Butterworth's,
+       ff), because pair_in's inputs sit at the input common mode and not at the node's. The
+       model testbench's fold poles, which also carry the body-drive loops' lag, are 107 to
+       273 MHz at nodes 2 and 3 (33 to 58 times the cutoff) and 50.0 to 158.7 MHz at node 1
+       (16 to 34 times), whose drawn wiring takes about a quarter off its schematic figure
+       (66 MHz at ss); before, 101 to 256 and 52.3 to 180.2 MHz. The passband
+       peaking is 0.043 to 0.124 dB and the group delay peak 9.4 to 16.5% above the ideal
+       Butterworth's (0.124 dB and 16.5% at ss), against 0.043 to 0.147 dB and 9.4 to 17.8% before,
        so the excess Q of finding 28 stays open.
      - fold poles from the model testbench at five corners (release run); shape testbench in the
        characteristics
@@ -328,9 +332,11 @@ the sign-off configuration.
        voltage and the pmos loops 6.0 dB of DC loop gain.
      - major
      - Fixed. aux_p's inputs are standard-threshold nfets of 1/2, whose larger vgs moves the tail
-       down: 0.20 V of drain voltage at ss, and the lowest pmos DC loop gain is @@PMOS@@. x has a
-       smaller MIM, so the loops keep their unity gain; every body-drive loop keeps
-       @@AUXPM@@ degrees or more.
+       down: 0.20 V of drain voltage at ss, and the lowest pmos DC loop gain is 15.0 dB at ss
+       and 16.9 to 18.2 dB elsewhere. With more gain below their unity gain, loops that crossed
+       near the cutoff lagged every integrator there, so x has a 2.8 um MIM instead of 4.5 um,
+       which puts their unity gain at two to four times the cutoff; every body-drive loop keeps
+       56.0 degrees or more.
      - project row pmos_dc_gain at five corners beside bodydrive_dc_gain, aux_stability row
        (release run)
    * - 38
@@ -353,14 +359,15 @@ the sign-off configuration.
      - Fixed by a window sized from the wake-up. Newton and the stepping methods are skipped, and
        every operating point is a 5 us Gear transient from rest (about four worst wake-ups), with
        ready and release still checked; no run converges directly, by design. Nodesets did not
-       converge at ss. The lpf3 sign-off took @@BEFORE@@ before and @@AFTER@@ after on the same
+       converge at ss. The lpf3 sign-off took 11 min 9 s before and 4 min 45 s (43%) after on the same
        machine in one session, with the share testbench's 130 runs added.
      - sign-off wall time, two runs of `signoff run signoff/lpf3.toml`
    * - 41
      - The input common-mode range was swept at tt, ss and ff_cold only, not at ss_hot, where the
        cutoff's low end sits.
      - major
-     - Swept at the five locked corners; the datasheet states @@CMRANGE@@.
+     - Swept at the five locked corners; every row holds at all five from 0.80 to at least
+       1.20 V, which the datasheet states; at 0.75 V the cutoff at ss_hot falls to 2.934 MHz.
      - the input common-mode sweep at five corners in the characteristics
    * - 42
      - The datasheet gave the output common mode as about 0.39 V; it runs from 0.28 V at ss to

@@ -7,7 +7,7 @@ lpf3 is a fully differential third-order Butterworth Gm-C low-pass filter with a
             v                                              |
  inp ---> node1 ---- V1 ----> node2 ---- V2 ----> node3 ---+--- V3 ---> buffer ---> outp
  inn      Gi, -G V1, -G V2    +G V1, -G V3        +G V2, -G V3            (1 pF per side)   outn
-          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.455 um MIM units)
+          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.375 um MIM units)
             ^                                       |
             +---------------- V3 (-G) --------------+  (to node2)
 
@@ -20,32 +20,36 @@ Every input pair has a tail of 1.25 units for each side, and a res_high_po strip
 
 The datasheet (doc/datasheet.md) holds every figure with its conditions, the model's parameters per corner, the area and the plots. The table below is its summary.
 
-The figures below come from `signoff run signoff/lpf3.toml --release` at the commit that widened the pairs' linear range and cut the supply power (9.7 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF FAIL`, because a release allows no open row, on the two rows f3db_mismatch and thd_dc_level. The `.ci/run` of the same commit ended `SIGNOFF OPEN` for lpf3, with only the rows of `signoff/pending` open, and `SIGNOFF PASS` for node1.
+The figures below come from `signoff run signoff/lpf3.toml --release` on the present design (4.9 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF OPEN`: every row that failed is on `signoff/pending`, and each of the three is recorded as out of reach after three attempts, which a release allows to stand (f3db_mismatch, thd_dc_level and cmfb_share_mismatch_low).
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.829 | 3.138 | 4.676 | 3.022 | 4.959 |
-| DC gain (dB) | -1 to 1 | 0.01 | 0.09 | -0.04 | -0.03 | 0.07 |
-| Rejection at 12 MHz (dB) | at least 22 | 31.6 | 38.2 | 25.5 | 38.3 | 24.4 |
-| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.2 | -55.0 | -73.8 | -66.0 | -62.5 |
-| Wake-up (us) | at most 3 (stretch 1) | 0.85 | 1.17 | 0.73 | 1.15 | 0.75 |
-| Largest forward body bias (mV) | at most 300 | 95 | 119 | 116 | 77 | 218 |
+| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.847 | 3.199 | 4.698 | 3.040 | 4.973 |
+| DC gain (dB) | -1 to 1 | 0.02 | 0.11 | -0.04 | -0.03 | 0.12 |
+| Rejection at 12 MHz (dB) | at least 22 | 31.2 | 37.8 | 25.2 | 37.9 | 24.2 |
+| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -64.9 | -54.8 | -73.6 | -66.3 | -61.5 |
+| Wake-up (us) | at most 3 (stretch 1) | 0.82 | 1.10 | 0.72 | 1.12 | 0.75 |
+| Largest forward body bias (mV) | at most 300 | 97 | 120 | 133 | 78 | 174 |
 | Bias core start-up (us) | at most 3 | 0.19 | 0.29 | 0.17 | 0.32 | 0.17 |
-| 1 MHz gain after wake-up (dB) | -1 to 1 | 0.03 | 0.16 | -0.03 | 0.01 | 0.08 |
-| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.7 | 38.4 | 25.5 | 38.4 | 24.5 |
-| Common-mode loops, worst phase margin (deg) | at least 45 | 77.2 | 78.4 | 75.6 | 76.3 | 80.5 |
-| Body-drive loops, worst phase margin (deg) | at least 45 | 66.6 | 64.5 | 65.1 | 67.5 | 63.1 |
-| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 185 | 177 | 195 | 247 | 143 |
-| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.9 | -33.8 | -54.9 | -47.1 | -42.4 |
-| Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 44.4 | 45.8 | 24.5 | 44.8 | 43.6 |
+| 1 MHz gain after wake-up (dB) | -1 to 1 | 0.04 | 0.16 | -0.03 | 0.00 | 0.12 |
+| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.3 | 38.0 | 25.3 | 38.0 | 24.3 |
+| Common-mode loops, worst phase margin (deg) | at least 45 | 79.4 | 82.1 | 77.3 | 82.4 | 78.1 |
+| Body-drive loops, worst phase margin (deg) | at least 45 | 61.7 | 63.4 | 56.0 | 65.2 | 58.9 |
+| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 181 | 175 | 191 | 245 | 136 |
+| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.5 | -33.7 | -54.7 | -47.5 | -40.9 |
+| Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 45.9 | 45.7 | 34.7 | 45.1 | 46.4 |
+| Lowest DC loop gain of the PMOS body-drive loops (dB), project row | at least 10 | 18.1 | 15.0 | 18.1 | 16.9 | 18.2 |
+| Largest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.528 | 0.513 | 0.585 | 0.552 | 0.526 |
+| Smallest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.525 | 0.470 | 0.541 | 0.525 | 0.487 |
+| Output common mode (V), settled after wake-up | none | 0.385 | 0.276 | 0.503 | 0.440 | 0.312 |
 
-The supply power is 1.079 mW at tt (limit 1.2 mW) and the power-down current 0.10 uA at ff (limit 2 uA). The noise stretch row holds at every corner (247 uVrms at ss_hot), and the wake-up stretch row is missed at ss and ss_hot (1.17 us at ss). The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-33.8 dB), where the signal takes most of the pairs' tail current, and stands in the pending list (doc/notes/filter.md gives the three attempts). The project row bodydrive_dc_gain asks at least 10 dB of DC loop gain of every NMOS body-drive loop. `make tt` leaves its testbench out, because `signoff sim` exits with an error on a missed row.
+The supply power is 1.074 mW at tt (limit 1.2 mW) and the power-down current 0.085 uA at ff (limit 2 uA). The noise stretch row holds at every corner (245 uVrms at ss_hot), and the wake-up stretch row is missed at ss and ss_hot (1.12 us at ss_hot). The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-33.7 dB), where the signal takes most of the pairs' tail current, and it is out of reach after three recorded attempts. The project rows bodydrive_dc_gain and pmos_dc_gain ask at least 10 dB of DC loop gain of every body-drive loop. The cmfb_share rows hold each common-mode amplifier's share of its tail current on the sum side between 0.25 and 0.75, so that mismatch cannot saturate it. `make tt` leaves the model testbench out, because `signoff sim` exits with an error on a missed row.
 
-Over 30 fixed-seed mismatch samples the mean plus and minus 3 sigma of the cutoff runs from 3.63 to 4.01 MHz at tt, 2.84 to 3.29 MHz at ss, 4.50 to 4.85 MHz at ff, 2.88 to 3.15 MHz at ss_hot and 4.65 to 5.27 MHz at ff_cold. That row is locked as out of reach after three recorded attempts (sigma 1.7% at ss_hot and 2.6% at ff_cold in the third) and stands in the pending list. The same samples keep the 12 MHz rejection at 23.0 dB or more and the DC gain within -0.36 to 0.62 dB. The output offset over 30 samples at tt runs from -28 to 31 mV (mean and 3 sigma). The notes on mismatch (doc/notes/mismatch.md) give the shares of each device group.
+Over 30 fixed-seed mismatch samples of the same run the mean plus and minus 3 sigma of the cutoff runs from 3.66 to 4.03 MHz at tt (sigma 1.60%), 2.94 to 3.40 MHz at ss (2.46%), 4.52 to 4.86 MHz at ff (1.19%), 2.92 to 3.16 MHz at ss_hot (1.32%) and 4.65 to 5.27 MHz at ff_cold (2.08%). That row is locked as out of reach after three recorded attempts and stands in the pending list; the notes Mismatch of the cutoff give the shares of each device group. The same samples keep the 12 MHz rejection at 22.7 dB or more and the DC gain within -0.28 to 0.47 dB. The output offset over 30 samples at tt runs from -33 to 36 mV (mean and 3 sigma). The largest CMFB share reaches 0.740 at ff_cold at its mean plus 3 sigma, inside 0.75, but the smallest falls to 0.219 there at its mean less 3 sigma, against 0.25: node 1's fold sources against its tails, in weak inversion at -40 C, set that spread, and the row is out of reach after three recorded attempts (the notes Common-mode amplifiers and fold currents).
 
-The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.04% (tt), 1.23% (ss), 0.24% (ff), 0.53% (ss_hot) and 0.74% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.63 dB at tt, outside its 1 dB bounds. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
+The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.01% (tt), 0.77% (ss), 0.22% (ff), 0.10% (ss_hot) and 0.06% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.53 to 2.83 dB over the five corners, outside its 1 dB bounds, and the planted gyrator sign error moves the time-domain gain at tt to 10.7 dB. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
 
-The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth and a switched sampling load) is in doc/characteristics.md, generated by `make characterise`. The worst figures are -33.8 dB THD on a 100 mV level at ss, 224 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.75 to at least 1.20 V, 24.0 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.190 mW of supply power at nominal plus 3 sigma at tt, 0.147 dB of passband peaking at ss and 202 ns of acquisition time for a switched 1 pF load at ss.
+The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth and a switched sampling load) is in the Characteristics, generated by `make characterise`. The worst figures are -33.7 dB THD on a 100 mV level at ss, 222 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.80 to at least 1.20 V at all five corners, 20.3 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.184 mW of supply power at nominal plus 3 sigma at tt, 0.124 dB of passband peaking and a group delay peak 16.5% above the ideal Butterworth's at ss, and 201 ns of acquisition time for a switched 1 pF load at ss.
 
 The crossings beyond the locked corners are in doc/crossings.md, written by `make crossings` on the present cells. Every row holds there except the cutoff at passives against transistors (2.88 to 3.00 MHz with ff devices and res and cap high, 5.06 to 5.19 MHz with ss devices and res and cap low), which no cutoff that tracks 1/(RC) can avoid, and two stretch rows: the wake-up at the ss and resistor-high crossings (up to 1.23 us) and the noise at ss with 1.98 V at 85 C (251 uVrms) and at ff with resistors and capacitors high at 85 C (261 uVrms).
 
@@ -53,7 +57,7 @@ The crossings beyond the locked corners are in doc/crossings.md, written by `mak
 
 ![node1](doc/node1_layout.png)
 
-node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 41.84 x 118.34 um (4,952 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 75.8 degrees at ff and more elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes on the layout (doc/notes/node1_layout.md) give the floorplan.
+node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 51.86 x 121.64 um (6,309 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 77.4 degrees at ff and 78.2 to 82.5 degrees elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes node1 layout give the floorplan.
 
 ## Set-up and use
 

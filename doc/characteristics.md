@@ -16,23 +16,23 @@ the tone on, less the mean with it off. Run: `signoff sim characterise/distortio
 
 | Corner | Level (mV) | THD (dB) | HD2 (dB) | HD3 (dB) | Output level shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -64.8 | -121.3 | -64.8 | +0.000 |
-| tt | 50 | -52.3 | -52.6 | -63.9 | +0.003 |
-| tt | 100 | -45.5 | -45.6 | -61.1 | +0.009 |
-| ss | 0 | -54.7 | -117.1 | -54.7 | +0.000 |
-| ss | 50 | -41.7 | -42.1 | -52.6 | +0.046 |
-| ss | 100 | -33.6 | -33.8 | -46.8 | +0.132 |
-| ff | 0 | -73.5 | -124.6 | -73.5 | +0.000 |
-| ff | 50 | -60.9 | -61.2 | -73.0 | -0.010 |
-| ff | 100 | -54.6 | -54.7 | -71.6 | -0.021 |
-| ss_hot | 0 | -66.2 | -119.0 | -66.2 | +0.000 |
-| ss_hot | 50 | -53.9 | -54.2 | -65.6 | -0.011 |
-| ss_hot | 100 | -47.4 | -47.5 | -63.7 | -0.022 |
-| ff_cold | 0 | -61.4 | -122.3 | -61.4 | +0.000 |
-| ff_cold | 50 | -48.4 | -48.8 | -59.8 | +0.031 |
-| ff_cold | 100 | -40.8 | -41.0 | -55.1 | +0.085 |
+| tt | 0 | -64.9 | -121.1 | -64.9 | +0.000 |
+| tt | 50 | -52.3 | -52.7 | -64.0 | +0.003 |
+| tt | 100 | -45.5 | -45.7 | -61.2 | +0.008 |
+| ss | 0 | -54.8 | -116.9 | -54.8 | +0.000 |
+| ss | 50 | -41.8 | -42.1 | -52.7 | +0.045 |
+| ss | 100 | -33.7 | -33.9 | -47.0 | +0.131 |
+| ff | 0 | -73.6 | -124.4 | -73.6 | +0.000 |
+| ff | 50 | -61.0 | -61.3 | -73.1 | -0.010 |
+| ff | 100 | -54.7 | -54.8 | -71.7 | -0.021 |
+| ss_hot | 0 | -66.3 | -118.8 | -66.3 | +0.000 |
+| ss_hot | 50 | -53.9 | -54.2 | -65.7 | -0.011 |
+| ss_hot | 100 | -47.5 | -47.6 | -63.8 | -0.022 |
+| ff_cold | 0 | -61.5 | -122.1 | -61.5 | +0.000 |
+| ff_cold | 50 | -48.5 | -48.8 | -59.9 | +0.031 |
+| ff_cold | 100 | -40.9 | -41.0 | -55.2 | +0.085 |
 
-The worst THD is -33.6 dB (ss, 100 mV level), where HD2 reads -33.8 dB and HD3 -46.8 dB. The largest output level shift is +0.132 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
+The worst THD is -33.7 dB (ss, 100 mV level), where HD2 reads -33.9 dB and HD3 -47.0 dB. The largest output level shift is +0.131 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
 
 ## THD against amplitude
 
@@ -41,37 +41,37 @@ The same testbench at zero DC level steps the differential amplitude of the 500 
 
 | Corner | Amplitude (mVpp) | THD (dB) | HD2 (dB) | HD3 (dB) |
 |---|---|---|---|---|
-| tt | 100 | -64.8 | -121.3 | -64.8 |
-| tt | 200 | -52.4 | -115.2 | -52.4 |
-| tt | 300 | -44.7 | -111.4 | -44.7 |
-| tt | 400 | -38.7 | -108.6 | -38.7 |
-| ss | 100 | -54.7 | -117.1 | -54.7 |
-| ss | 200 | -41.8 | -110.9 | -41.8 |
-| ss | 300 | -33.2 | -107.1 | -33.3 |
-| ss | 400 | -25.8 | -104.2 | -26.0 |
-| ff | 100 | -73.5 | -124.6 | -73.5 |
-| ff | 200 | -61.3 | -118.4 | -61.3 |
-| ff | 300 | -53.9 | -114.7 | -53.9 |
-| ff | 400 | -48.4 | -111.9 | -48.4 |
-| ss_hot | 100 | -66.2 | -119.0 | -66.2 |
-| ss_hot | 200 | -53.9 | -112.8 | -53.9 |
-| ss_hot | 300 | -46.4 | -109.1 | -46.4 |
-| ss_hot | 400 | -40.8 | -106.4 | -40.8 |
-| ff_cold | 100 | -61.4 | -122.3 | -61.4 |
-| ff_cold | 200 | -48.7 | -116.1 | -48.7 |
-| ff_cold | 300 | -40.5 | -112.4 | -40.5 |
-| ff_cold | 400 | -33.5 | -109.5 | -33.6 |
+| tt | 100 | -64.9 | -121.1 | -64.9 |
+| tt | 200 | -52.5 | -115.0 | -52.5 |
+| tt | 300 | -44.8 | -111.2 | -44.8 |
+| tt | 400 | -38.8 | -108.4 | -38.8 |
+| ss | 100 | -54.8 | -116.9 | -54.8 |
+| ss | 200 | -41.9 | -110.7 | -41.9 |
+| ss | 300 | -33.3 | -106.9 | -33.4 |
+| ss | 400 | -25.9 | -104.2 | -26.2 |
+| ff | 100 | -73.6 | -124.4 | -73.6 |
+| ff | 200 | -61.3 | -118.3 | -61.3 |
+| ff | 300 | -54.0 | -114.5 | -54.0 |
+| ff | 400 | -48.5 | -111.7 | -48.5 |
+| ss_hot | 100 | -66.3 | -118.8 | -66.3 |
+| ss_hot | 200 | -54.0 | -112.7 | -54.0 |
+| ss_hot | 300 | -46.5 | -109.0 | -46.5 |
+| ss_hot | 400 | -40.9 | -106.2 | -40.9 |
+| ff_cold | 100 | -61.5 | -122.1 | -61.5 |
+| ff_cold | 200 | -48.8 | -115.9 | -48.8 |
+| ff_cold | 300 | -40.6 | -112.1 | -40.6 |
+| ff_cold | 400 | -33.6 | -109.3 | -33.7 |
 
 The largest amplitude is interpolated linearly in dB between the two amplitudes that bracket
 -40 dB. A bound such as >400 means that -40 dB was not crossed inside the sweep.
 
 | Corner | Largest amplitude at -40 dB THD (mVpp) |
 |---|---|
-| tt | 378 (interpolated) |
-| ss | 221 (interpolated) |
+| tt | 380 (interpolated) |
+| ss | 222 (interpolated) |
 | ff | >400 |
 | ss_hot | >400 |
-| ff_cold | 307 (interpolated) |
+| ff_cold | 308 (interpolated) |
 
 ## Input common-mode range
 
@@ -80,83 +80,83 @@ to 1.2 V in 50 mV steps, at the five locked corners. A row holds when the -3 dB 
 
 | Input common mode at tt (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 3.166 | -9.386 | -53.4 | missed: dc_gain |
-| 0.65 | 3.423 | -4.688 | -50.2 | missed: dc_gain |
-| 0.70 | 3.818 | -1.081 | -63.2 | missed: dc_gain |
-| 0.75 | 3.826 | -0.400 | -64.2 | held |
-| 0.80 | 3.833 | -0.143 | -64.8 | held |
-| 0.85 | 3.837 | -0.051 | -65.0 | held |
-| 0.90 | 3.840 | +0.016 | -64.8 | held |
-| 0.95 | 3.842 | +0.075 | -64.7 | held |
-| 1.00 | 3.843 | +0.129 | -64.5 | held |
-| 1.05 | 3.844 | +0.179 | -64.4 | held |
-| 1.10 | 3.845 | +0.226 | -64.2 | held |
-| 1.15 | 3.846 | +0.272 | -64.1 | held |
-| 1.20 | 3.847 | +0.316 | -63.9 | held |
+| 0.60 | 3.177 | -9.386 | -53.5 | missed: dc_gain |
+| 0.65 | 3.437 | -4.688 | -50.2 | missed: dc_gain |
+| 0.70 | 3.829 | -1.081 | -63.2 | missed: dc_gain |
+| 0.75 | 3.834 | -0.400 | -64.2 | held |
+| 0.80 | 3.839 | -0.143 | -64.9 | held |
+| 0.85 | 3.844 | -0.051 | -65.1 | held |
+| 0.90 | 3.847 | +0.016 | -64.9 | held |
+| 0.95 | 3.849 | +0.075 | -64.7 | held |
+| 1.00 | 3.850 | +0.129 | -64.6 | held |
+| 1.05 | 3.852 | +0.179 | -64.4 | held |
+| 1.10 | 3.853 | +0.226 | -64.3 | held |
+| 1.15 | 3.854 | +0.272 | -64.2 | held |
+| 1.20 | 3.856 | +0.316 | -64.0 | held |
 
 | Input common mode at ss (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 2.592 | -12.631 | -47.8 | missed: f3db, dc_gain |
-| 0.65 | 2.785 | -6.175 | -46.5 | missed: f3db, dc_gain |
-| 0.70 | 3.119 | -1.383 | -55.9 | missed: dc_gain |
-| 0.75 | 3.166 | -0.409 | -55.5 | held |
-| 0.80 | 3.181 | -0.119 | -55.3 | held |
-| 0.85 | 3.184 | +0.010 | -54.9 | held |
-| 0.90 | 3.186 | +0.105 | -54.7 | held |
-| 0.95 | 3.186 | +0.187 | -54.4 | held |
-| 1.00 | 3.187 | +0.261 | -54.2 | held |
-| 1.05 | 3.186 | +0.331 | -54.0 | held |
-| 1.10 | 3.186 | +0.397 | -53.8 | held |
-| 1.15 | 3.184 | +0.462 | -53.6 | held |
-| 1.20 | 3.182 | +0.524 | -53.4 | held |
+| 0.60 | 2.604 | -12.631 | -47.8 | missed: f3db, dc_gain |
+| 0.65 | 2.800 | -6.175 | -46.5 | missed: f3db, dc_gain |
+| 0.70 | 3.134 | -1.383 | -55.9 | missed: dc_gain |
+| 0.75 | 3.174 | -0.409 | -55.6 | held |
+| 0.80 | 3.190 | -0.119 | -55.4 | held |
+| 0.85 | 3.196 | +0.010 | -55.0 | held |
+| 0.90 | 3.199 | +0.105 | -54.8 | held |
+| 0.95 | 3.201 | +0.187 | -54.6 | held |
+| 1.00 | 3.203 | +0.261 | -54.3 | held |
+| 1.05 | 3.204 | +0.331 | -54.1 | held |
+| 1.10 | 3.206 | +0.397 | -53.9 | held |
+| 1.15 | 3.207 | +0.462 | -53.8 | held |
+| 1.20 | 3.208 | +0.524 | -53.6 | held |
 
 | Input common mode at ff (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 3.831 | -8.947 | -57.9 | missed: dc_gain |
-| 0.65 | 4.052 | -5.423 | -53.1 | missed: dc_gain |
-| 0.70 | 4.516 | -1.609 | -63.7 | missed: dc_gain |
-| 0.75 | 4.674 | -0.509 | -70.3 | held |
-| 0.80 | 4.678 | -0.196 | -71.6 | held |
-| 0.85 | 4.683 | -0.082 | -72.9 | held |
-| 0.90 | 4.687 | -0.039 | -73.5 | held |
-| 0.95 | 4.689 | +0.000 | -73.5 | held |
-| 1.00 | 4.691 | +0.040 | -73.4 | held |
-| 1.05 | 4.692 | +0.077 | -73.2 | held |
-| 1.10 | 4.693 | +0.112 | -73.1 | held |
-| 1.15 | 4.694 | +0.146 | -73.0 | held |
-| 1.20 | 4.695 | +0.178 | -72.9 | held |
+| 0.60 | 3.847 | -8.947 | -57.9 | missed: dc_gain |
+| 0.65 | 4.069 | -5.423 | -53.1 | missed: dc_gain |
+| 0.70 | 4.538 | -1.609 | -63.7 | missed: dc_gain |
+| 0.75 | 4.688 | -0.509 | -70.3 | held |
+| 0.80 | 4.691 | -0.196 | -71.6 | held |
+| 0.85 | 4.695 | -0.082 | -73.0 | held |
+| 0.90 | 4.698 | -0.039 | -73.6 | held |
+| 0.95 | 4.700 | +0.000 | -73.5 | held |
+| 1.00 | 4.702 | +0.040 | -73.4 | held |
+| 1.05 | 4.703 | +0.077 | -73.3 | held |
+| 1.10 | 4.704 | +0.112 | -73.2 | held |
+| 1.15 | 4.705 | +0.146 | -73.1 | held |
+| 1.20 | 4.706 | +0.178 | -73.0 | held |
 
 | Input common mode at ss_hot (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 2.405 | -11.450 | -61.4 | missed: f3db, dc_gain |
-| 0.65 | 2.478 | -7.985 | -56.5 | missed: f3db, dc_gain |
-| 0.70 | 2.647 | -4.323 | -52.7 | missed: f3db, dc_gain |
-| 0.75 | 2.934 | -0.931 | -63.4 | missed: f3db |
-| 0.80 | 3.022 | -0.225 | -65.7 | held |
-| 0.85 | 3.030 | -0.088 | -66.2 | held |
-| 0.90 | 3.034 | -0.034 | -66.2 | held |
-| 0.95 | 3.036 | +0.012 | -66.1 | held |
-| 1.00 | 3.037 | +0.056 | -66.0 | held |
-| 1.05 | 3.038 | +0.096 | -65.9 | held |
-| 1.10 | 3.039 | +0.134 | -65.8 | held |
-| 1.15 | 3.040 | +0.169 | -65.7 | held |
-| 1.20 | 3.041 | +0.203 | -65.6 | held |
+| 0.60 | 2.414 | -11.450 | -61.4 | missed: f3db, dc_gain |
+| 0.65 | 2.487 | -7.985 | -56.5 | missed: f3db, dc_gain |
+| 0.70 | 2.657 | -4.323 | -52.7 | missed: f3db, dc_gain |
+| 0.75 | 2.947 | -0.931 | -63.4 | missed: f3db |
+| 0.80 | 3.030 | -0.225 | -65.8 | held |
+| 0.85 | 3.036 | -0.088 | -66.3 | held |
+| 0.90 | 3.040 | -0.034 | -66.3 | held |
+| 0.95 | 3.042 | +0.012 | -66.2 | held |
+| 1.00 | 3.043 | +0.056 | -66.1 | held |
+| 1.05 | 3.044 | +0.096 | -66.0 | held |
+| 1.10 | 3.045 | +0.134 | -65.9 | held |
+| 1.15 | 3.046 | +0.169 | -65.8 | held |
+| 1.20 | 3.047 | +0.203 | -65.7 | held |
 
 | Input common mode at ff_cold (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 4.298 | -7.689 | -47.3 | missed: dc_gain |
-| 0.65 | 4.975 | -2.059 | -58.8 | missed: dc_gain |
-| 0.70 | 4.940 | -0.735 | -60.4 | held |
-| 0.75 | 4.949 | -0.233 | -61.6 | held |
-| 0.80 | 4.957 | -0.068 | -61.9 | held |
-| 0.85 | 4.962 | +0.033 | -61.7 | held |
-| 0.90 | 4.965 | +0.115 | -61.4 | held |
-| 0.95 | 4.967 | +0.189 | -61.2 | held |
-| 1.00 | 4.969 | +0.257 | -61.0 | held |
-| 1.05 | 4.971 | +0.321 | -60.7 | held |
-| 1.10 | 4.973 | +0.383 | -60.5 | held |
-| 1.15 | 4.974 | +0.443 | -60.3 | held |
-| 1.20 | 4.975 | +0.501 | -60.1 | held |
+| 0.60 | 4.317 | -7.689 | -47.3 | missed: dc_gain |
+| 0.65 | 4.989 | -2.059 | -58.8 | missed: dc_gain |
+| 0.70 | 4.949 | -0.735 | -60.4 | held |
+| 0.75 | 4.957 | -0.233 | -61.7 | held |
+| 0.80 | 4.965 | -0.068 | -62.0 | held |
+| 0.85 | 4.969 | +0.033 | -61.7 | held |
+| 0.90 | 4.973 | +0.115 | -61.5 | held |
+| 0.95 | 4.976 | +0.189 | -61.3 | held |
+| 1.00 | 4.979 | +0.257 | -61.0 | held |
+| 1.05 | 4.981 | +0.321 | -60.8 | held |
+| 1.10 | 4.984 | +0.383 | -60.6 | held |
+| 1.15 | 4.987 | +0.443 | -60.4 | held |
+| 1.20 | 4.990 | +0.501 | -60.2 | held |
 
 Every row holds at all five corners for an input common mode from 0.80 to 1.20 V, resolved to the 50 mV steps of the sweep. Below it, at 0.75 V, the f3db row misses at ss_hot. The sweep ends at 1.20 V with every row held, so the range reaches at least that far.
 
@@ -177,16 +177,16 @@ refused unless the ready and release flags sit above 0.9 of vdd at the operating
 
 | Corner | Ripple | Nominal (dB) | Mean (dB) | Sigma (dB) | Worst sample (dB) | Common mode, nominal (dB) |
 |---|---|---|---|---|---|---|
-| tt | 10 kHz | 124.8 | 72.5 | 7.3 | 60.6 | 36.8 |
-| tt | 1 MHz | 85.2 | 44.0 | 4.6 | 36.5 | 2.7 |
-| tt | 4 MHz | 66.1 | 29.9 | 5.8 | 20.7 | -7.1 |
-| ss_hot | 10 kHz | 123.8 | 70.2 | 7.0 | 59.6 | 36.3 |
-| ss_hot | 1 MHz | 83.1 | 41.9 | 4.7 | 34.9 | 0.4 |
-| ss_hot | 4 MHz | 68.2 | 32.5 | 6.6 | 23.6 | -6.6 |
+| tt | 10 kHz | 125.0 | 71.5 | 6.2 | 62.3 | 36.8 |
+| tt | 1 MHz | 85.3 | 44.5 | 4.6 | 37.0 | 2.7 |
+| tt | 4 MHz | 66.3 | 29.6 | 5.4 | 20.3 | -7.1 |
+| ss_hot | 10 kHz | 124.0 | 68.7 | 5.3 | 59.7 | 36.3 |
+| ss_hot | 1 MHz | 83.2 | 42.3 | 4.8 | 35.2 | 0.4 |
+| ss_hot | 4 MHz | 68.3 | 32.9 | 9.0 | 23.3 | -6.6 |
 
 On nominal devices only node1's extraction is unbalanced, so the mismatch samples set the
 differential rejection. Near the cutoff the output common mode moves more than the supply (-7.1 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
-differential signal. The lowest sample reads 20.7 dB at tt, with the ripple at
+differential signal. The lowest sample reads 20.3 dB at tt, with the ripple at
 4 MHz.
 
 ### Supply power over mismatch
@@ -196,7 +196,7 @@ and its input quiet. The specification limits the supply power to 1.2 mW at the 
 
 | Corner | Nominal (mW) | Mean (mW) | Sigma (mW) | Nominal + 3 sigma (mW) | Lowest (mW) | Highest (mW) | Samples above 1.2 mW |
 |---|---|---|---|---|---|---|---|
-| tt | 1.074 | 1.064 | 0.0369 | 1.184 | 0.982 | 1.145 | 0 of 30 |
+| tt | 1.074 | 1.064 | 0.0368 | 1.184 | 0.983 | 1.145 | 0 of 30 |
 
 The specification's row judges the nominal part only. The nominal figure plus three sigma of the
 samples, 1.184 mW, stays inside the same 1.2 mW.
@@ -244,11 +244,11 @@ is compared with the ideal's on the same frequency grid (50 points a decade). Ru
 
 | Corner | -3 dB frequency (MHz) | Deviation at 0.5 fc (dB) | at 0.8 fc (dB) | at fc (dB) | Peaking (dB) | Delay peak (ns) | Ideal's peak (ns) | Excess (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.840 | +0.152 | +0.230 | +0.000 | 0.088 | 128.9 | 113.6 | 13.5 |
-| ss | 3.186 | +0.261 | +0.415 | +0.000 | 0.197 | 165.5 | 136.9 | 20.9 |
-| ff | 4.687 | +0.118 | +0.179 | +0.000 | 0.061 | 103.3 | 93.0 | 11.1 |
-| ss_hot | 3.034 | +0.147 | +0.222 | +0.000 | 0.084 | 162.2 | 143.7 | 12.9 |
-| ff_cold | 4.965 | +0.167 | +0.261 | +0.000 | 0.101 | 101.2 | 87.8 | 15.2 |
+| tt | 3.847 | +0.116 | +0.171 | +0.000 | 0.059 | 125.8 | 113.4 | 11.0 |
+| ss | 3.199 | +0.191 | +0.292 | +0.000 | 0.124 | 158.9 | 136.3 | 16.5 |
+| ff | 4.698 | +0.094 | +0.141 | +0.000 | 0.043 | 101.5 | 92.8 | 9.4 |
+| ss_hot | 3.040 | +0.112 | +0.163 | +0.000 | 0.056 | 158.3 | 143.4 | 10.3 |
+| ff_cold | 4.973 | +0.129 | +0.197 | +0.000 | 0.069 | 98.7 | 87.7 | 12.5 |
 
 The response stands above the ideal through the upper passband, so the complex pole pair has more
 Q than a Butterworth. The fold and buffer poles add phase lag in every integrator.
@@ -264,13 +264,13 @@ volts. Run: `signoff sim characterise/output.toml shape sampling --corner tt,ss,
 
 | Corner | Final differential (mV) | Settling from vss (ns) | from vdd (ns) | Common mode from vss (ns) | from vdd (ns) |
 |---|---|---|---|---|---|
-| tt | 100.20 | 25 | 147 | 32 | 208 |
-| ss | 101.44 | 29 | 202 | 45 | 295 |
+| tt | 100.20 | 25 | 146 | 32 | 207 |
+| ss | 101.44 | 29 | 201 | 45 | 294 |
 | ff | 99.47 | 23 | 112 | 26 | 149 |
-| ss_hot | 99.55 | 35 | 145 | 40 | 221 |
-| ff_cold | 101.50 | 20 | 152 | 29 | 218 |
+| ss_hot | 99.55 | 35 | 144 | 40 | 221 |
+| ff_cold | 101.50 | 20 | 152 | 29 | 217 |
 
 An ADC that samples this output differentially must allow an acquisition time of at least
-202 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
-mode within the band must allow 295 ns. A capacitor precharged to vdd turns the follower
+201 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
+mode within the band must allow 294 ns. A capacitor precharged to vdd turns the follower
 off, and only the buffer's sink current pulls it back down, so that case is the slow one.

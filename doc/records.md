@@ -6,10 +6,10 @@ The step is 100 mV differential with a 1 ns edge. The pilot record is 200 us of 
 
 | Record | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Group delay at 100 kHz (ns) | 89.7 | 110.0 | 72.9 | 113.0 | 70.1 |
-| Group delay at 3 MHz (ns) | 127.7 | 155.6 | 95.8 | 146.9 | 90.4 |
-| Step overshoot (%) | 9.72 | 10.85 | 9.35 | 9.71 | 9.86 |
-| Step settling to 1% (us) | 0.416 | 0.511 | 0.338 | 0.526 | 0.324 |
-| Pilot at 1 MHz, gain (dB) | 0.127 | 0.491 | -0.003 | 0.128 | 0.199 |
-| Ramp gain | 1.0105 | 1.0481 | 0.9975 | 1.0084 | 1.0204 |
-| Ramp lag (ns) | 89.7 | 110.0 | 72.9 | 112.9 | 70.1 |
+| Group delay at 100 kHz (ns) | 89.0 | 109.1 | 72.4 | 112.1 | 69.6 |
+| Group delay at 3 MHz (ns) | 125.2 | 150.8 | 94.5 | 144.2 | 89.1 |
+| Step overshoot (%) | 9.35 | 10.22 | 9.11 | 9.33 | 9.47 |
+| Step settling to 1% (us) | 0.412 | 0.506 | 0.335 | 0.520 | 0.321 |
+| Pilot at 1 MHz, gain (dB) | 0.072 | 0.331 | -0.023 | 0.046 | 0.160 |
+| Ramp gain | 1.0050 | 1.0308 | 0.9956 | 1.0005 | 1.0164 |
+| Ramp lag (ns) | 89.0 | 109.1 | 72.4 | 112.0 | 69.6 |

@@ -42,17 +42,19 @@ Moving one input device's threshold by 4.5 of its own sigmas (24.6 mV) keeps eve
 
 ## Share over mismatch
 
-Over 30 fixed-seed samples (schematic, `signoff sim signoff/lpf3.toml share --corner ff,ff_cold --samples 30 --schematic -j 4`) the share spreads as follows.
+Over the 30 fixed-seed samples of the release run (`signoff run signoff/lpf3.toml --release`, node1 extracted) the share spreads as follows.
 
 | Node | sigma at ff | range at ff | sigma at ff_cold | range at ff_cold |
 |---|---|---|---|---|
-| 1 | 0.067 | 0.419 to 0.669 | 0.096 | 0.252 to 0.606 |
-| 2 | 0.046 | 0.471 to 0.624 | 0.066 | 0.425 to 0.649 |
-| 3 | 0.043 | 0.437 to 0.611 | 0.062 | 0.369 to 0.622 |
+| 1 | 0.059 | 0.452 to 0.688 | 0.084 | 0.302 to 0.634 |
+| 2 | 0.047 | 0.424 to 0.622 | 0.068 | 0.362 to 0.647 |
+| 3 | 0.046 | 0.449 to 0.624 | 0.067 | 0.390 to 0.644 |
+
+The largest share of the three, the cmfb_share_mismatch row, reaches 0.733 at ff and 0.740 at ff_cold at its mean plus 3 sigma, inside 0.75. The smallest, the cmfb_share_mismatch_low row, falls to 0.642 at ff but 0.219 at ff_cold (mean 0.445, sigma 0.075), below 0.25. The same samples on the schematic (`signoff sim signoff/lpf3.toml share --corner ff,ff_cold --samples 30 --schematic -j 4`) gave node 1 a sigma of 0.067 at ff and 0.096 at ff_cold.
 
 The amplifier's own devices no longer set the spread. At ff_cold the logarithm of node 1's share has a sigma of 0.23 before the changes below, of which the mirror gives 0.031, the sink ratio 0.034 and the tails 0.039, while the logarithm of the sink current that the node asks for has 0.225 and follows the share with a correlation of 0.96. That demand is the small difference of large currents: node 1's fold sources carry 5.05 source units a side against a branch of one unit, and at -40 C the tails and fold sources run in weak inversion (gm/I near 35 per volt), so a 1.7 mV threshold error of one 10/1 tail moves its current by about 6%. Nodes 2 and 3 carry 2.5 units a side, and their spread is smaller by about the square root of that ratio.
 
-The cmfb_share_mismatch_low row (mean less 3 sigma of the smallest share at least 0.25 at ff and ff_cold) is missed at ff_cold by node 1 after the three attempts below, and stands in the pending list with its best figure. The largest share keeps its mean plus 3 sigma within 0.75 at both corners.
+The cmfb_share_mismatch_low row (mean less 3 sigma of the smallest share at least 0.25 at ff and ff_cold) is missed at ff_cold after the three attempts below, one attempt record each in its out_of_reach entry, and stands in the pending list with its best figure.
 
 | Attempt | Change | Node 1 share sigma at ff_cold |
 |---|---|---|

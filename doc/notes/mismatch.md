@@ -1,6 +1,6 @@
 # Mismatch of the cutoff
 
-The f3db_mismatch row holds the mean and 3 sigma of 30 fixed-seed samples of the ac testbench inside the specification's 3.0 to 5.0 MHz at every corner. With the cutoff centred on the window, the two extreme corners (ss_hot and ff_cold) keep about 1.4% each side, so the sigma of the -3 dB frequency may reach about 0.47% there. The first whole circuit had 3.4% at ss_hot and 5.0% at ff_cold. The present circuit has 1.79% and 2.70%, which meets the rejection_mismatch and dc_gain_mismatch rows but leaves the f3db_mismatch row open.
+The f3db_mismatch row holds the mean and 3 sigma of 30 fixed-seed samples of the ac testbench inside the specification's 3.0 to 5.0 MHz at every corner. With the cutoff centred on the window, the two extreme corners (ss_hot and ff_cold) keep about 1.4% each side, so the sigma of the -3 dB frequency may reach about 0.47% there. The first whole circuit had 3.4% at ss_hot and 5.0% at ff_cold. The present circuit has 1.32% and 2.08% there and 2.46% at ss (Present circuit, below, the one run from which every cutoff sigma of the datasheet, the README and the pending list is taken), which meets the rejection_mismatch and dc_gain_mismatch rows but leaves the f3db_mismatch row open. The tables that follow it are the history of the attempts, each with its own run.
 
 ## Where the sigma comes from
 
@@ -78,6 +78,20 @@ The pairs were then degenerated for distortion (see the notes on the filter core
 | ff_cold | 2.60% | 4.51 to 5.27 |
 
 The f3db_mismatch row is missed at ss, ss_hot and ff_cold after three recorded attempts and stays in the pending list with this band (2.73 MHz at ss, 5.27 MHz at ff_cold). The rejection_mismatch row is met (22.81 dB at ff_cold) and the dc_gain_mismatch row too (0.54 dB at ss).
+
+## Present circuit
+
+The release run of the present design, `signoff run signoff/lpf3.toml --release` with node1 extracted (the same samples as `.ci/run`), gives these figures over its 30 fixed-seed samples of the ac testbench at each corner. The allowed sigma is the largest that keeps the mean less or plus 3 sigma inside 3.0 to 5.0 MHz.
+
+| Corner | Nominal (MHz) | Mean (MHz) | Sigma | Band (MHz) | Allowed sigma |
+|---|---|---|---|---|---|
+| tt | 3.847 | 3.841 | 1.60% | 3.657 to 4.026 | 7.3% |
+| ss | 3.199 | 3.170 | 2.46% | 2.935 to 3.404 | 1.79% |
+| ff | 4.698 | 4.691 | 1.19% | 4.524 to 4.859 | 2.2% |
+| ss_hot | 3.040 | 3.036 | 1.32% | 2.915 to 3.156 | 0.39% |
+| ff_cold | 4.973 | 4.962 | 2.08% | 4.652 to 5.273 | 0.25% |
+
+The row misses at ss, ss_hot and ff_cold. The two -40 C corners, ss and ff_cold, have the largest sigma, where the bias devices run nearest weak inversion and a threshold error moves a current most. ss's nominal cutoff stands 6.6% above 3.0 MHz, so it needs a sigma cut by 1.4 times; ss_hot needs 3.4 times and ff_cold 8.3 times. The same samples give the 12 MHz rejection at 22.69 dB or more (ff_cold, mean less 3 sigma) and the DC gain within -0.28 to 0.47 dB.
 
 ## Present shares and what remains
 

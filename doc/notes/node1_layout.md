@@ -13,9 +13,10 @@ Rows are listed from the bottom. Side items are given from the axis outwards. A 
 | Row | Contents |
 |---|---|
 | deep n-well | xnp and xnn, each in its own p-well (pwellp, pwelln), then the aux_n followers in theirs (pwellp_drive, pwelln_drive). Each p-well has its own tap. The n-well ring and the strips between the p-wells are tied to vdd. |
-| sinks | sinks xsp and xsn, pull-downs xpdp and xpdn, then the aux_n nmos (mirror x3 and x4, second stage x5, xi, xh, xhy) |
+| sinks | the sinks' 1/2 units xsp1 to xsp4 and xsn1 to xsn4, then pull-downs xpdp and xpdn |
+| p-well drivers | the aux_n nmos: mirror x3 and x4, second stage x5, xi, xh, xhy |
 | cascodes | xcp and xcn beside the axis, each in its own n-well with its own tap, then the aux_n input pair, its clamp xc (lvt beside the lvt pair, which saves a threshold-implant spacing), its tail and its second-stage source x6 |
-| cmfb | xd on the axis, xpd facing xshn, the cmfb pairs and tails, then the aux_p input pair and tail |
+| cmfb | xd on the axis, xpd facing xshn, the cmfb pairs and tails, then the aux_p input pair (standard threshold, beside a tap) and tail |
 | loads | xm on the axis, xls facing xlr, the aux_p mirror, holds and follower source, then the aux_p follower in its own n-well |
 | fold sources | xshp on the axis, xbp and xbn, then the fold sources of xin, xterm and xgyr in that order |
 | xin pair | xterm's two tails in one strip on the axis, then the xin input fingers ABBA, then xin's four tails ABBA, one strip a half |
@@ -79,11 +80,12 @@ Sizes are w/l in um, as the cells in `cells/` stand.
 | input devices | 2/1 a side (pair), 2 x 2.04/1 a side (pair_in) |
 | tails | 10/1 a side (pair), 2 x 10.2/1 a side (pair_in) |
 | degeneration strips | 1 x 0.35/5.5 (pair), 2 x 0.35/5.38 (pair_in) |
-| fold sources of the pairs | 10/1 (10.2/1 in pair_in) |
+| fold sources of the pairs | 10.2/1 (2 x 10.35/1 a side in pair_in) |
 | branch sources | 8/1 |
-| sinks | 4/2 |
+| sinks | four 1/2 units each |
 | cascodes | pmos 8/0.5, nmos 4/0.5 |
-| MIM | four 7 x 7 um well capacitors, two 4.5 x 4.5 um on the aux_p x nodes, two 4.5 x 4.5 um Miller capacitors in aux_n |
+| aux_p inputs | nfet_01v8 1/2 |
+| MIM | four 7 x 7 um well capacitors, two 2.8 x 2.8 um on the aux_p x nodes, two 4.5 x 4.5 um Miller capacitors in aux_n |
 
 ## Results
 
@@ -93,9 +95,9 @@ The block was built with `make layout` and checked with `signoff run signoff/nod
 |---|---|
 | DRC, the kit's KLayout deck with FEOL, BEOL and off-grid rules, one thread | no violation |
 | DRC, Magic's full rules | no violation |
-| LVS | 101 devices and 28 ports match as signoff counts them (netgen's log counts 116 devices a side) |
-| area (figure node1.area_um2) | 4951.6 um2, 41.84 x 118.34 um |
-| wiring capacitance, capacitance only (figure node1.wiring_fF) | 688.4 fF |
+| LVS | 110 devices and 28 ports match as signoff counts them |
+| area (figure node1.area_um2) | 6308.5 um2, 51.86 x 121.64 um |
+| wiring capacitance, capacitance only (figure node1.wiring_fF) | 709.3 fF |
 | planted fault, merged cascode n-wells (tests/faults/merged_nwells.patch) | caught by LVS: the ports wellp and welln are shorted |
 
 `make picture` redraws `doc/node1_layout.png` from this build. It shows the rows of the floorplan above, with the resistor group at the top.

@@ -49,7 +49,7 @@ The loop gain at 1 Hz and the unity-gain frequency of each kind of loop in node 
 | ss_hot | 29.0 dB | 52.1 dB, negative | 12.9 dB | 7.0 MHz | 36.4 dB | 1.1 MHz |
 | ff_cold | 28.4 dB | 51.1 dB, negative | 16.1 dB | 12.9 MHz | 45.9 dB | 6.3 MHz |
 
-The tables above predate the CMFB at a sixth of a tail unit (the notes on the bias core, Supply power). The release run of `signoff run signoff/lpf3.toml --release` on the present cells, node1 extracted, gives the common-mode loops 77.2 (tt), 78.4 (ss), 75.6 (ff), 76.3 (ss_hot) and 80.5 (ff_cold) degrees and the body-drive loops 66.6, 64.5, 65.1, 67.5 and 63.1 degrees, with the lowest NMOS DC loop gain at 44.4, 45.8, 24.5, 44.8 and 43.6 dB (with the replica's lvt diode load below).
+The tables above predate the CMFB at a sixth of a tail unit (the notes on the bias core, Supply power). The release run of `signoff run signoff/lpf3.toml --release` on the present cells, node1 extracted, gives the common-mode loops 79.4 (tt), 82.1 (ss), 77.3 (ff), 82.4 (ss_hot) and 78.1 (ff_cold) degrees and the body-drive loops 61.7, 63.4, 56.0, 65.2 and 58.9 degrees (the pmos loops the worst at tt, ff, ss_hot and ff_cold since they run two to four times faster than the cutoff, below), with the lowest NMOS DC loop gain at 45.9, 45.7, 34.7, 45.1 and 46.4 dB and the lowest PMOS DC loop gain at 18.1, 15.0, 18.1, 16.9 and 18.2 dB.
 
 Mismatch samples, the crossings and supply steps were not run on the loops.
 
