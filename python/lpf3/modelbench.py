@@ -165,19 +165,25 @@ def run(folder, header, netlist):
     return figures
 
 
-def main(argv=None):
+def command_main(name, bench):
+    """Runs BENCH(folder, header, netlist) with signoff's environment and prints its figures;
+    any error ends it with status 1 and the reason on stderr."""
     try:
         folder = Path(_environment("SIGNOFF_DIR"))
         header = _environment("SIGNOFF_HEADER")
         netlist = _environment("SIGNOFF_NETLIST")
-        figures = run(folder, header, netlist)
+        figures = bench(folder, header, netlist)
         post.check_finite(figures)
     except (ValueError, RuntimeError, OSError) as error:
-        print(f"lpf3.modelbench: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
 
     post.print_figures(figures)
     return 0
+
+
+def main(argv=None):
+    return command_main("lpf3.modelbench", run)
 
 
 def _environment(name):

@@ -10,7 +10,6 @@ simulation, missing device or low flag ends it with status 1 and the reason on s
 import argparse
 import math
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -264,16 +263,6 @@ def main(argv=None):
     options = argparse.ArgumentParser(prog="benches/share.py")
     options.add_argument("--shift", type=float, default=0.0,
                          help="also move each input device's threshold by this many of its own sigmas")
-    try:
-        args = options.parse_args(argv)
-        folder = Path(modelbench._environment("SIGNOFF_DIR"))
-        header = modelbench._environment("SIGNOFF_HEADER")
-        netlist = modelbench._environment("SIGNOFF_NETLIST")
-        figures = run(folder, header, netlist, args.shift)
-        post.check_finite(figures)
-    except (ValueError, RuntimeError, OSError) as error:
-        print(f"lpf3.sharebench: {error}", file=sys.stderr)
-        return 1
-
-    post.print_figures(figures)
-    return 0
+    args = options.parse_args(argv)
+    return modelbench.command_main("lpf3.sharebench",
+                                   lambda folder, header, netlist: run(folder, header, netlist, args.shift))
