@@ -21,28 +21,28 @@ with its figure and reason.
 
 | Row | Limit | ss_1v98_cold | ss_1v98_hot | ff_1v62_cold | ff_1v62_hot | ff_rc_high_cold | ff_rc_high_hot | ss_rc_low_cold | ss_rc_low_27c |
 |---|---|---|---|---|---|---|---|---|---|
-| f3db (MHz) | at least 3 and at most 5 | 3.123 met | 3.025 met | 4.972 met | 4.669 met | 2.995 missed | 2.877 missed | 5.19 missed | 5.063 missed |
-| dc_gain (dB) | at least -1 and at most 1 | 0.06438 met | -0.03155 met | 0.09708 met | -0.04483 met | 0.1701 met | 0.03859 met | -0.02205 met | -0.09587 met |
-| rejection (dB) | at least 22 | 37.37 met | 37.85 met | 25.09 met | 25.86 met | 38.59 met | 39.12 met | 24.02 met | 23.97 met |
-| thd (dB) | at most -40 | -55.72 met | -66.52 met | -61.64 met | -72.99 met | -52.97 met | -63.16 met | -64.85 met | -71.54 met |
-| wakeup (us) | at most 3 | 1.232 met | 1.119 met | 0.7677 met | 0.7618 met | 1.226 met | 1.21 met | 0.7023 met | 0.7239 met |
-| supply_power (mW) | at most 1.2 | 0.7983 (not judged here) | 1.241 (not judged here) | 0.8573 (not judged here) | 1.383 (not judged here) | 0.7146 (not judged here) | 1.08 (not judged here) | 0.98 (not judged here) | 1.342 (not judged here) |
-| powerdown_current (uA) | at most 2 | 0.0004372 (not judged here) | 0.00414 (not judged here) | 0.0003184 (not judged here) | 0.0698 (not judged here) | 0.0005546 (not judged here) | 0.1027 (not judged here) | 0.0002728 (not judged here) | 0.0003458 (not judged here) |
-| body_bias (mV) | at most 300 | 120.8 met | 123 met | 118.9 met | 53.93 met | 205.1 met | 99.61 met | 149 met | 120.5 met |
+| f3db (MHz) | at least 3 and at most 5 | 3.193 met | 3.046 met | 4.982 met | 4.688 met | 2.99 missed | 2.883 missed | 5.298 missed | 5.121 missed |
+| dc_gain (dB) | at least -1 and at most 1 | 0.1139 met | -0.02399 met | 0.1062 met | -0.05495 met | 0.2453 met | 0.06203 met | -0.02843 met | -0.1549 met |
+| rejection (dB) | at least 22 | 37.21 met | 37.56 met | 24.44 met | 25.47 met | 38.6 met | 38.9 met | 23.15 met | 23.48 met |
+| thd (dB) | at most -40 | -54.8 met | -66.26 met | -61.51 met | -73.28 met | -51.76 met | -62.52 met | -65.41 met | -68.53 met |
+| wakeup (us) | at most 3 | 1.269 met | 1.109 met | 0.723 met | 0.7423 met | 1.253 met | 1.209 met | 0.6905 met | 0.8368 met |
+| supply_power (mW) | at most 1.2 | 0.775 (not judged here) | 1.222 (not judged here) | 0.8668 (not judged here) | 1.396 (not judged here) | 0.6819 (not judged here) | 1.048 (not judged here) | 1.006 (not judged here) | 1.371 (not judged here) |
+| powerdown_current (uA) | at most 2 | 0.0004355 (not judged here) | 0.003599 (not judged here) | 0.0003012 (not judged here) | 0.05323 (not judged here) | 0.0005356 (not judged here) | 0.08463 (not judged here) | 0.0002698 (not judged here) | 0.0003294 (not judged here) |
+| body_bias (mV) | at most 300 | 121.6 met | 80.22 met | 121.1 met | 133.8 met | 98.49 met | 45.54 met | 149.9 met | 122.1 met |
 | f3db_mismatch (MHz) | at least 3 and at most 5 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
 | dc_gain_mismatch (dB) | at least -1 and at most 1 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
 | rejection_mismatch (dB) | at least 22 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
-| noise (uVrms) | at most 250 | 185.5 met (stretch) | 251.4 missed (stretch) | 136 met (stretch) | 190.8 met (stretch) | 191.8 met (stretch) | 260.7 missed (stretch) | 136.8 met (stretch) | 167.5 met (stretch) |
-| wakeup_fast (us) | at most 1 | 1.232 missed (stretch) | 1.119 missed (stretch) | 0.7677 met (stretch) | 0.7618 met (stretch) | 1.226 missed (stretch) | 1.21 missed (stretch) | 0.7023 met (stretch) | 0.7239 met (stretch) |
+| noise (uVrms) | at most 250 | 173 met (stretch) | 243.1 met (stretch) | 136.4 met (stretch) | 191.7 met (stretch) | 178.8 met (stretch) | 250.6 missed (stretch) | 140.1 met (stretch) | 170 met (stretch) |
+| wakeup_fast (us) | at most 1 | 1.269 missed (stretch) | 1.109 missed (stretch) | 0.723 met (stretch) | 0.7423 met (stretch) | 1.253 missed (stretch) | 1.209 missed (stretch) | 0.6905 met (stretch) | 0.8368 met (stretch) |
 | offset (mV) | reported | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
-| function_gain_tt (dB) | at least -1 and at most 1 | 0.09338 (not judged here) | 0.0001374 (not judged here) | 0.1126 (not judged here) | -0.02927 (not judged here) | 0.1951 (not judged here) | 0.06629 (not judged here) | -0.004813 (not judged here) | -0.08156 (not judged here) |
-| function_rejection_tt (dB) | at least 22 | 37.5 (not judged here) | 37.92 (not judged here) | 25.22 (not judged here) | 25.92 (not judged here) | 38.75 (not judged here) | 39.2 (not judged here) | 24.14 (not judged here) | 24.04 (not judged here) |
-| function_gain (dB) | at least -1 and at most 1 | 0.09338 met | 0.0001374 met | 0.1126 met | -0.02927 met | 0.1951 met | 0.06629 met | -0.004813 met | -0.08156 met |
-| function_rejection (dB) | at least 22 | 37.5 met | 37.92 met | 25.22 met | 25.92 met | 38.75 met | 39.2 met | 24.14 met | 24.04 met |
-| cmfb_stability (deg) | at least 45 | 83.05 met | 78.55 met | 75.75 met | 73.21 met | 86.07 met | 81.73 met | 72.02 met | 70.75 met |
-| aux_stability (deg) | at least 45 | 60.79 met | 65.33 met | 66.55 met | 68.83 met | 62.28 met | 68.91 met | 65.81 met | 67.88 met |
+| function_gain_tt (dB) | at least -1 and at most 1 | 0.1525 (not judged here) | 0.00742 (not judged here) | 0.1162 (not judged here) | -0.04156 (not judged here) | 0.2745 (not judged here) | 0.09012 (not judged here) | -0.01393 (not judged here) | -0.1464 (not judged here) |
+| function_rejection_tt (dB) | at least 22 | 37.38 (not judged here) | 37.64 (not judged here) | 24.57 (not judged here) | 25.53 (not judged here) | 38.8 (not judged here) | 38.99 (not judged here) | 23.26 (not judged here) | 23.53 (not judged here) |
+| function_gain (dB) | at least -1 and at most 1 | 0.1525 met | 0.00742 met | 0.1162 met | -0.04156 met | 0.2745 met | 0.09012 met | -0.01393 met | -0.1464 met |
+| function_rejection (dB) | at least 22 | 37.38 met | 37.64 met | 24.57 met | 25.53 met | 38.8 met | 38.99 met | 23.26 met | 23.53 met |
+| cmfb_stability (deg) | at least 45 | 81.76 met | 80.7 met | 78.79 met | 85.58 met | 82.29 met | 80.95 met | 82.74 met | 85.92 met |
+| aux_stability (deg) | at least 45 | 61.6 met | 63.39 met | 61.27 met | 57.52 met | 63.01 met | 60.72 met | 63.84 met | 66.37 met |
 | startup (us) | at most 3 | 0.2306 met | 0.2266 met | 0.1593 met | 0.2431 met | 0.2269 met | 0.1904 met | 0.2153 met | 0.2931 met |
-| model_agreement (%) | at most 5 | 0.7032 met | 0.02375 met | 0.5435 met | 0.177 met | 0.9836 met | 0.3054 met | 1.145 met | 0.5263 met |
+| model_agreement (%) | at most 5 | 0.4971 met | 0.05223 met | 0.03638 met | 0.2637 met | 0.4329 met | 0.08515 met | 0.1346 met | 0.5725 met |
 
 The block testbenches below ran on the schematic with `signoff sim crossings/lpf3.toml core buffer pair_transfer --corner ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c --samples 0 --schematic -j 8 --out build/crossings_design`.
 
@@ -112,7 +112,7 @@ The block testbenches below ran on the schematic with `signoff sim crossings/lpf
 | former_current_ua | 6.209 | 10.05 | 8.642 | 14.26 | 5.439 | 8.559 | 10.12 | 14.09 |
 | former_gm_us | 68.47 | 67.53 | 85.88 | 83.46 | 64.51 | 64.07 | 91.16 | 90.45 |
 | former_hd2_db | -27.24 | -38.91 | -29.97 | -42.48 | -25.45 | -36.1 | -32.51 | -40.55 |
-| former_hd3_db | -48.08 | -59.36 | -50.25 | -63.02 | -46.93 | -56.57 | -52.62 | -61 |
+| former_hd3_db | -48.08 | -59.36 | -50.25 | -63.02 | -46.93 | -56.57 | -52.62 | -60.99 |
 | high_current_ua | 6.411 | 10.25 | 8.908 | 14.52 | 5.63 | 8.749 | 10.4 | 14.37 |
 | high_gm_us | 70.02 | 68.29 | 87.68 | 84.29 | 66.13 | 64.92 | 92.82 | 91.51 |
 | high_hd2_db | -27.39 | -39.11 | -30.14 | -42.68 | -25.57 | -36.31 | -32.7 | -40.72 |

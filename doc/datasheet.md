@@ -176,7 +176,7 @@ The node-1 and node-3 terminations are pairs driven by their own node, so they a
 
 ## Crossings
 
-Beyond the five locked corners, `make crossings` runs every testbench at ss with 1.98 V and ff with 1.62 V at both temperature ends, and at passives against transistors (doc/crossings.md). Every binding row holds there except the cutoff at passives against transistors: 2.88 to 3.00 MHz with ff devices and resistors and capacitors high, and 5.06 to 5.19 MHz with ss devices and resistors and capacitors low. The noise stretch row reads 251 and 261 uVrms at the two 85 C crossings with resistors high. The cutoff tracks G/C, and G tracks 1/R, so it moves with 1/(RC). The kit's resistor and MIM spreads alone span about 1.7 to 1 in RC, and the 3 to 5 MHz window is 1.67 to 1, so no cutoff that tracks 1/(RC) can hold the window there.
+Beyond the five locked corners, `make crossings` runs every testbench at ss with 1.98 V and ff with 1.62 V at both temperature ends, and at passives against transistors (the Crossings). On the present design every binding row holds there except the cutoff at passives against transistors: 2.88 to 2.99 MHz with ff devices and resistors and capacitors high, and 5.12 to 5.30 MHz with ss devices and resistors and capacitors low. The noise stretch row reads 250.6 uVrms with ff devices and resistors high at 85 C, and the wake-up stretch row up to 1.27 us (ss devices at 1.98 V, -40 C). The cutoff tracks G/C, and G tracks 1/R, so it moves with 1/(RC). The kit's resistor and MIM spreads alone span about 1.7 to 1 in RC, and the 3 to 5 MHz window is 1.67 to 1, so no cutoff that tracks 1/(RC) can hold the window there.
 
 ## Area
 
