@@ -179,10 +179,15 @@ def cases(amplifiers, shift):
     return runs
 
 
+def _measured(amplifiers):
+    """The devices whose currents each run prints, in the order of the printed vectors."""
+    return [d for amp in amplifiers for d in amp.sum_inputs + amp.tails]
+
+
 def deck_text(template, amplifiers, runs):
     # ngspice records a device's current only at the first point of a transient, so each
     # current is read from the device at the end of its run and printed
-    devices = [d for amp in amplifiers for d in amp.sum_inputs + amp.tails]
+    devices = _measured(amplifiers)
     control = []
     for number, (name, device, delta) in enumerate(runs):
         if device is not None:
@@ -204,7 +209,7 @@ def _vector(run, index):
 
 def read_currents(log, amplifiers, runs):
     printed = dict(re.findall(r"^(current_\d+_\d+) = (\S+)$", log, re.MULTILINE))
-    devices = [d for amp in amplifiers for d in amp.sum_inputs + amp.tails]
+    devices = _measured(amplifiers)
     currents = []
     for number in range(len(runs)):
         values = {}
