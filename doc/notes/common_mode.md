@@ -78,3 +78,7 @@ The source line was tried as three ranks of three 8/1 units in series and parall
 ### Release line dipped after rising
 
 The release flag rose, fell twice to about half the supply within 50 ns, and rose again at every corner (wake-up testbench at tt, release at 0.817 us, dips at 0.841 and 0.859 us). The release timer ramps at about 1.5 V/us through the first inverter, whose output sat near mid-rail for about 60 ns, and the second inverter followed the disturbance of the wells as they were released. A pfet from vdd to the timer, gated by release_b, now pulls the timer to vdd as soon as the first inverter starts to switch, so the pair acts as a Schmitt trigger, and the reset device outdrives it. The release line then stays above 0.9 of the supply from its first rise at all five corners (`signoff sim build/explore/explore.toml wk --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, a copy of the wake-up testbench that saves the timer).
+
+### Share testbench found no amplifier in the extraction
+
+The first sign-off with node1 extracted gave the share rows no value: the testbench found one sum-side input, no reference input and no tail in node 1. It looked for each device by its drain, and Magic writes a transistor's two channel terminals in either order (the mirror came out as `vdd xcm_sum vsink_drive`). The search now takes either channel terminal as the one on the net it follows, and a test with swapped terminals covers it. On the extraction the shares read 0.525 at tt and 0.487 at ff_cold for node 1, the same as on the schematic (`signoff sim signoff/lpf3.toml share --corner tt,ff_cold --samples 0`).
