@@ -22,8 +22,12 @@ SPANS = {
     "thd": (0.0, 10e-6),
 }
 
+# cases of benches/wakeup.sp: pd falls at 0.2 us, pulses high from 0.5 to 0.55 us, or en rises at 0.4 us
+WAKE_CASES = ("release", "pd_pulse", "en_late")
+STROKES = {"release": "-", "pd_pulse": "--", "en_late": ":"}
+COLOURS = {"tt": "tab:blue", "ss": "tab:red"}
+
 # post lines of signoff/lpf3.toml
-RELEASE = 0.201e-6
 F0 = 500e3
 PERIODS = 4
 HARMONICS = 9
@@ -36,10 +40,12 @@ class PlotError(Exception):
     pass
 
 
-def load(run, bench, corner, kind, names):
+def load(run, bench, corner, kind, names, index=-1):
     path = run / bench / corner / f"{bench}.raw"
     try:
-        plot = rawfile.last_plot(rawfile.read(path), kind)
+        plots = rawfile.read(path)
+        rawfile.last_plot(plots, kind)
+        plot = rawfile.plots_of_kind(plots, kind)[index]
         vectors = [plot[name] for name in names]
     except rawfile.RawFileError as error:
         raise PlotError(str(error)) from None
@@ -96,16 +102,17 @@ def response(run):
 
 def wakeup(run):
     fig, ax = figure()
-    for corner in WAKEUP_CORNERS:
-        _, plot = load(run, "wakeup", corner, "Transient", ["time", *OUTPUTS])
-        ax.plot(plot["time"] * 1e6, differential(plot) * 1e3, label=corner)
+    for index, case in enumerate(WAKE_CASES):
+        for corner in WAKEUP_CORNERS:
+            _, plot = load(run, "wakeup", corner, "Transient", ["time", *OUTPUTS], index)
+            ax.plot(plot["time"] * 1e6, differential(plot) * 1e3, label=f"{corner}, {case}",
+                    color=COLOURS[corner], linestyle=STROKES[case], linewidth=1)
 
-    ax.axvline(RELEASE * 1e6, color="0.4", linestyle="--", linewidth=0.8, label="pd released")
-    ax.set_xlim(0, SPANS["wakeup"][1] * 1e6)
+    ax.set_xlim(0, 2.5)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("v(outp) - v(outn) (mV)")
     ax.set_title("wake-up from power-down, 100 mV differential input")
-    ax.legend(loc="lower right", fontsize=8)
+    ax.legend(loc="lower right", fontsize=7)
     return fig
 
 

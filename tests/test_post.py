@@ -188,6 +188,36 @@ def test_function_refused_when_release_falls_in_the_window(write_raw, capsys, un
     assert_not_running(*run(["function", "--raw", raw, "--window", "2e-6", *FLAGS], capsys))
 
 
+def wake_plot(uneven_time, tau_difference=1e-6, tau_common=1e-6, rise=1.3e-6, drop=None, pins=None):
+    """One case of the wakeup testbench: pd falls at 1 us with en high, unless pins gives other edges."""
+    time = uneven_time(1e-6 + 60e-6, 20000)
+    en = np.full(time.size, 1.8)
+    pd = np.where(time < 1e-6, 1.8, 0.0)
+    if pins is not None:
+        en, pd = pins(time)
+    start = 1e-6 if pins is None else 2e-6
+    after = np.clip(time - start, 0, None)
+    difference = 0.2 * (1 - np.exp(-after / tau_difference))
+    common = 0.9 - 0.1 * np.exp(-after / tau_common)
+    return {"time": time, **differential_pair(common, difference), **flags(time, rise, drop),
+            "v(en)": en, "v(pd)": pd}
+
+
+def wake_record(write_raw, plots):
+    return write_raw("wakeup.raw", [("Transient Analysis", plot) for plot in plots])
+
+
+def pd_pulse(time):
+    # pd falls at 1 us, is high again from 1.5 to 2 us
+    pd = np.where((time < 1e-6) | ((time >= 1.5e-6) & (time < 2e-6)), 1.8, 0.0)
+    return np.full(time.size, 1.8), pd
+
+
+def en_late(time):
+    # pd falls at 1 us, en rises at 2 us
+    return np.where(time < 2e-6, 0.0, 1.8), np.where(time < 1e-6, 1.8, 0.0)
+
+
 @pytest.mark.parametrize("tau_difference, tau_common, expected", [
     (1e-6, 3e-6, 3e-6 * math.log(10)),
     (2e-6, 1e-6, 2e-6 * math.log(100)),
@@ -195,20 +225,46 @@ def test_function_refused_when_release_falls_in_the_window(write_raw, capsys, un
 def test_wakeup_takes_slower_of_difference_and_common_mode(
     write_raw, capsys, uneven_time, tau_difference, tau_common, expected
 ):
-    raw = wake_record(write_raw, uneven_time, tau_difference, tau_common)
-    status, figures, _ = run(["wakeup", "--raw", raw, "--release", 1e-6, *FLAGS], capsys)
+    plots = [wake_plot(uneven_time, tau_difference, tau_common, rise=rise, pins=pins)
+             for pins, rise in ((None, 1.3e-6), (pd_pulse, 2.3e-6), (en_late, 2.3e-6))]
+    status, figures, _ = run(["wakeup", "--raw", wake_record(write_raw, plots), *FLAGS], capsys)
     assert status == 0
-    assert figures == {"wake_us": pytest.approx(expected * 1e6, rel=1e-3), "output_cm_v": pytest.approx(0.9, abs=1e-6)}
+    wake = pytest.approx(expected * 1e6, rel=1e-3)
+    assert figures == {"wake_release_us": wake, "output_cm_v": pytest.approx(0.9, abs=1e-6),
+                       "wake_pd_pulse_us": wake, "wake_en_late_us": wake, "wake_us": wake}
 
 
-def wake_record(write_raw, uneven_time, tau_difference=1e-6, tau_common=1e-6, rise=1.3e-6, drop=None):
-    # pd falls at 1 us, and the flags rise 0.3 us later
-    time = uneven_time(1e-6 + 60e-6, 20000)
-    after = np.clip(time - 1e-6, 0, None)
-    difference = 0.2 * (1 - np.exp(-after / tau_difference))
-    common = 0.9 - 0.1 * np.exp(-after / tau_common)
-    vectors = {"time": time, **differential_pair(common, difference), **flags(time, rise, drop)}
-    return write_raw("wakeup.raw", [("Transient Analysis", vectors)])
+def test_wakeup_counts_from_the_last_pin_edge_and_gives_the_worst_case(write_raw, capsys, uneven_time):
+    # the pd pulse case settles from its second release, the en case from en
+    plots = [wake_plot(uneven_time, 1e-6, 1e-6),
+             wake_plot(uneven_time, 2e-6, 1e-6, rise=2.3e-6, pins=pd_pulse),
+             wake_plot(uneven_time, 0.5e-6, 1.5e-6, rise=2.3e-6, pins=en_late)]
+    status, figures, _ = run(["wakeup", "--raw", wake_record(write_raw, plots), *FLAGS], capsys)
+    assert status == 0
+    assert figures["wake_release_us"] == pytest.approx(1e6 * 1e-6 * math.log(100), rel=1e-3)
+    assert figures["wake_pd_pulse_us"] == pytest.approx(1e6 * 2e-6 * math.log(100), rel=1e-3)
+    assert figures["wake_en_late_us"] == pytest.approx(1e6 * 1.5e-6 * math.log(10), rel=1e-3)
+    assert figures["wake_us"] == figures["wake_pd_pulse_us"]
+
+
+@pytest.mark.parametrize("count", [1, 2, 4])
+def test_wakeup_refused_without_three_cases(write_raw, capsys, uneven_time, count):
+    raw = wake_record(write_raw, [wake_plot(uneven_time)] * count)
+    status, figures, err = run(["wakeup", "--raw", raw, *FLAGS], capsys)
+    assert status == 1 and figures == {}
+    assert f"{count} transient plots" in err
+
+
+@pytest.mark.parametrize("pins, message", [
+    (lambda time: (np.full(time.size, 1.8), np.zeros(time.size)), "from the start"),
+    (lambda time: (np.full(time.size, 1.8), np.where(time < 5e-6, 0.0, 1.8)), "never wakes"),
+    (lambda time: (np.where(time < 5e-6, 1.8, 0.0), np.zeros(time.size)), "never wakes"),
+])
+def test_wakeup_refused_without_a_wake(write_raw, capsys, uneven_time, pins, message):
+    plots = [wake_plot(uneven_time), wake_plot(uneven_time, pins=pins), wake_plot(uneven_time)]
+    status, figures, err = run(["wakeup", "--raw", wake_record(write_raw, plots), *FLAGS], capsys)
+    assert status == 1 and figures == {}
+    assert message in err
 
 
 @pytest.mark.parametrize("rise, drop", [
@@ -218,9 +274,11 @@ def wake_record(write_raw, uneven_time, tau_difference=1e-6, tau_common=1e-6, ri
     # rises only after the output has settled
     (7e-6, None),
 ])
-def test_wakeup_refused_unless_running_from_settling_to_the_end(write_raw, capsys, uneven_time, rise, drop):
-    raw = wake_record(write_raw, uneven_time, rise=rise, drop=drop)
-    assert_not_running(*run(["wakeup", "--raw", raw, "--release", 1e-6, *FLAGS], capsys))
+@pytest.mark.parametrize("case", [0, 1, 2])
+def test_wakeup_refused_unless_running_from_settling_to_the_end(write_raw, capsys, uneven_time, rise, drop, case):
+    plots = [wake_plot(uneven_time) for _ in range(3)]
+    plots[case] = wake_plot(uneven_time, rise=rise, drop=drop)
+    assert_not_running(*run(["wakeup", "--raw", wake_record(write_raw, plots), *FLAGS], capsys))
 
 
 def supply_record(rise=0.0, drop=None):
@@ -267,7 +325,7 @@ def test_power_refused_with_a_dead_bias_core(write_raw, capsys):
     ("thd", ["--f0", "500e3", "--periods", "4"]),
     ("thd_level", ["--f0", "500e3", "--periods", "4"]),
     ("function", ["--window", "2e-6"]),
-    ("wakeup", ["--release", "1e-6"]),
+    ("wakeup", []),
     ("offset", ["--window", "0.5e-6"]),
     ("sampling", ["--close", "5e-6"]),
     ("bodybias", []),

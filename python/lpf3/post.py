@@ -138,18 +138,53 @@ def final_mean(time, signal, window):
     return measure.mean_between(time, signal, time[-1] - window, time[-1])
 
 
-def wakeup(plots, options):
-    plot = rawfile.last_plot(plots, "Transient")
-    time = plot["time"]
+# cases of benches/wakeup.sp, in the order of its transient plots
+WAKE_CASES = ("release", "pd_pulse", "en_late")
 
-    settled = []
-    for signal, band in ((differential(plot), None), (common_mode(plot), 10e-3)):
-        final = final_mean(time, signal, options.final_window)
-        band = 0.01 * abs(final) if band is None else band
-        settled.append(measure.settling_time(time, signal, options.release, final, band))
-    wake = max(settled)
-    _check_running_between(plot, options.running, options.supply, options.release + wake, time[-1])
-    return {"wake_us": wake * 1e6, "output_cm_v": final_mean(time, common_mode(plot), options.final_window)}
+
+def wake_start(plot, supply):
+    """The last pin edge that brings en high with pd low, which must hold to the end of the record."""
+    time = plot["time"]
+    half = plot[supply] / 2
+    en, pd = plot["v(en)"] - half, half - plot["v(pd)"]
+    enabled = (en > 0) & (pd > 0)
+    if not enabled[-1]:
+        raise measure.MeasurementError("the record ends with en low or pd high, so the filter never wakes")
+    if enabled.all():
+        raise measure.MeasurementError("en is high and pd low from the start, so the record holds no wake-up")
+    k = int(np.flatnonzero(~enabled)[-1])
+    # the crossing of whichever pin was last on the wrong side
+    edges = []
+    for pin in (en, pd):
+        if pin[k] <= 0 < pin[k + 1]:
+            edges.append(time[k] + (time[k + 1] - time[k]) * -pin[k] / (pin[k + 1] - pin[k]))
+    return max(edges)
+
+
+def wakeup(plots, options):
+    # fails when the file holds no transient plot at all
+    rawfile.last_plot(plots, "Transient")
+    runs = rawfile.plots_of_kind(plots, "Transient")
+    if len(runs) != len(WAKE_CASES):
+        raise rawfile.RawFileError(
+            f"{plots[0].source}: {len(runs)} transient plots, expected the cases {', '.join(WAKE_CASES)}")
+
+    figures = {}
+    for case, plot in zip(WAKE_CASES, runs):
+        time = plot["time"]
+        start = wake_start(plot, options.supply)
+        settled = []
+        for signal, band in ((differential(plot), None), (common_mode(plot), 10e-3)):
+            final = final_mean(time, signal, options.final_window)
+            band = 0.01 * abs(final) if band is None else band
+            settled.append(measure.settling_time(time, signal, start, final, band))
+        wake = max(settled)
+        _check_running_between(plot, options.running, options.supply, start + wake, time[-1])
+        figures[f"wake_{case}_us"] = wake * 1e6
+        if case == WAKE_CASES[0]:
+            figures["output_cm_v"] = final_mean(time, common_mode(plot), options.final_window)
+    figures["wake_us"] = max(figures[f"wake_{case}_us"] for case in WAKE_CASES)
+    return figures
 
 
 def sampling(plots, options):
@@ -387,8 +422,8 @@ def parser():
                          help="seconds at the end of the record, whole periods of both tones")
     running_over_window(options)
 
-    options = bench("wakeup", "settling of differential and common-mode output after release")
-    options.add_argument("--release", type=float, required=True, help="release time in s")
+    options = bench("wakeup", "settling of differential and common-mode output after the last pin edge, "
+                              "worst of three pin orders")
     options.add_argument("--final-window", type=float, default=100e-9,
                          help="seconds at the end of the record that give the final value")
     running_over_window(options)
