@@ -58,17 +58,20 @@ records: setup layout
 	$(PYTHON) model/records.py build/records/spec/model --command "$(RECORDS_COMMAND)" > doc/records.md.new
 	mv doc/records.md.new doc/records.md
 
-# outside CI: the filter as a user meets it, three runs and one generated table; a case that
+# outside CI: the filter as a user meets it, four runs and one generated table; a case that
 # fails to run leaves its figure missing, and the table then fails
 DISTORTION_COMMAND := signoff sim characterise/distortion.toml thd_level ac thd --samples 0 -j 8 --out build/characterise/distortion
 SUPPLY_COMMAND := signoff sim characterise/supply.toml psrr power block_currents -j 8 --out build/characterise/supply
 OUTPUT_COMMAND := signoff sim characterise/output.toml shape sampling --corner $(LOCKED) --samples 0 -j 8 --out build/characterise/output
+NOISE_COMMAND := signoff sim characterise/noise.toml noise_shares --corner $(LOCKED),ff_rc_high_hot --samples 0 -j 6 --out build/characterise/noise
 characterise: setup layout
 	-$(DISTORTION_COMMAND)
 	-$(SUPPLY_COMMAND)
 	-$(OUTPUT_COMMAND)
+	-$(NOISE_COMMAND)
 	$(PYTHON) characterise/table.py \
 		--group distortion build/characterise/distortion/spec "$(DISTORTION_COMMAND)" \
 		--group supply build/characterise/supply/spec "$(SUPPLY_COMMAND)" \
-		--group output build/characterise/output/spec "$(OUTPUT_COMMAND)" > doc/characteristics.md.new
+		--group output build/characterise/output/spec "$(OUTPUT_COMMAND)" \
+		--group noise build/characterise/noise/spec "$(NOISE_COMMAND)" > doc/characteristics.md.new
 	mv doc/characteristics.md.new doc/characteristics.md

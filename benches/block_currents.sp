@@ -29,8 +29,8 @@ clp outp 0 1p
 cln outn 0 1p
 
 * A copy of the lpf3 top cell with ammeters on each block's supply and on the core's
-* bias lines, so every change to cells/lpf3.spice must be made here too. The ladder and
-* the wire loads draw no supply.
+* bias lines, so every change to cells/lpf3.spice must be made here too. The ladder, the
+* preset switches and the wire loads draw no supply.
 xctl vdd_control 0 en pd run run_b control
 xcore vdd_bias_core 0 run run_b nbias core_ibias1 core_ibias2 core_ibias3 core_ibias4 core_ibias5 core_ibias6 ready ready_b bias_core
 xbias vdd_bias_cascode 0 ibn icn isr icm vbp vcp vrefp vrefn ready ready_b release release_b bias_cascode
@@ -41,6 +41,7 @@ xn3 vdd_node3 0 v2p v2n v3p v3n vbp ibn vcp icn vrefp vrefn icm release release_
 xbuf vdd_buffer 0 v3p v3n outp outn ibuf run run_b buffer
 
 xladder v1p v1n v2p v2n v3p v3n 0 ladder
+xpreset vdd 0 inp inn v1p v1n v2p v2n v3p v3n release release_b preset
 
 cwbp vbp 0 50f
 cwbn ibn 0 50f

@@ -29,8 +29,10 @@ vb_vsink1 vsink1_drive vsink1 dc 0 ac 0
 ib_vsink1 0 vsink1_drive dc 0 ac 0
 
 * ladder capacitor and wire load of node 1, as in the ladder cell
-xc1p v1p 0 sky130_fd_pr__cap_mim_m3_1 w=39.375 l=39.375
-xc1n v1n 0 sky130_fd_pr__cap_mim_m3_1 w=39.375 l=39.375
+xr1p v1p plate1p 0 sky130_fd_pr__res_high_po_5p73 l=4
+xc1p plate1p 0 sky130_fd_pr__cap_mim_m3_1 w=38.75 l=38.75
+xr1n v1n plate1n 0 sky130_fd_pr__res_high_po_5p73 l=4
+xc1n plate1n 0 sky130_fd_pr__cap_mim_m3_1 w=38.75 l=38.75
 cw1p v1p 0 110f
 cw1n v1n 0 110f
 

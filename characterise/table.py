@@ -7,11 +7,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import distortion  # noqa: E402
+import noise  # noqa: E402
 import output  # noqa: E402
 import supply  # noqa: E402
 from runs import RunError  # noqa: E402
 
-GROUPS = {"distortion": distortion, "supply": supply, "output": output}
+GROUPS = {"distortion": distortion, "supply": supply, "output": output, "noise": noise}
 
 INTRO = """# Characteristics
 

@@ -271,14 +271,34 @@ def test_wakeup_refused_without_a_wake(write_raw, capsys, uneven_time, pins, mes
     # falls after the output settles at about 5.6 us, or on the last point of the run
     (1.3e-6, 30e-6),
     (1.3e-6, 61e-6),
-    # rises only after the output has settled
-    (7e-6, None),
 ])
 @pytest.mark.parametrize("case", [0, 1, 2])
-def test_wakeup_refused_unless_running_from_settling_to_the_end(write_raw, capsys, uneven_time, rise, drop, case):
+def test_wakeup_refused_unless_running_to_the_end(write_raw, capsys, uneven_time, rise, drop, case):
     plots = [wake_plot(uneven_time) for _ in range(3)]
     plots[case] = wake_plot(uneven_time, rise=rise, drop=drop)
-    assert_not_running(*run(["wakeup", "--raw", wake_record(write_raw, plots), *FLAGS], capsys))
+    status, figures, err = run(["wakeup", "--raw", wake_record(write_raw, plots), *FLAGS], capsys)
+    assert status == 1 and figures == {}
+    assert "v(xdut.release) ends the run at 0 V" in err and "not running" in err
+
+
+@pytest.mark.parametrize("case", [0, 1, 2])
+def test_wakeup_lasts_until_the_flags_rise(write_raw, capsys, uneven_time, case):
+    # the output settles at about 5.6 us, the release rises at 7 us
+    plots = [wake_plot(uneven_time) for _ in range(3)]
+    plots[case] = wake_plot(uneven_time, rise=7e-6)
+    status, figures, _ = run(["wakeup", "--raw", wake_record(write_raw, plots), *FLAGS], capsys)
+    assert status == 0
+    assert figures[f"wake_{post.WAKE_CASES[case]}_us"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["wake_us"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_wakeup_counts_to_the_last_rise_of_a_flag(write_raw, capsys, uneven_time):
+    # low from 30 to 40 us and high again to the end
+    plot = wake_plot(uneven_time)
+    plot["v(xdut.release)"][(plot["time"] >= 30e-6) & (plot["time"] < 40e-6)] = 0.0
+    status, figures, _ = run(["wakeup", "--raw", wake_record(write_raw, [plot] * 3), *FLAGS], capsys)
+    assert status == 0
+    assert figures["wake_us"] == pytest.approx(39.0, rel=1e-3)
 
 
 def supply_record(rise=0.0, drop=None):

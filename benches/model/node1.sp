@@ -55,12 +55,13 @@ optran 0 0 0 100n 5u 0
 op
 write node1.raw v(vdd) v(ready) v(release) v(v1p) v(v1n)
 
-save v(v1p) v(v1n)
+save v(v1p) v(v1n) v(xladder.plate1p) v(xladder.plate1n)
 alter iop acmag = 1
 alter ion acmag = 1
 ac dec 20 10k 100meg
 let output_v = v(v1p) - v(v1n)
-write node1.raw output_v
+let plate_v = v(xladder.plate1p) - v(xladder.plate1n)
+write node1.raw output_v plate_v
 alter iop acmag = 0
 alter ion acmag = 0
 

@@ -59,12 +59,13 @@ optran 0 0 0 100n 5u 0
 op
 write node2.raw v(vdd) v(ready) v(release) v(v2p) v(v2n)
 
-save v(v2p) v(v2n)
+save v(v2p) v(v2n) v(xladder.plate2p1) v(xladder.plate2p2) v(xladder.plate2n1) v(xladder.plate2n2)
 alter iop acmag = 1
 alter ion acmag = 1
 ac dec 20 10k 100meg
 let output_v = v(v2p) - v(v2n)
-write node2.raw output_v
+let plate_v = (v(xladder.plate2p1) + v(xladder.plate2p2) - v(xladder.plate2n1) - v(xladder.plate2n2)) / 2
+write node2.raw output_v plate_v
 alter iop acmag = 0
 alter ion acmag = 0
 

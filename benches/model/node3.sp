@@ -54,13 +54,14 @@ optran 0 0 0 100n 5u 0
 op
 write node3.raw v(vdd) v(ready) v(release) v(v3p) v(v3n)
 
-save v(v3p) v(v3n) v(outp) v(outn)
+save v(v3p) v(v3n) v(outp) v(outn) v(xladder.plate3p) v(xladder.plate3n)
 alter iop acmag = 1
 alter ion acmag = 1
 ac dec 20 10k 100meg
 let output_v = v(v3p) - v(v3n)
+let plate_v = v(xladder.plate3p) - v(xladder.plate3n)
 let buffer_v = v(outp) - v(outn)
-write node3.raw output_v buffer_v
+write node3.raw output_v plate_v buffer_v
 alter iop acmag = 0
 alter ion acmag = 0
 

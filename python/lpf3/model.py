@@ -2,8 +2,9 @@
 
 Every figure is per side of the differential half circuit. A node testbench drives
 +1 A into the plus output and draws 1 A from the minus output, so the differential
-output voltage is 2 / Y, where Y = G_o + jwC is the node's admittance. A pair driven
-by 1 V differential then gives v_out = G / Y, so G = Y v_out.
+output voltage is 2 / Y, where Y = G_o + jwC / (1 + jw tau) is the node's admittance
+and tau that of the ladder's series resistor and capacitor. A pair driven by 1 V
+differential then gives v_out = G / Y, so G = Y v_out.
 """
 
 import math
@@ -22,6 +23,9 @@ F_FIT = 4e6
 # V3 pair at node 2 subtract
 SIGNS = {"gin1": 1, "g12": -1, "g21": 1, "g23": -1, "g32": 1}
 
+# largest share of a node's capacitance that may sit in front of its ladder resistor
+NODE_SHARE = 0.1
+
 
 class ExtractionError(MeasurementError):
     pass
@@ -37,6 +41,7 @@ class Pair:
 class Node:
     go: float
     c: float
+    tau: float
 
 
 @dataclass
@@ -45,17 +50,20 @@ class Parameters:
     g12: float
     go1: float
     c1: float
+    tau1: float
     pin1: float
     p12: float
     g21: float
     g23: float
     go2: float
     c2: float
+    tau2: float
     p21: float
     p23: float
     g32: float
     go3: float
     c3: float
+    tau3: float
     p32: float
     abuf: float
     pbuf: float
@@ -86,13 +94,36 @@ def transconductance(y, v_out, v_in=1.0):
     return y * v_out / v_in
 
 
-def fit_node(frequency, y):
+def plate_lag(frequency, v_node, v_plate):
+    # the plate follows the node through the series resistor: v_node / v_plate = 1 + jw tau
+    frequency, v_node = _sweep(frequency, v_node)
+    frequency, v_plate = _sweep(frequency, v_plate)
+    if np.any(v_plate == 0):
+        raise ExtractionError("the ladder plate does not move under the test current")
+    ratio = value_at(frequency, v_node / v_plate, F_FIT)
+    if ratio.imag < 0:
+        raise ExtractionError(f"the ladder plate leads its node at {F_FIT:.3g} Hz (v_node/v_plate = {ratio:.4g})")
+    return ratio.imag / (2 * math.pi * F_FIT)
+
+
+def fit_node(frequency, y, tau):
+    # Take all of the node's capacitance as behind the series resistor. The wiring and
+    # device capacitance at the node itself, a few percent of C, is lumped with the ladder's.
+    if not math.isfinite(tau) or tau < 0:
+        raise ExtractionError(f"the ladder time constant is {tau:.4g} s")
     w = 2 * math.pi * F_FIT
     at_fit = value_at(frequency, y, F_FIT)
-    node = Node(go=at_fit.real, c=at_fit.imag / w)
+    c = at_fit.imag * (1 + (w * tau) ** 2) / w
+    node = Node(go=at_fit.real - resistor_loss(c, tau), c=c, tau=tau)
     if not node.c > 0:
         raise ExtractionError(f"node capacitance comes out as {node.c:.4g} F")
     return node
+
+
+def resistor_loss(c, tau):
+    # the conductance that the ladder resistor adds to Re Y at F_FIT
+    w = 2 * math.pi * F_FIT
+    return w**2 * tau * c / (1 + (w * tau) ** 2)
 
 
 def fit_pair(frequency, g, lagging=True):
@@ -120,7 +151,10 @@ def parameters(pairs, nodes, buffer):
     values = {name: pair.g for name, pair in pairs.items()}
     check_signs(values)
     for name, node in nodes.items():
-        if not node.go > 0:
+        # Lumping the capacitance at the node behind the resistor takes up to NODE_SHARE of
+        # the resistor's loss from go. Node 2's go is near zero and can come out that far
+        # below it, so only a lower go is refused.
+        if not node.go > -NODE_SHARE * resistor_loss(node.c, node.tau):
             raise ExtractionError(f"node {name} has output conductance {node.go:.4g} S")
 
     # a pole above the model's reach is left at a decade beyond any other
@@ -131,10 +165,11 @@ def parameters(pairs, nodes, buffer):
 
     return Parameters(
         gin1=pairs["gin1"].g, g12=pairs["g12"].g, go1=nodes["1"].go, c1=nodes["1"].c,
-        pin1=pole(pairs["gin1"]), p12=pole(pairs["g12"]),
+        tau1=nodes["1"].tau, pin1=pole(pairs["gin1"]), p12=pole(pairs["g12"]),
         g21=pairs["g21"].g, g23=pairs["g23"].g, go2=nodes["2"].go, c2=nodes["2"].c,
-        p21=pole(pairs["g21"]), p23=pole(pairs["g23"]),
-        g32=pairs["g32"].g, go3=nodes["3"].go, c3=nodes["3"].c, p32=pole(pairs["g32"]),
+        tau2=nodes["2"].tau, p21=pole(pairs["g21"]), p23=pole(pairs["g23"]),
+        g32=pairs["g32"].g, go3=nodes["3"].go, c3=nodes["3"].c, tau3=nodes["3"].tau,
+        p32=pole(pairs["g32"]),
         abuf=buffer.g, pbuf=pole(buffer),
     )
 

@@ -97,26 +97,41 @@ def compile_model(folder):
         raise BenchError(f"openvaf could not compile {SOURCE}: {result.stderr.strip()}")
 
 
-def ac_run(plots, vector):
+def ac_plot(plots, vector):
     # each testbench writes one named vector per ac run
     holding = [plot for plot in rawfile.plots_of_kind(plots, "AC") if vector in plot]
     if len(holding) != 1:
         raise rawfile.RawFileError(f"{plots[0].source}: {len(holding)} AC plots hold {vector}, expected one")
-    return holding[0]["frequency"], holding[0][vector]
+    return holding[0]
+
+
+def ac_run(plots, vector):
+    plot = ac_plot(plots, vector)
+    return plot["frequency"], plot[vector]
+
+
+def plate_run(plots):
+    # the ladder plates ride in the test-current run, beside output_v
+    plot = ac_plot(plots, "output_v")
+    if "plate_v" not in plot:
+        raise model.ExtractionError(
+            f"{plot.source}: the test-current run holds no plate_v, the ladder plates' voltage")
+    return plot["frequency"], plot["output_v"], plot["plate_v"]
 
 
 def node(plots, inputs):
     post._check_running(rawfile.last_plot(plots, "Operating Point"),
                         ["v(ready)", "v(release)"], "v(vdd)")
-    frequency, v_out = ac_run(plots, "output_v")
+    frequency, v_out, v_plate = plate_run(plots)
     y = model.admittance(frequency, v_out)
+    tau = model.plate_lag(frequency, v_out, v_plate)
     pairs = {}
     for name, vector in inputs.items():
         f, v = ac_run(plots, vector)
         if len(f) != len(frequency) or not (f == frequency).all():
             raise model.ExtractionError(f"{vector} was swept at other frequencies")
         pairs[name] = model.fit_pair(frequency, model.transconductance(y, v))
-    return frequency, v_out, model.fit_node(frequency, y), pairs
+    return frequency, v_out, model.fit_node(frequency, y, tau), pairs
 
 
 def response(plots):
@@ -159,6 +174,8 @@ def run(folder, header, netlist):
         figures[f"{name}_us"] = getattr(values, name) * 1e6
     for name in ("c1", "c2", "c3"):
         figures[f"{name}_pf"] = getattr(values, name) * 1e12
+    for name in ("tau1", "tau2", "tau3"):
+        figures[f"{name}_ns"] = getattr(values, name) * 1e9
     for name in ("pin1", "p12", "p21", "p23", "p32", "pbuf"):
         figures[f"{name}_mhz"] = getattr(values, name) / (2 * math.pi * 1e6)
     figures["abuf"] = values.abuf

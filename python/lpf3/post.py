@@ -6,19 +6,28 @@ reason goes to stderr, no figure is printed and the exit status is 1.
 """
 
 import argparse
+import csv
+import fnmatch
 import math
 import os
+import re
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, rawfile
+from . import measure, netlist, rawfile
 
 
 RUNNING_SHARE = 0.9
 
 # largest tone left in the quiet run of thd_level, against the tone run's
 QUIET_SHARE = 1e-3
+
+# the device groups of noise_shares must add up to the input-referred noise power within this share
+NOISE_SUM_SHARE = 0.01
+
+FIGURE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class UsageError(ValueError):
@@ -178,7 +187,10 @@ def wakeup(plots, options):
             final = final_mean(time, signal, options.final_window)
             band = 0.01 * abs(final) if band is None else band
             settled.append(measure.settling_time(time, signal, start, final, band))
-        wake = max(settled)
+        # the nodes are preset from the input during the hold, so the output can sit in its band
+        # before the filter runs; the wake-up lasts at least until the flags rise for good
+        running = _running_from(plot, options.running, options.supply)
+        wake = max(*settled, running - start)
         _check_running_between(plot, options.running, options.supply, start + wake, time[-1])
         figures[f"wake_{case}_us"] = wake * 1e6
         if case == WAKE_CASES[0]:
@@ -268,6 +280,72 @@ def noise(plots, options):
     plot = rawfile.last_plot(plots, "Noise Spectral")
     total = measure.integrated_noise(plot["frequency"], plot["inoise_spectrum"], options.low, options.high)
     return {"input_uvrms": total * 1e6}
+
+
+@dataclass
+class DeviceNoise:
+    path: str
+    # None for an element of the testbench outside the netlist's cells
+    device: netlist.Device | None
+    # input-referred, in V^2 over the band
+    power: float
+    flicker: float
+    group: str | None = None
+
+    @property
+    def name(self):
+        return self.device.schematic if self.device else self.path
+
+
+def noise_shares(plots, options):
+    _check_running(rawfile.last_plot(plots, "Operating Point"), options.running, options.supply)
+    plot = rawfile.last_plot(plots, "Noise Spectral")
+    frequency, output, referred = plot["frequency"], plot["onoise_spectrum"], plot["inoise_spectrum"]
+    total = measure.integrated_noise(frequency, referred, options.low, options.high)
+    if total == 0 or np.any(output == 0):
+        raise measure.MeasurementError("the noise is zero, so it has neither a gain to the input nor shares")
+    to_input = referred / output
+
+    deck = options.deck or _default_path("run.sp")
+    schematics = netlist.library(options.schematics) if options.schematics else None
+    devices = {device.path: device for device in netlist.flatten(netlist.read_deck(deck), "", "", [], schematics)}
+    groups = [_noise_group(text) for text in options.group]
+
+    def power(names):
+        return sum(measure.integrated_noise(frequency, plot[name] * to_input, options.low, options.high) ** 2
+                   for name in names)
+
+    rows = []
+    for path, (totals, flicker) in _noise_vectors(plot, devices, deck).items():
+        row = DeviceNoise(path, devices.get(path), power(totals), power(flicker))
+        row.group = next((name for name, patterns in groups
+                          if any(fnmatch.fnmatchcase(row.name, pattern) for pattern in patterns)), None)
+        rows.append(row)
+
+    unplaced = [row.name for row in rows if row.group is None]
+    if unplaced:
+        raise UsageError(f"{len(unplaced)} devices fall in no --group, such as {', '.join(unplaced[:5])}")
+    empty = [name for name, _ in groups if not any(row.group == name for row in rows)]
+    if empty:
+        raise UsageError(f"--group {', '.join(empty)}: no device matches")
+
+    # the devices' noise sources are independent, so their powers add up to the total
+    whole = total**2
+    listed = sum(row.power for row in rows)
+    if abs(listed - whole) > NOISE_SUM_SHARE * whole:
+        raise measure.MeasurementError(
+            f"the devices add up to {math.sqrt(listed) * 1e6:.4g} uVrms of the {total * 1e6:.4g} uVrms of "
+            f"inoise_spectrum, so the raw file lacks the noise of some devices")
+
+    if options.devices:
+        _write_device_noise(options.devices, rows, whole)
+    figures = {"total_uvrms": total * 1e6}
+    for name, _ in groups:
+        members = [row for row in rows if row.group == name]
+        share = sum(row.power for row in members)
+        figures[f"{name}_pct"] = 100 * share / whole
+        figures[f"{name}_flicker_pct"] = 100 * sum(row.flicker for row in members) / share if share else 0.0
+    return figures
 
 
 def bodybias(plots, options):
@@ -369,6 +447,7 @@ BENCHES = {
     "psrr": psrr,
     "block_currents": block_currents,
     "noise": noise,
+    "noise_shares": noise_shares,
     "bodybias": bodybias,
     "startup": startup,
     "loop": loop,
@@ -467,6 +546,18 @@ def parser():
     options.add_argument("--high", type=float, default=4e6, help="band end in Hz")
     running(options)
 
+    options = bench("noise_shares", "share of each device group in the integrated input-referred noise")
+    options.add_argument("--low", type=float, default=1e3, help="band start in Hz")
+    options.add_argument("--high", type=float, default=4e6, help="band end in Hz")
+    options.add_argument("--group", action="append", required=True,
+                         help="GROUP=PATTERN,PATTERN,...: devices whose schematic path matches a glob, "
+                              "repeatable; a device counts in the first group it matches")
+    options.add_argument("--deck", help="the deck that ran, for its netlist (default $SIGNOFF_DIR/run.sp)")
+    options.add_argument("--schematics",
+                         help="glob of the schematic cells, whose device names an extracted cell's devices take")
+    options.add_argument("--devices", help="CSV file to write with the noise of every device")
+    running(options)
+
     options = bench("bodybias", "largest forward body bias over the fwd_ vectors of every transient plot")
     options.add_argument("--instance", action="append", required=True,
                          help="SUPPLY=FLAG,FLAG,...: one filter's supply and flags, which must all end the run "
@@ -516,10 +607,87 @@ def print_figures(figures):
 
 
 def _default_raw(bench):
+    return _default_path(f"{bench}.raw", "--raw")
+
+
+def _default_path(name, option="--deck"):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise UsageError("no --raw given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, f"{bench}.raw")
+        raise UsageError(f"no {option} given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
+def _noise_group(text):
+    name, _, patterns = text.partition("=")
+    patterns = [pattern.lower() for pattern in patterns.split(",") if pattern]
+    if not FIGURE_NAME.fullmatch(name) or not patterns:
+        raise UsageError(f"--group {text!r}: expected GROUP=PATTERN,PATTERN,... with GROUP a figure name")
+    return name, patterns
+
+
+def _noise_vectors(plot, devices, deck):
+    """Device path -> names of its total noise vectors and of its flicker generators.
+
+    ngspice writes each device's output noise density as onoise.m.PATH.ELEMENT for a transistor
+    and onoise_r.PATH.ELEMENT for a kit resistor, and each generator inside it as that name
+    with '.WORD' or '_WORD' added (.id, .1overf, _thermal, _1overf). A resistor of the kit holds
+    two elements, its body and its heads, which both count for its instance.
+    """
+    names = [name for name in plot.vectors
+             if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    present = set(names)
+    totals, generators = [], {}
+    for name in names:
+        match = re.fullmatch(r"(.+)[._]([0-9a-z]+)", name)
+        if match and match.group(1) in present:
+            generators.setdefault(match.group(1), []).append((match.group(2), name))
+        else:
+            totals.append(name)
+    if not totals:
+        raise rawfile.MissingVectorError(
+            f"{plot.source}: plot '{plot.name}' has no noise vector of any device; the noise command "
+            f"needs its points-per-summary argument")
+
+    found = {}
+    for name in totals:
+        path = _noise_device(name[len("onoise") + 1:], devices)
+        entry = found.setdefault(path, ([], []))
+        entry[0].append(name)
+        entry[1].extend(vector for word, vector in generators.get(name, []) if word == "1overf")
+
+    missing = [path for path, device in devices.items()
+               if (device.is_transistor or device.is_resistor) and path not in found]
+    if missing:
+        raise rawfile.MissingVectorError(
+            f"{plot.source}: no noise vector for {len(missing)} devices of {deck}, such as {', '.join(missing[:5])}")
+    return found
+
+
+def _noise_device(name, devices):
+    # m.xdut.xn1.x0.msky130_fd_pr__nfet_01v8: a type letter, the instance path, then the kit's own elements
+    if re.match(r"[a-z]\.", name):
+        name = name[2:]
+    parts = name.split(".")
+    for end in range(len(parts), 0, -1):
+        if ".".join(parts[:end]) in devices:
+            return ".".join(parts[:end])
+    if len(parts) > 1:
+        raise netlist.NetlistError(f"noise vector of {name} names no device of the netlist")
+    return name
+
+
+def _write_device_noise(path, rows, whole):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["group", "device", "netlist", "model", "w_um", "l_um", "uvrms", "share_pct", "flicker_pct"])
+        for row in sorted(rows, key=lambda row: -row.power):
+            model, w, l = "", "", ""
+            if row.device:
+                model = row.device.model
+                w, l = ("" if row.device.size(key) is None else f"{row.device.size(key):g}" for key in ("w", "l"))
+            writer.writerow([row.group, row.name, row.path, model, w, l, f"{math.sqrt(row.power) * 1e6:.4g}",
+                             f"{100 * row.power / whole:.4g}",
+                             f"{100 * row.flicker / row.power:.3g}" if row.power else "0"])
 
 
 def _check_running(plot, names, supply):

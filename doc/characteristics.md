@@ -274,3 +274,99 @@ An ADC that samples this output differentially must allow an acquisition time of
 201 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
 mode within the band must allow 294 ns. A capacitor precharged to vdd turns the follower
 off, and only the buffer's sink current pulls it back down, so that case is the slow one.
+
+## Noise by device group
+
+The noise_shares testbench is the noise row's testbench (one differential source, 1 kohm a side,
+1 pF loads, the same operating point and sweep) with ngspice keeping the noise density of every
+device. Each device's density is referred to the input by the ratio of inoise_spectrum to
+onoise_spectrum at each frequency, the gain that the noise row uses, and its power is integrated
+from 1 kHz to 4 MHz. A share is the part of the input-referred noise power, so the shares of all
+devices add up to the total, and a run is refused unless they do so within 1%. Devices are grouped
+by their path in the schematic. Each of node1's extracted devices takes the name of the schematic
+device with the same kit cell, size and nets. The layout's dummies have none and count as off
+devices. The corners are the five locked corners and ff_rc_high_hot, a crossing of the
+specification's ranges. Run: `signoff sim characterise/noise.toml noise_shares --corner tt,ss,ff,ss_hot,ff_cold,ff_rc_high_hot --samples 0 -j 2 --out build/characterise/noise`.
+
+### Share of the noise power (%)
+
+| Group | Instances | tt | ss | ff | ss_hot | ff_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|---|---|
+| Node 1 input pair | xn1.xin: xa1, xa2, xb1, xb2 | 5.0 | 3.7 | 6.1 | 3.9 | 5.4 | 3.5 |
+| Node 1 termination and gyrator pairs | xn1.xterm, xn1.xgyr: xa, xb | 4.9 | 3.6 | 6.1 | 3.9 | 5.2 | 3.4 |
+| Node 1 pair tails | xn1.xin, xn1.xterm, xn1.xgyr: xta, xtb | 1.8 | 1.3 | 2.0 | 1.4 | 1.9 | 1.4 |
+| Node 1 fold sources | xn1.xin, xn1.xterm, xn1.xgyr: xsp, xsn; xn1.xfold: xbp, xbn | 11.0 | 8.6 | 12.4 | 8.5 | 12.5 | 7.9 |
+| Node 1 sinks | xn1.xfold: xsp1 to xsp4, xsn1 to xsn4 | 7.6 | 5.9 | 8.8 | 5.6 | 8.9 | 4.8 |
+| Node 2 pairs | xn2.xfwd, xn2.xback: xa, xb | 6.2 | 5.2 | 7.1 | 5.6 | 6.1 | 5.2 |
+| Node 2 pair tails | xn2.xfwd, xn2.xback: xta, xtb | 1.2 | 0.9 | 1.3 | 1.2 | 1.1 | 1.1 |
+| Node 2 fold sources | xn2.xfwd, xn2.xback: xsp, xsn; xn2.xfold: xbp, xbn | 8.4 | 7.4 | 8.7 | 7.5 | 8.6 | 7.2 |
+| Node 2 sinks | xn2.xfold: xsp1 to xsp4, xsn1 to xsn4 | 9.3 | 8.3 | 9.4 | 7.4 | 10.8 | 7.1 |
+| Node 3 pairs | xn3.xfwd, xn3.xterm: xa, xb | 8.4 | 9.9 | 7.7 | 11.2 | 6.6 | 12.0 |
+| Node 3 pair tails | xn3.xfwd, xn3.xterm: xta, xtb | 1.7 | 1.9 | 1.5 | 2.6 | 1.2 | 2.8 |
+| Node 3 fold sources | xn3.xfwd, xn3.xterm: xsp, xsn; xn3.xfold: xbp, xbn | 11.8 | 14.6 | 9.7 | 16.0 | 9.3 | 17.3 |
+| Node 3 sinks | xn3.xfold: xsp1 to xsp4, xsn1 to xsn4 | 11.8 | 14.1 | 10.3 | 13.8 | 11.2 | 14.9 |
+| Pair degeneration resistors | xrd of every pair | 4.4 | 5.0 | 3.8 | 4.4 | 4.5 | 4.8 |
+| Fold cascodes | xfold: xcp, xcn, xnp, xnn of every node | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
+| Common-mode amplifiers | xcm of every node | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
+| Body-drive amplifiers | xap, xan, xbnp, xbnn of every node | 2.7 | 5.1 | 2.1 | 2.8 | 2.7 | 1.6 |
+| Output buffer | xbuf | 3.3 | 4.4 | 2.7 | 3.8 | 3.6 | 4.7 |
+| Bias core, bias lines and control | xcore, xbias, xctl | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
+| Testbench source resistors | rsp, rsn, 1 kohm each | 0.4 | 0.3 | 0.4 | 0.3 | 0.6 | 0.3 |
+| Off devices | node holds, power-down pulls and node 1's layout dummies | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
+| Sum of the groups (%) | | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| Total (uVrms) | | 181.4 | 175.1 | 191.1 | 244.9 | 135.6 | 250.6 |
+
+The highest total is 250.6 uVrms at ff_rc_high_hot,
+above the limit of 250 uVrms, which 0.46% less noise power would meet.
+There the largest groups are node 3 fold sources (17.3%), node 3 sinks (14.9%) and node 3 pairs (12.0%).
+Over the three nodes the fold sources carry 32.5% of the power, the sinks
+26.8% and the pairs 24.1%.
+
+### Flicker part of each group's noise (%)
+
+The part of a group's own noise power that comes from the flicker generators of its devices. The
+rest is thermal noise.
+
+| Group | Instances | tt | ss | ff | ss_hot | ff_cold | ff_rc_high_hot |
+|---|---|---|---|---|---|---|---|
+| Node 1 input pair | xn1.xin: xa1, xa2, xb1, xb2 | 30 | 21 | 38 | 28 | 28 | 23 |
+| Node 1 termination and gyrator pairs | xn1.xterm, xn1.xgyr: xa, xb | 30 | 21 | 39 | 29 | 28 | 23 |
+| Node 1 pair tails | xn1.xin, xn1.xterm, xn1.xgyr: xta, xtb | 5 | 4 | 7 | 5 | 6 | 4 |
+| Node 1 fold sources | xn1.xin, xn1.xterm, xn1.xgyr: xsp, xsn; xn1.xfold: xbp, xbn | 17 | 15 | 20 | 16 | 19 | 15 |
+| Node 1 sinks | xn1.xfold: xsp1 to xsp4, xsn1 to xsn4 | 58 | 56 | 60 | 54 | 61 | 48 |
+| Node 2 pairs | xn2.xfwd, xn2.xback: xa, xb | 24 | 15 | 35 | 21 | 24 | 16 |
+| Node 2 pair tails | xn2.xfwd, xn2.xback: xta, xtb | 4 | 3 | 6 | 3 | 5 | 2 |
+| Node 2 fold sources | xn2.xfwd, xn2.xback: xsp, xsn; xn2.xfold: xbp, xbn | 14 | 11 | 17 | 11 | 17 | 11 |
+| Node 2 sinks | xn2.xfold: xsp1 to xsp4, xsn1 to xsn4 | 53 | 51 | 55 | 46 | 59 | 41 |
+| Node 3 pairs | xn3.xfwd, xn3.xterm: xa, xb | 18 | 9 | 32 | 12 | 23 | 8 |
+| Node 3 pair tails | xn3.xfwd, xn3.xterm: xta, xtb | 3 | 1 | 5 | 2 | 4 | 1 |
+| Node 3 fold sources | xn3.xfwd, xn3.xterm: xsp, xsn; xn3.xfold: xbp, xbn | 11 | 7 | 16 | 7 | 16 | 6 |
+| Node 3 sinks | xn3.xfold: xsp1 to xsp4, xsn1 to xsn4 | 46 | 40 | 52 | 35 | 58 | 29 |
+| Pair degeneration resistors | xrd of every pair | 0 | 0 | 0 | 0 | 0 | 0 |
+| Fold cascodes | xfold: xcp, xcn, xnp, xnn of every node | 7 | 7 | 9 | 5 | 10 | 4 |
+| Common-mode amplifiers | xcm of every node | 1 | 1 | 2 | 1 | 2 | 0 |
+| Body-drive amplifiers | xap, xan, xbnp, xbnn of every node | 34 | 31 | 37 | 25 | 44 | 24 |
+| Output buffer | xbuf | 14 | 12 | 15 | 8 | 19 | 7 |
+| Bias core, bias lines and control | xcore, xbias, xctl | 1 | 1 | 2 | 1 | 1 | 1 |
+| Testbench source resistors | rsp, rsn, 1 kohm each | 0 | 0 | 0 | 0 | 0 | 0 |
+| Off devices | node holds, power-down pulls and node 1's layout dummies | 0 | 0 | 0 | 0 | 0 | 0 |
+
+### Largest devices at ff_rc_high_hot
+
+The 12 devices with the most noise at ff_rc_high_hot. An extracted device of node1 is named by
+its schematic path, with its name in the extraction in brackets.
+
+| Device | Group | Kit cell | W/L (um) | Noise (uVrms) | Share (%) | Flicker part (%) |
+|---|---|---|---|---|---|---|
+| xdut.xn3.xfwd.xsn | Node 3 fold sources | pfet_01v8 | 10.2/1 | 44.1 | 3.10 | 6 |
+| xdut.xn3.xterm.xsn | Node 3 fold sources | pfet_01v8 | 10.2/1 | 44.1 | 3.10 | 6 |
+| xdut.xn3.xfwd.xsp | Node 3 fold sources | pfet_01v8 | 10.2/1 | 44.1 | 3.10 | 6 |
+| xdut.xn3.xterm.xsp | Node 3 fold sources | pfet_01v8 | 10.2/1 | 44.1 | 3.10 | 6 |
+| xdut.xn3.xfwd.xa | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.3 | 2.99 | 8 |
+| xdut.xn3.xfwd.xb | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.3 | 2.99 | 8 |
+| xdut.xn3.xterm.xa | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.3 | 2.99 | 8 |
+| xdut.xn3.xterm.xb | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.3 | 2.99 | 8 |
+| xdut.xn3.xfold.xbn | Node 3 fold sources | pfet_01v8 | 8/1 | 39.3 | 2.46 | 6 |
+| xdut.xn3.xfold.xbp | Node 3 fold sources | pfet_01v8 | 8/1 | 39.3 | 2.46 | 6 |
+| xdut.xn3.xfold.xsn1 | Node 3 sinks | nfet_01v8 | 1/2 | 34.2 | 1.86 | 29 |
+| xdut.xn3.xfold.xsn2 | Node 3 sinks | nfet_01v8 | 1/2 | 34.2 | 1.86 | 29 |
