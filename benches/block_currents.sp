@@ -41,7 +41,7 @@ xn3 vdd_node3 0 v2p v2n v3p v3n vbp ibn vcp icn vrefp vrefn icm release release_
 xbuf vdd_buffer 0 v3p v3n outp outn ibuf run run_b buffer
 
 xladder v1p v1n v2p v2n v3p v3n 0 ladder
-xpreset vdd 0 inp inn v1p v1n v2p v2n v3p v3n release release_b preset
+xpreset vdd 0 inp inn v1p v1n v2p v2n v3p v3n run_b release preset
 
 cwbp vbp 0 50f
 cwbn ibn 0 50f

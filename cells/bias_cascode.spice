@@ -57,9 +57,8 @@ xrcm cmr vss vss sky130_fd_pr__res_high_po_0p35 l=18
 * once the core is ready, so the cascode wells go to their drivers only after the bias lines
 * have settled; a mos capacitor here was too small below threshold and released early at ff.
 * The ladder nodes are preset from the input until the release, so the release sets the
-* wake-up. A 6 um mim (wake-up 0.74 us) released during the 1 us supply ramp of the body
-* bias testbench and forward biased node 1's pmos wells by 0.53 V at ff; 10 um (0.2 pF)
-* gave 1.21 us at ss_hot.
+* wake-up. A 6 um mim released during the 1 us supply ramp of the body bias testbench and
+* forward biased node 1's pmos wells by 0.53 V at ff.
 xtchg timer vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtcap timer vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xtrst timer ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

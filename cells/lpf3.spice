@@ -10,7 +10,7 @@ xn3 vdd vss v2p v2n v3p v3n vbp ibn vcp icn vrefp vrefn icm release release_b ru
 xbuf vdd vss v3p v3n outp outn ibuf run run_b buffer
 
 xladder v1p v1n v2p v2n v3p v3n vss ladder
-xpreset vdd vss inp inn v1p v1n v2p v2n v3p v3n release release_b preset
+xpreset vdd vss inp inn v1p v1n v2p v2n v3p v3n run_b release preset
 
 * wire loads (estimate)
 cwbp vbp vss 50f

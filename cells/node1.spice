@@ -16,9 +16,4 @@ xap vdd vss foldp vrefp wellp_drive vbn vbp release release_b aux_p
 xan vdd vss foldn vrefp welln_drive vbn vbp release release_b aux_p
 xbnp vdd vss sinkp vrefn pwellp_drive vbn vbp release release_b aux_n
 xbnn vdd vss sinkn vrefn pwelln_drive vbn vbp release release_b aux_n
-
-* The node differential is held at zero until the wells are released, so the input pair
-* cannot charge node 1 while the terminations are still off below their common mode.
-xshn v1p release_b v1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshp v1p release v1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends node1

@@ -15,10 +15,6 @@ xan vdd vss foldn vrefp welln_drive vbn vbp release release_b aux_p
 xbnp vdd vss sinkp vrefn pwellp_drive vbn vbp release release_b aux_n
 xbnn vdd vss sinkn vrefn pwelln_drive vbn vbp release release_b aux_n
 
-* The node differential is held at zero until the wells are released, with node 1's,
-* so the ladder starts from a zero state once its common modes are up.
-xshn v3p release_b v3n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshp v3p release v3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * well junctions (estimate): p-wells of 7 x 6 um to the deep n-well on vdd, n-wells of
 * 10 x 6 um to substrate; the kit's pw2dn diode carries a picohm series resistance in the

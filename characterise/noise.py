@@ -35,7 +35,7 @@ GROUPS = (
     ("buffer", "Output buffer", "xbuf"),
     ("bias", "Bias core, bias lines and control", "xcore, xbias, xctl"),
     ("source_resistors", "Testbench source resistors", "rsp, rsn, 1 kohm each"),
-    ("off_devices", "Off devices", "node holds, power-down pulls, preset switches and node 1's layout dummies"),
+    ("off_devices", "Off devices", "power-down pulls, preset switches and node 1's layout dummies"),
 )
 
 

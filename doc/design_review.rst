@@ -131,8 +131,9 @@ the sign-off configuration.
        The nodes wake from vss while pair_in already sees its 0.9 V input, so node 1 integrated
        the input with its termination still off, to 529 mV differential.
      - major
-     - A transmission gate across each node holds its differential at zero until the wells are
-       released.
+     - A transmission gate across each node held its differential at zero until the wells were
+       released. The preset of finding 29 now sets every node from the input during that hold
+       instead, and the gates are gone.
      - wakeup row at five corners
    * - 16
      - No loop-gain testbench existed for the three common-mode loops and the twelve body-drive
@@ -240,21 +241,32 @@ the sign-off configuration.
        to 0.24 dB at 0.8 fc, with 0.046 to 0.089 dB of peaking and a group delay peak 8.5 to 12.3%
        above the ideal's.
      - minor
-     - Open. Phase lead in the integrators or trimmed terminations.
-     - shape testbench at five corners, in the characteristics
+     - Reduced, out of reach in full. A res_high_po strip of about 300 ohm in series with each
+       ladder unit leads the fold-pole lag: peaking 0.002/0.035/0/0.001/0.008 dB and the group
+       delay peak 4.3/9.4/3.1/3.5/6.1% above the ideal (tt/ss/ff/ss_hot/ff_cold, node1
+       extracted). The 600 ohm that meets both at every corner drops the 12 MHz rejection over
+       mismatch at ff_cold to 21.7 dB, because the excess Q carried it (three recorded attempts).
+     - shape_peaking and shape_delay_excess rows at five corners (project rows, out of reach);
+       rejection_mismatch row at ff_cold
    * - 29
      - Wake-up at ss is 1.17 us against the 1 us stretch row, and a pd pulse during the wake
        lengthens it further.
      - minor
-     - Open.
-     - wakeup row and its stretch row at five corners; the pd pulse case is not built yet
+     - Fixed at the locked corners. The ladder nodes are preset from the input until the release,
+       and the release timer is 0.13 pF. The worst of three cases (pd released, pd pulsed high
+       for 50 ns mid-wake, en raised after pd) is 0.74/0.77/0.65/0.95/0.68 us. Three crossings
+       with the pd pulse stay above 1 us (1.14 us at ff with resistors and capacitors high, -40 C).
+     - wakeup and wakeup_fast rows at five corners, three cases each; body_bias row for the supply
+       ramp; test_wakeup_counts_from_the_last_pin_edge_and_gives_the_worst_case
    * - 30
      - Noise at ss_hot is 268 uVrms against the 250 uVrms stretch row.
      - minor
      - Fixed. By the per-device spectra of .noise at ss_hot the fold-stage sinks gave 48% of
        the noise. They are 4/2 instead of 8/1, with the CMFB diode and the replica sink at the
-       same length, and the noise at ss_hot is 247 uVrms with the wider pairs.
-     - noise row at five corners, release run
+       same length. The noise is now 243 uVrms at ss_hot and at most 248 uVrms at the crossings,
+       where node 3's fold sources, sinks and pairs give the largest shares.
+     - noise row at five corners; noise by device group in the characteristics, at the locked
+       corners and ff with resistors and capacitors high at 85 C
    * - 31
      - The load was a fixed 1 pF, but an ADC samples through a switch, and a sampling capacitor
        precharged to a rail turns the follower off.

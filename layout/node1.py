@@ -384,6 +384,10 @@ def floorplan(devices):
             strip.well = well_key(well, index)
         return list(zip(*(pieces(strip) for strip in strips)))
 
+    def dummy_of(strip, net):
+        return Strip(strip.diffusion, strip.vt, strip.h, [net] * len(strip.sd),
+                     [(net, length) for _, length in strip.gates], strip.well, net)
+
     def single(name, well=None):
         strip = chain(plan.take(name))
         strip.well = well_key(well, 0)
@@ -447,9 +451,10 @@ def floorplan(devices):
         tap("vdd", "n", vdd_well)]))
 
     # cmfb and n-well driver nmos
-    # xpd and xshn are the same size, so they face each other across the axis
+    # a shorted dummy of xpd's size faces it across the axis
+    pulldown = single("xcm.xpd")
     rows.append(Row("cmfb", "n", single("xcm.xd"), [
-        mos("xcm.xpd", "xshn"),
+        (pulldown, dummy_of(pulldown, "vss")),
         pair("xcm.xa1", "xcm.xa2", "xcm.xb1", "xcm.xb2"),
         mos("xcm.xta", "xcm.xtb"),
         tap("vss", "p"),
@@ -471,7 +476,7 @@ def floorplan(devices):
         mos("xap.xf", "xan.xf", well=follower_well)]))
 
     # fold sources
-    rows.append(Row("fold sources", "p", single("xshp", vdd_well), [
+    rows.append(Row("fold sources", "p", None, [
         tap("vdd", "n", vdd_well),
         mos("xfold.xbp", "xfold.xbn", well=vdd_well),
         mos("xin.xsp*", "xin.xsn*", well=vdd_well),

@@ -20,7 +20,7 @@ With plain drivers the body_bias bench read 747 mV of forward bias at tt, 73 ns 
 
 - each driver reaches its well through a follower whose range ends one input threshold from the cascode's own source, which bounds the forward bias near 0.2 V in steady state;
 - the bias lines stay clamped off until the core reports ready, so the kick never reaches the filter;
-- the wells are handed to the drivers by a release timer, 0.2 pF of MIM charged from the source line, 0.40 us (ff) to 0.75 us (ss) after ready in the wake-up case of the bodybias testbench (a MOS capacitor there was too small below threshold and released in 40 ns at ff); the timer restarts whenever ready falls, so the short ready pulses of a slow supply ramp do not release the wells;
+- the wells are handed to the drivers by a release timer, MIM charged from the source line (0.2 pF then, 0.13 pF now, see the entry on the preset below), 0.40 us (ff) to 0.75 us (ss) after ready in the wake-up case of the bodybias testbench (a MOS capacitor there was too small below threshold and released in 40 ns at ff); the timer restarts whenever ready falls, so the short ready pulses of a slow supply ramp do not release the wells;
 - the followers draw their supply from the release signal, so they cannot move a well before the release even while a supply ramp leaves the hold gates undefined.
 
 ## Supply ramp lifted the p-wells
@@ -33,7 +33,7 @@ With 32 um MIM units the -3 dB frequency at tt was 3.56 MHz, because gate, junct
 
 ## Wake-up overshoot at ss
 
-At ss the wake-up waveform rose to 1.65 times its final value (0.167 V against 0.101 V) between 1.0 and 1.5 us and settled at 1.87 us. The sequence caused it. In power-down every node is pulled to vss, while pair_in sees the input at its 0.9 V common mode. Once the bias is ready, pair_in drives node 1 at once, but the termination and gyrator pairs, whose inputs are the nodes themselves, stay off until the node common modes have risen, which takes about 0.4 us at ss. Node 1 integrates the input with no feedback in that time, and the node differentials reached 529 mV (node 1) and 493 mV (node 2) before the ladder rang down (design run of the wake-up testbench with the node voltages saved, `signoff sim` at ss). A transmission gate across each node's outputs (nfet_01v8 and pfet_01v8, 0.42/0.15 um) now holds the differential at zero until the wells are released. The filter then starts from a zero state with its common modes already up. The same run then read a peak of 1.26 times the final value at ss and a wake-up of 1.37 us at ss, 0.82 us at tt and 0.69 us at ff (`signoff sim signoff/lpf3.toml wakeup --corner ss` and the same at tt and ff).
+At ss the wake-up waveform rose to 1.65 times its final value (0.167 V against 0.101 V) between 1.0 and 1.5 us and settled at 1.87 us. The sequence caused it. In power-down every node is pulled to vss, while pair_in sees the input at its 0.9 V common mode. Once the bias is ready, pair_in drives node 1 at once, but the termination and gyrator pairs, whose inputs are the nodes themselves, stay off until the node common modes have risen, which takes about 0.4 us at ss. Node 1 integrates the input with no feedback in that time, and the node differentials reached 529 mV (node 1) and 493 mV (node 2) before the ladder rang down (design run of the wake-up testbench with the node voltages saved, `signoff sim` at ss). A transmission gate across each node's outputs (nfet_01v8 and pfet_01v8, 0.42/0.15 um) now holds the differential at zero until the wells are released. The filter then starts from a zero state with its common modes already up. The same run then read a peak of 1.26 times the final value at ss and a wake-up of 1.37 us at ss, 0.82 us at tt and 0.69 us at ff (`signoff sim signoff/lpf3.toml wakeup --corner ss` and the same at tt and ff). The preset from the input (below) has since replaced these gates.
 
 ## Third harmonic at ss
 
@@ -75,3 +75,24 @@ The larger current also widens the cutoff spread, because a pair with a smaller 
 ## Fold sinks and the noise
 
 The shares of the input-referred noise from 1 kHz to 4 MHz at ss_hot, read from the per-device spectra of the noise testbench, were 48% for the fold-stage sinks, 17% for the pairs' fold sources, 20% for the pair devices and 7% for the branch sources. The sinks carry the 10 uA branch current at 8/1, so their gm was high for their current. They are now 4/2 with the CMFB diode (1.33/2) and the bias_cascode replica sink and its diode at the same length. The CMFB mirror ratio stays three. This cut the noise at ss_hot from 268 to 236 uVrms with the former pairs and to 246 uVrms with the present ones (runs above). The common-mode loops keep more than 85 degrees of phase margin at every corner (`signoff sim signoff/lpf3.toml thd wakeup powerdown bodybias function offset startup cmfb auxloop --corner tt,ss,ff,ss_hot,ff_cold --samples 0 --schematic`, where every other locked row held too). At the operating point with a 100 mV differential input, the sink drains sit 0.17 V above the saturation voltage at ss (0.285 against 0.117 V) and at least 0.16 V above it at the other corners.
+
+## Wake-up set by a full step of the filter
+
+The wake-up testbench now runs three cases: pd released, pd pulsed high for 50 ns mid-wake, and en raised 0.2 us after pd falls. On the design with the 0.2 pF release timer they read 1.105, 1.139 and 1.106 us at ss and 1.119, 1.207 and 1.119 us at ss_hot, against the 1 us stretch row (`signoff sim signoff/lpf3.toml wakeup --corner tt,ss,ss_hot --samples 0`). The nodes started from vss, node 2's common-mode amplifier sat at its low end until about 1.0 us at ss while its 6.2 pF charged, and the release of the wells came 0.84 us after pd. A shorter timer alone made ss worse. With 0.1 pF the release came 0.49 us after pd, before node 2 had charged, and the output overshot to 143 mV and settled at 1.19 us.
+
+The ladder nodes are now preset from the input between run and the release (cells/preset.spice, a transmission gate from inp or inn to each node). At DC every node carries the input's differential level within a few mV and its common mode within about 50 mV, so the filter leaves the hold near its final state. The output can then sit in its band before the filter runs, so the wake-up figure now lasts at least until ready and release rise for good. During the hold the inputs see the ladder capacitors, about 13 pF a side.
+
+The first preset closed on release_b alone, so in power-down it joined each input to its nodes' pull-downs, a DC path from the input source to vss. It now closes only while run is high and release low. The gates that held each node differential at zero until the release then fought the preset and let only about a third of the input's differential through, so they were removed (node1 redrawn without them, 6178.9 um2). The worst of the three cases fell from 0.95 us at ss_hot to 0.71 us, and the largest is now 0.79 us at ss with the pd pulse (`signoff sim signoff/lpf3.toml wakeup --corner tt,ss,ff,ss_hot,ff_cold --samples 0`, node1 extracted).
+
+## Early release in a supply ramp
+
+With the preset and a 6 um timer MIM the wake-up fell to 0.47 to 0.74 us at the five corners, but the body bias testbench read 498 mV of forward bias at ff on node 1's pmos wells. In its 1 us supply ramp the timer charged fast while vbp sat below its final value, the release came 0.1 us before the ramp ended, and the body drivers pulled the wells toward vrefp, which still lagged the supply by 0.3 V. An 8 um MIM (0.13 pF) releases after the ramp at every corner, with at most 221 mV at ff_cold and 0.95 us of wake-up at ss_hot (`signoff sim signoff/lpf3.toml bodybias wakeup --corner ff,tt,ss,ss_hot,ff_cold --samples 0` for 7, 8 and 9 um). The ramp case still depends on the timer outlasting the ramp, as it did before.
+
+## Series resistors and the 12 MHz rejection
+
+A 600 ohm res_high_po strip in series with each ladder unit cancelled the fold-pole lag and brought peaking to 0 and the group delay peak within 3% of the ideal at every corner, but the rejection_mismatch row fell to 21.73 dB at ff_cold (`signoff run signoff/lpf3.toml`). The excess Q had steepened the response above the cutoff. The strip is now 4 um (about 300 ohm), which keeps 22.3 dB over mismatch, and the shape rows stay open (the attempts Butterworth shape 1 to 3).
+
+## Model read the resistor as conductance
+
+The model fits each node's admittance at 4 MHz, so the resistor's loss (w^2 Rs C^2) came out as output conductance, and the model's cutoff missed the transistors' by 5.8% at tt (limit 5%). The node testbenches now save the plate voltages, the model takes the plate's lag tau = Rs C from them, and the capacitor sits behind it in the model. With all of a node's capacitance behind its resistor, node 2's conductance fits slightly negative (about -0.3 uS against its 0.006 uS at 10 kHz), because about 0.2 pF of its capacitance sits at the node itself. The fit therefore refuses a conductance only below minus a tenth of the resistor's loss.
+

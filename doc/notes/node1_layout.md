@@ -16,9 +16,9 @@ Rows are listed from the bottom. Side items are given from the axis outwards. A 
 | sinks | the sinks' 1/2 units xsp1 to xsp4 and xsn1 to xsn4, then pull-downs xpdp and xpdn |
 | p-well drivers | the aux_n nmos: mirror x3 and x4, second stage x5, xi, xh, xhy |
 | cascodes | xcp and xcn beside the axis, each in its own n-well with its own tap, then the aux_n input pair, its clamp xc (lvt beside the lvt pair, which saves a threshold-implant spacing), its tail and its second-stage source x6 |
-| cmfb | xd on the axis, xpd facing xshn, the cmfb pairs and tails, then the aux_p input pair (standard threshold, beside a tap) and tail |
+| cmfb | xd on the axis, xpd facing a shorted dummy of its size on vss, the cmfb pairs and tails, then the aux_p input pair (standard threshold, beside a tap) and tail |
 | loads | xm on the axis, xls facing xlr, the aux_p mirror, holds and follower source, then the aux_p follower in its own n-well |
-| fold sources | xshp on the axis, xbp and xbn, then the fold sources of xin, xterm and xgyr in that order |
+| fold sources | xbp and xbn beside the axis, then the fold sources of xin, xterm and xgyr in that order |
 | xin pair | xterm's two tails in one strip on the axis, then the xin input fingers ABBA, then xin's four tails ABBA, one strip a half |
 | xterm pair | the two input fingers beside the axis, xb on the left and xa on the right |
 | xgyr pair | the same for xgyr |
