@@ -60,8 +60,10 @@ is compared with the ideal's on the same frequency grid (50 points a decade). Ru
 
 {shape}
 
-The response stands above the ideal through the upper passband, so the complex pole pair has more
-Q than a Butterworth. The fold and buffer poles add phase lag in every integrator.
+The fold and buffer poles add phase lag in every integrator, which raises the Q of the complex
+pole pair above a Butterworth's. A resistor in series with each ladder capacitor leads by about
+1.3 degrees at fc and takes out most of it. What remains is largest at ss, where node 1's fold
+pole is lowest, and the project rows shape_peaking and shape_delay_excess judge it.
 
 ## Sampling load
 

@@ -252,10 +252,11 @@ the sign-off configuration.
      - Wake-up at ss is 1.17 us against the 1 us stretch row, and a pd pulse during the wake
        lengthens it further.
      - minor
-     - Fixed at the locked corners. The ladder nodes are preset from the input until the release,
-       and the release timer is 0.13 pF. The worst of three cases (pd released, pd pulsed high
-       for 50 ns mid-wake, en raised after pd) is 0.74/0.77/0.65/0.95/0.68 us. Three crossings
-       with the pd pulse stay above 1 us (1.14 us at ff with resistors and capacitors high, -40 C).
+     - Fixed at the locked corners. The ladder nodes are preset from the input between run and
+       the release, the gates that held each node differential at zero are gone, and the release
+       timer is 0.13 pF. The worst of three cases (pd released, pd pulsed high for 50 ns mid-wake,
+       en raised after pd) is 0.56/0.79/0.47/0.71/0.51 us (tt/ss/ff/ss_hot/ff_cold, release run).
+       The eight crossings read at most 0.86 us (make crossings).
      - wakeup and wakeup_fast rows at five corners, three cases each; body_bias row for the supply
        ramp; test_wakeup_counts_from_the_last_pin_edge_and_gives_the_worst_case
    * - 30

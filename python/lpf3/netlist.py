@@ -77,7 +77,8 @@ class Device:
         return self.model, connection, sizes
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines of a SPICE netlist with comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -100,7 +101,7 @@ def cells(text, deck=False):
     found = {}
     current = found.setdefault("", Cell([])) if deck else None
     control = False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.lower().split()
         keyword = words[0]
         if keyword == ".control":
@@ -142,7 +143,7 @@ def read_deck(path):
     except OSError as error:
         raise NetlistError(f"{path}: cannot be read ({error.strerror})") from None
     found = cells(text, deck=True)
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".include" and len(words) > 1:
             name = words[1].strip("'\"")

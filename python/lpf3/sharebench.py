@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import measure, modelbench, post, rawfile
+from .netlist import logical_lines
 from .modelbench import BenchError
 
 DECK = modelbench.BENCHES / "share.sp"
@@ -54,22 +55,9 @@ class Amplifier:
     tails: list
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def subcircuits(text):
     cells, current = {}, None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

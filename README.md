@@ -7,7 +7,7 @@ lpf3 is a fully differential third-order Butterworth Gm-C low-pass filter with a
             v                                              |
  inp ---> node1 ---- V1 ----> node2 ---- V2 ----> node3 ---+--- V3 ---> buffer ---> outp
  inn      Gi, -G V1, -G V2    +G V1, -G V3        +G V2, -G V3            (1 pF per side)   outn
-          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.375 um MIM units)
+          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (38.75 um MIM units)
             ^                                       |
             +---------------- V3 (-G) --------------+  (to node2)
 
@@ -20,44 +20,46 @@ Every input pair has a tail of 1.25 units for each side, and a res_high_po strip
 
 The datasheet (doc/datasheet.md) holds every figure with its conditions, the model's parameters per corner, the area and the plots. The table below is its summary.
 
-The figures below come from `signoff run signoff/lpf3.toml --release` on the present design (4.9 minutes on 8 cores). node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF OPEN`: every row that failed is on `signoff/pending`, and each of the three is recorded as out of reach after three attempts, which a release allows to stand (f3db_mismatch, thd_dc_level and cmfb_share_mismatch_low).
+The figures below come from `signoff run signoff/lpf3.toml --release` on the present design. node1 is its Magic extraction and every other block is a schematic with estimated wire loads. Only `SIGNOFF PASS` is a sign-off. That run ended `SIGNOFF OPEN`: every row that failed is on `signoff/pending`, and each of the five is recorded as out of reach after three attempts, which a release allows to stand (f3db_mismatch, thd_dc_level, cmfb_share_mismatch_low, shape_peaking and shape_delay_excess).
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.847 | 3.199 | 4.698 | 3.040 | 4.973 |
+| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.833 | 3.188 | 4.688 | 3.025 | 4.963 |
 | DC gain (dB) | -1 to 1 | 0.02 | 0.11 | -0.04 | -0.03 | 0.12 |
-| Rejection at 12 MHz (dB) | at least 22 | 31.2 | 37.8 | 25.2 | 37.9 | 24.2 |
-| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -64.9 | -54.8 | -73.6 | -66.3 | -61.5 |
-| Wake-up (us) | at most 3 (stretch 1) | 0.82 | 1.10 | 0.72 | 1.12 | 0.75 |
-| Largest forward body bias (mV) | at most 300 | 97 | 120 | 133 | 78 | 174 |
+| Rejection at 12 MHz (dB) | at least 22 | 30.7 | 37.2 | 24.8 | 37.4 | 23.7 |
+| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.2 | -55.1 | -73.8 | -66.7 | -61.8 |
+| Wake-up, worst of three pin orders (us) | at most 3 (stretch 1) | 0.56 | 0.79 | 0.47 | 0.71 | 0.51 |
+| Largest forward body bias (mV) | at most 300 | 94 | 118 | 154 | 75 | 122 |
 | Bias core start-up (us) | at most 3 | 0.19 | 0.29 | 0.17 | 0.32 | 0.17 |
-| 1 MHz gain after wake-up (dB) | -1 to 1 | 0.04 | 0.16 | -0.03 | 0.00 | 0.12 |
-| 12 MHz below 1 MHz, same run (dB) | at least 22 | 31.3 | 38.0 | 25.3 | 38.0 | 24.3 |
-| Common-mode loops, worst phase margin (deg) | at least 45 | 79.4 | 82.1 | 77.3 | 82.4 | 78.1 |
-| Body-drive loops, worst phase margin (deg) | at least 45 | 61.7 | 63.4 | 56.0 | 65.2 | 58.9 |
-| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 181 | 175 | 191 | 245 | 136 |
-| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.5 | -33.7 | -54.7 | -47.5 | -40.9 |
+| 1 MHz gain after wake-up (dB) | -1 to 1 | 0.01 | 0.12 | -0.04 | -0.04 | 0.11 |
+| 12 MHz below 1 MHz, same run (dB) | at least 22 | 30.8 | 37.4 | 24.8 | 37.4 | 23.8 |
+| Common-mode loops, worst phase margin (deg) | at least 45 | 80.3 | 82.9 | 78.1 | 83.3 | 78.8 |
+| Body-drive loops, worst phase margin (deg) | at least 45 | 61.7 | 63.5 | 56.0 | 65.2 | 58.8 |
+| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 181 | 174 | 191 | 243 | 135 |
+| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.8 | -34.0 | -54.9 | -47.8 | -41.1 |
 | Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 45.9 | 45.7 | 34.7 | 45.1 | 46.4 |
 | Lowest DC loop gain of the PMOS body-drive loops (dB), project row | at least 10 | 18.1 | 15.0 | 18.1 | 16.9 | 18.2 |
 | Largest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.528 | 0.513 | 0.585 | 0.552 | 0.526 |
 | Smallest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.525 | 0.470 | 0.541 | 0.525 | 0.487 |
+| Passband peaking against the ideal Butterworth (dB), project row | at most 0.02 | 0.002 | 0.035 | 0 | 0.001 | 0.008 |
+| Group delay peak above the ideal's (%), project row | within 5 | 4.3 | 9.4 | 3.0 | 3.4 | 6.1 |
 | Output common mode (V), settled after wake-up | none | 0.385 | 0.276 | 0.503 | 0.440 | 0.312 |
 
-The supply power is 1.074 mW at tt (limit 1.2 mW) and the power-down current 0.085 uA at ff (limit 2 uA). The noise stretch row holds at every corner (245 uVrms at ss_hot), and the wake-up stretch row is missed at ss and ss_hot (1.12 us at ss_hot). The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-33.7 dB), where the signal takes most of the pairs' tail current, and it is out of reach after three recorded attempts. The project rows bodydrive_dc_gain and pmos_dc_gain ask at least 10 dB of DC loop gain of every body-drive loop. The cmfb_share rows hold each common-mode amplifier's share of its tail current on the sum side between 0.25 and 0.75, so that mismatch cannot saturate it. `make tt` leaves the model testbench out, because `signoff sim` exits with an error on a missed row.
+The supply power is 1.074 mW at tt (limit 1.2 mW) and the power-down current 0.087 uA at ff (limit 2 uA). The noise and wake-up stretch rows hold at every corner (243 uVrms at ss_hot, 0.79 us at ss). The wake-up testbench runs three pin orders: pd released, pd pulsed high for 50 ns mid-wake, and en raised after pd, and the row takes the worst. The ladder nodes are preset from the input until the release, so the filter starts close to its settled state. The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-34.0 dB), where the signal takes most of the pairs' tail current, and it is out of reach after three recorded attempts. The project rows bodydrive_dc_gain and pmos_dc_gain ask at least 10 dB of DC loop gain of every body-drive loop. The cmfb_share rows hold each common-mode amplifier's share of its tail current on the sum side between 0.25 and 0.75, so that mismatch cannot saturate it. The shape rows ask for at most 0.02 dB of passband peaking and a group delay peak within 5% of the ideal Butterworth's at the same -3 dB frequency. A resistor of about 300 ohm in series with each ladder unit takes out most of the fold poles' excess Q, and the rest carries the 12 MHz rejection over mismatch at ff_cold, so both rows miss at ss and are out of reach after three recorded attempts. `make tt` leaves the model testbench out, because `signoff sim` exits with an error on a missed row.
 
-Over 30 fixed-seed mismatch samples of the same run the mean plus and minus 3 sigma of the cutoff runs from 3.66 to 4.03 MHz at tt (sigma 1.60%), 2.94 to 3.40 MHz at ss (2.46%), 4.52 to 4.86 MHz at ff (1.19%), 2.92 to 3.16 MHz at ss_hot (1.32%) and 4.65 to 5.27 MHz at ff_cold (2.08%). That row is locked as out of reach after three recorded attempts and stands in the pending list; the notes Mismatch of the cutoff give the shares of each device group. The same samples keep the 12 MHz rejection at 22.7 dB or more and the DC gain within -0.28 to 0.47 dB. The output offset over 30 samples at tt runs from -33 to 36 mV (mean and 3 sigma). The largest CMFB share reaches 0.740 at ff_cold at its mean plus 3 sigma, inside 0.75, but the smallest falls to 0.219 there at its mean less 3 sigma, against 0.25: node 1's fold sources against its tails, in weak inversion at -40 C, set that spread, and the row is out of reach after three recorded attempts (the notes Common-mode amplifiers and fold currents).
+Over 30 fixed-seed mismatch samples of the same run the mean plus and minus 3 sigma of the cutoff runs from 3.65 to 4.01 MHz at tt (sigma 1.55%), 2.92 to 3.40 MHz at ss (2.50%), 4.52 to 4.85 MHz at ff (1.16%), 2.90 to 3.14 MHz at ss_hot (1.29%) and 4.65 to 5.26 MHz at ff_cold (2.03%). That row is locked as out of reach after three recorded attempts and stands in the pending list; the notes Mismatch of the cutoff give the shares of each device group. The same samples keep the 12 MHz rejection at 22.25 dB or more and the DC gain within -0.34 to 0.50 dB. The output offset over 30 samples at tt runs from -32 to 35 mV (mean and 3 sigma). The largest CMFB share reaches 0.738 at ff at its mean plus 3 sigma, inside 0.75, but the smallest falls to 0.237 at ff_cold at its mean less 3 sigma, against 0.25: node 1's fold sources against its tails, in weak inversion at -40 C, set that spread, and the row is out of reach after three recorded attempts (the notes Common-mode amplifiers and fold currents).
 
-The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance and fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.01% (tt), 0.77% (ss), 0.22% (ff), 0.10% (ss_hot) and 0.06% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.53 to 2.83 dB over the five corners, outside its 1 dB bounds, and the planted gyrator sign error moves the time-domain gain at tt to 10.7 dB. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
+The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance, the lag of its capacitor plate behind the series resistor and the fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.04% (tt), 0.75% (ss), 0.28% (ff), 0.08% (ss_hot) and 0.10% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.55 to 2.85 dB over the five corners, outside its 1 dB bounds, and the planted gyrator sign error moves the time-domain gain at tt to 11.0 dB. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
 
-The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth and a switched sampling load) is in the Characteristics, generated by `make characterise`. The worst figures are -33.7 dB THD on a 100 mV level at ss, 222 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.80 to at least 1.20 V at all five corners, 20.3 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.184 mW of supply power at nominal plus 3 sigma at tt, 0.124 dB of passband peaking and a group delay peak 16.5% above the ideal Butterworth's at ss, and 201 ns of acquisition time for a switched 1 pF load at ss.
+The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth, a switched sampling load and the noise by device group) is in the Characteristics, generated by `make characterise`. The worst figures are -34.0 dB THD on a 100 mV level at ss, 226 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.80 to at least 1.20 V at all five corners, 21.5 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.183 mW of supply power at nominal plus 3 sigma at tt, 0.035 dB of passband peaking and a group delay peak 9.4% above the ideal Butterworth's at ss, 198 ns of acquisition time for a switched 1 pF load at ss, and 247.7 uVrms of noise with ff devices and resistors and capacitors high at 85 C, where node 3's fold sources give the largest share (16.9%).
 
-The crossings beyond the locked corners are in the Crossings, written by `make crossings` on the present design. Every row holds there except the cutoff at passives against transistors (2.88 to 2.99 MHz with ff devices and res and cap high, 5.12 to 5.30 MHz with ss devices and res and cap low), which no cutoff that tracks 1/(RC) can avoid, and two stretch rows: the wake-up at the ss and resistor-high crossings (up to 1.27 us) and the noise with ff devices and resistors and capacitors high at 85 C (250.6 uVrms).
+The crossings beyond the locked corners are in the Crossings, written by `make crossings` on the present design. Every row holds there except the cutoff at passives against transistors (2.87 to 2.98 MHz with ff devices and res and cap high, 5.10 to 5.28 MHz with ss devices and res and cap low), which no cutoff that tracks 1/(RC) can avoid, and the project row pmos_dc_gain with ss devices and res and cap low at 27 C (6.7 dB against 10 dB), which stands in the pending list. Both stretch rows hold at every crossing (at most 0.86 us of wake-up and 247.7 uVrms of noise).
 
 ## node1 layout
 
 ![node1](doc/node1_layout.png)
 
-node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 51.86 x 121.64 um (6,309 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 77.4 degrees at ff and 78.2 to 82.5 degrees elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes node1 layout give the floorplan.
+node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 51.86 x 119.14 um (6,179 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 78.2 degrees at ff and 78.9 to 83.3 degrees elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes node1 layout give the floorplan.
 
 ## Set-up and use
 
@@ -74,7 +76,7 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 | `make picture` | draws doc/node1_layout.png from the built GDS |
 | `make plots` | runs four testbenches at the five corners and draws the datasheet's plots |
 | `make records` | runs the model testbench at the five corners and writes the long model records into doc/records.md |
-| `make characterise` | runs the characterisation testbenches (tone on a level, amplitude, input common mode, supply rejection and power over mismatch, block currents, shape, sampling load) and writes doc/characteristics.md |
+| `make characterise` | runs the characterisation testbenches (tone on a level, amplitude, input common mode, supply rejection and power over mismatch, block currents, shape, sampling load, noise by device group) and writes doc/characteristics.md |
 
 `.ci/run` runs `make test` and `make layout`, then `signoff run` on every configuration in `signoff/`: `lpf3.toml` (kind models, every row of the filter, the model's agreement and the two planted circuit faults) and `node1.toml` (kind analog, node1's DRC, LVS, extraction and its common-mode loop). The IP has no synthesised logic. en, pd and the ready flag are decoded by transistor gates, so there is no logic testbench or flow.
 
@@ -84,11 +86,11 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | differential input, common mode 0.9 V, 100 mVpp differential nominal |
-| outp, outn | output | buffered output into 1 pF per side, common mode about 0.39 V |
+| outp, outn | output | buffered output into 1 pF per side, common mode 0.28 V (ss) to 0.50 V (ff) |
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
-The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails, and each node differential at zero, until a release timer has run 0.4 to 0.75 us after that.
+The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails until a release timer has run 0.23 to 0.51 us after that. During that hold each ladder node is joined to inp or inn, so the inputs see about 12 to 13 pF a side and the filter starts close to its settled state.
 
 ## Layout of the repository
 

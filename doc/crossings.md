@@ -21,28 +21,28 @@ with its figure and reason.
 
 | Row | Limit | ss_1v98_cold | ss_1v98_hot | ff_1v62_cold | ff_1v62_hot | ff_rc_high_cold | ff_rc_high_hot | ss_rc_low_cold | ss_rc_low_27c |
 |---|---|---|---|---|---|---|---|---|---|
-| f3db (MHz) | at least 3 and at most 5 | 3.193 met | 3.046 met | 4.982 met | 4.688 met | 2.99 missed | 2.883 missed | 5.298 missed | 5.121 missed |
+| f3db (MHz) | at least 3 and at most 5 | 3.18 met | 3.03 met | 4.974 met | 4.679 met | 2.981 missed | 2.872 missed | 5.284 missed | 5.104 missed |
 | dc_gain (dB) | at least -1 and at most 1 | 0.1139 met | -0.02399 met | 0.1062 met | -0.05495 met | 0.2453 met | 0.06203 met | -0.02843 met | -0.1549 met |
-| rejection (dB) | at least 22 | 37.21 met | 37.56 met | 24.44 met | 25.47 met | 38.6 met | 38.9 met | 23.15 met | 23.48 met |
-| thd (dB) | at most -40 | -54.8 met | -66.26 met | -61.51 met | -73.28 met | -51.76 met | -62.52 met | -65.41 met | -68.53 met |
-| wakeup (us) | at most 3 | 1.269 met | 1.109 met | 0.723 met | 0.7423 met | 1.253 met | 1.209 met | 0.6905 met | 0.8368 met |
+| rejection (dB) | at least 22 | 36.68 met | 37.04 met | 23.98 met | 25.02 met | 38.06 met | 38.37 met | 22.71 met | 23.05 met |
+| thd (dB) | at most -40 | -55.15 met | -66.61 met | -61.8 met | -73.52 met | -52.11 met | -62.88 met | -65.69 met | -68.66 met |
+| wakeup (us) | at most 3 | 0.8564 met | 0.8232 met | 0.478 met | 0.4049 met | 0.8461 met | 0.7827 met | 0.482 met | 0.504 met |
 | supply_power (mW) | at most 1.2 | 0.775 (not judged here) | 1.222 (not judged here) | 0.8668 (not judged here) | 1.396 (not judged here) | 0.6819 (not judged here) | 1.048 (not judged here) | 1.006 (not judged here) | 1.371 (not judged here) |
-| powerdown_current (uA) | at most 2 | 0.0004355 (not judged here) | 0.003599 (not judged here) | 0.0003012 (not judged here) | 0.05323 (not judged here) | 0.0005356 (not judged here) | 0.08463 (not judged here) | 0.0002698 (not judged here) | 0.0003294 (not judged here) |
-| body_bias (mV) | at most 300 | 121.6 met | 80.22 met | 121.1 met | 133.8 met | 98.49 met | 45.54 met | 149.9 met | 122.1 met |
+| powerdown_current (uA) | at most 2 | 0.0004615 (not judged here) | 0.003686 (not judged here) | 0.000313 (not judged here) | 0.0553 (not judged here) | 0.000564 (not judged here) | 0.08741 (not judged here) | 0.0002808 (not judged here) | 0.0003413 (not judged here) |
+| body_bias (mV) | at most 300 | 119.6 met | 77.66 met | 118.6 met | 110.3 met | 96.53 met | 132.1 met | 147.6 met | 119.2 met |
 | f3db_mismatch (MHz) | at least 3 and at most 5 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
 | dc_gain_mismatch (dB) | at least -1 and at most 1 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
 | rejection_mismatch (dB) | at least 22 | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
-| noise (uVrms) | at most 250 | 173 met (stretch) | 243.1 met (stretch) | 136.4 met (stretch) | 191.7 met (stretch) | 178.8 met (stretch) | 250.6 missed (stretch) | 140.1 met (stretch) | 170 met (stretch) |
-| wakeup_fast (us) | at most 1 | 1.269 missed (stretch) | 1.109 missed (stretch) | 0.723 met (stretch) | 0.7423 met (stretch) | 1.253 missed (stretch) | 1.209 missed (stretch) | 0.6905 met (stretch) | 0.8368 met (stretch) |
+| noise (uVrms) | at most 250 | 171.6 met (stretch) | 241 met (stretch) | 136.3 met (stretch) | 191.5 met (stretch) | 176.9 met (stretch) | 247.7 met (stretch) | 140 met (stretch) | 169.9 met (stretch) |
+| wakeup_fast (us) | at most 1 | 0.8564 met (stretch) | 0.8232 met (stretch) | 0.478 met (stretch) | 0.4049 met (stretch) | 0.8461 met (stretch) | 0.7827 met (stretch) | 0.482 met (stretch) | 0.504 met (stretch) |
 | offset (mV) | reported | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here | not judged here |
-| function_gain_tt (dB) | at least -1 and at most 1 | 0.1525 (not judged here) | 0.00742 (not judged here) | 0.1162 (not judged here) | -0.04156 (not judged here) | 0.2745 (not judged here) | 0.09012 (not judged here) | -0.01393 (not judged here) | -0.1464 (not judged here) |
-| function_rejection_tt (dB) | at least 22 | 37.38 (not judged here) | 37.64 (not judged here) | 24.57 (not judged here) | 25.53 (not judged here) | 38.8 (not judged here) | 38.99 (not judged here) | 23.26 (not judged here) | 23.53 (not judged here) |
-| function_gain (dB) | at least -1 and at most 1 | 0.1525 met | 0.00742 met | 0.1162 met | -0.04156 met | 0.2745 met | 0.09012 met | -0.01393 met | -0.1464 met |
-| function_rejection (dB) | at least 22 | 37.38 met | 37.64 met | 24.57 met | 25.53 met | 38.8 met | 38.99 met | 23.26 met | 23.53 met |
-| cmfb_stability (deg) | at least 45 | 81.76 met | 80.7 met | 78.79 met | 85.58 met | 82.29 met | 80.95 met | 82.74 met | 85.92 met |
-| aux_stability (deg) | at least 45 | 61.6 met | 63.39 met | 61.27 met | 57.52 met | 63.01 met | 60.72 met | 63.84 met | 66.37 met |
+| function_gain_tt (dB) | at least -1 and at most 1 | 0.111 (not judged here) | -0.03674 (not judged here) | 0.1007 (not judged here) | -0.05827 (not judged here) | 0.2304 (not judged here) | 0.04335 (not judged here) | -0.02857 (not judged here) | -0.1615 (not judged here) |
+| function_rejection_tt (dB) | at least 22 | 36.81 (not judged here) | 37.08 (not judged here) | 24.09 (not judged here) | 25.06 (not judged here) | 38.21 (not judged here) | 38.41 (not judged here) | 22.8 (not judged here) | 23.09 (not judged here) |
+| function_gain (dB) | at least -1 and at most 1 | 0.111 met | -0.03674 met | 0.1007 met | -0.05827 met | 0.2304 met | 0.04335 met | -0.02857 met | -0.1615 met |
+| function_rejection (dB) | at least 22 | 36.81 met | 37.08 met | 24.09 met | 25.06 met | 38.21 met | 38.41 met | 22.8 met | 23.09 met |
+| cmfb_stability (deg) | at least 45 | 82.56 met | 81.64 met | 79.45 met | 85.81 met | 83.02 met | 81.83 met | 83.31 met | 86.05 met |
+| aux_stability (deg) | at least 45 | 61.71 met | 63.35 met | 61.2 met | 57.42 met | 63.13 met | 60.68 met | 63.91 met | 66.4 met |
 | startup (us) | at most 3 | 0.2306 met | 0.2266 met | 0.1593 met | 0.2431 met | 0.2269 met | 0.1904 met | 0.2153 met | 0.2931 met |
-| model_agreement (%) | at most 5 | 0.4971 met | 0.05223 met | 0.03638 met | 0.2637 met | 0.4329 met | 0.08515 met | 0.1346 met | 0.5725 met |
+| model_agreement (%) | at most 5 | 0.4726 met | 0.02753 met | 0.002228 met | 0.3147 met | 0.4092 met | 0.06507 met | 0.1079 met | 0.6154 met |
 
 The block testbenches below ran on the schematic with `signoff sim crossings/lpf3.toml core buffer pair_transfer --corner ss_1v98_cold,ss_1v98_hot,ff_1v62_cold,ff_1v62_hot,ff_rc_high_cold,ff_rc_high_hot,ss_rc_low_cold,ss_rc_low_27c --samples 0 --schematic -j 8 --out build/crossings_design`.
 

@@ -1,6 +1,6 @@
 # lpf3 datasheet
 
-lpf3 is a fully differential third-order Butterworth Gm-C low-pass filter with a 4 MHz cutoff, a hard IP block in SKY130 at 1.8 V. It sits in the monitor channel of an optical-link transceiver, between the photodiode monitor front end and the housekeeping ADC, and removes everything above the monitor signal and its pilot tone before sampling. Firmware powers the channel down between readings, so the block draws under 0.1 uA asleep and settles within 1.2 us of waking.
+lpf3 is a fully differential third-order Butterworth Gm-C low-pass filter with a 4 MHz cutoff, a hard IP block in SKY130 at 1.8 V. It sits in the monitor channel of an optical-link transceiver, between the photodiode monitor front end and the housekeeping ADC, and removes everything above the monitor signal and its pilot tone before sampling. Firmware powers the channel down between readings, so the block draws under 0.1 uA asleep and settles within 0.8 us of waking.
 
 The filter is a doubly terminated C1, L2, C3 ladder whose inductor is a gyrator. Each of the three capacitor nodes has one transconductor whose input pairs share a single folded-cascode output stage, and the cascodes of that stage are regulated through their bodies by auxiliary amplifiers. A constant-gm bias on res_high_po sets every transconductance, so the cutoff follows 1/(RC) of on-chip parts. A source-follower buffer drives the ADC's sampling load of 1 pF per side.
 
@@ -11,7 +11,7 @@ The filter is a doubly terminated C1, L2, C3 ladder whose inductor is a gyrator.
             v                                              |
  inp ---> node1 ---- V1 ----> node2 ---- V2 ----> node3 ---+--- V3 ---> buffer ---> outp
  inn      Gi, -G V1, -G V2    +G V1, -G V3        +G V2, -G V3            (1 pF per side)   outn
-          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (39.375 um MIM units)
+          C1 = 1 unit         C2 = 2 units        C3 = 1 unit      (38.75 um MIM units)
             ^                                       |
             +---------------- V3 (-G) --------------+  (to node2)
 
@@ -24,7 +24,7 @@ With V2 standing for the inductor current, the half circuit obeys
     C2 dV2/dt = G V1 - G V3
     C3 dV3/dt = G V2 - G V3
 
-where Gi = 2 G / Abuf cancels the ladder's 6 dB loss and the buffer's gain.
+where Gi = 2 G / Abuf cancels the ladder's 6 dB loss and the buffer's gain. Each MIM unit sits behind its own res_high_po strip of about 300 ohm, whose zero leads by about 1.3 degrees at the cutoff against the lag of the fold and buffer poles.
 
 ## Pins
 
@@ -36,7 +36,7 @@ where Gi = 2 G / Abuf cancels the ladder's 6 dB loss and the buffer's gain.
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
-The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. After pd falls, the bias core starts, the bias lines are released when the core reports ready, and a release timer holds the cascode wells at their rails and each node differential at zero for a further 0.4 to 0.75 us.
+The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. After pd falls (or en rises), the bias core starts, the bias lines are released when the core reports ready, and a release timer holds the cascode wells at their rails for a further 0.23 (ff) to 0.51 us (ss). During that hold a transmission gate joins each ladder node to inp or inn, so the filter starts within a few mV of its settled state, and the inputs see the ladder capacitors, about 12 to 13 pF a side. A pd pulse during the wake restarts the sequence.
 
 ## Operating conditions
 
@@ -56,33 +56,43 @@ Unless a row says otherwise, the figures below come from `signoff run signoff/lp
 
 | Parameter | Condition | Min | Typical (tt) | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| -3 dB frequency | | 3.040 (ss_hot) | 3.847 | 4.973 (ff_cold) | MHz | 3.0 to 5.0 |
-| -3 dB frequency over mismatch | mean and 3 sigma | 2.915 (ss_hot) | 3.66 to 4.03 | 5.273 (ff_cold) | MHz | 3.0 to 5.0, missed |
+| -3 dB frequency | | 3.025 (ss_hot) | 3.833 | 4.963 (ff_cold) | MHz | 3.0 to 5.0 |
+| -3 dB frequency over mismatch | mean and 3 sigma | 2.904 (ss_hot) | 3.65 to 4.01 | 5.257 (ff_cold) | MHz | 3.0 to 5.0, missed |
 | DC gain | | -0.04 (ff) | 0.02 | 0.12 (ff_cold) | dB | -1 to 1 |
-| DC gain over mismatch | mean and 3 sigma | -0.28 (ss_hot) | | 0.47 (ss) | dB | -1 to 1 |
-| Rejection at 12 MHz | below DC gain | 24.2 (ff_cold) | 31.2 | 37.9 (ss_hot) | dB | at least 22 |
-| Rejection at 12 MHz over mismatch | mean and 3 sigma | 22.7 (ff_cold) | | 40.3 (ss) | dB | at least 22 |
-| THD | 100 mVpp differential at 500 kHz | -73.6 (ff) | -64.9 | -54.8 (ss) | dB | at most -40 |
-| Wake-up | from pd release, 100 mV differential DC input, to 1% and 10 mV common mode | 0.72 (ff) | 0.82 | 1.12 (ss_hot) | us | at most 3 (stretch 1) |
+| DC gain over mismatch | mean and 3 sigma | -0.34 (ss) | -0.31 to 0.30 | 0.50 (ss) | dB | -1 to 1 |
+| Rejection at 12 MHz | below DC gain | 23.7 (ff_cold) | 30.7 | 37.4 (ss_hot) | dB | at least 22 |
+| Rejection at 12 MHz over mismatch | mean and 3 sigma | 22.25 (ff_cold) | 29.5 to 32.2 | 39.5 (ss) | dB | at least 22 |
+| THD | 100 mVpp differential at 500 kHz | -73.8 (ff) | -65.2 | -55.1 (ss) | dB | at most -40 |
+| Wake-up | worst of three pin orders (table below), 100 mV differential DC input, to 1% and 10 mV common mode | 0.47 (ff) | 0.56 | 0.79 (ss) | us | at most 3 (stretch 1) |
 | Output common mode | settled after the wake-up, 100 mV differential input, figure output_cm_v of the wake-up testbench | 0.276 (ss) | 0.385 | 0.503 (ff) | V | none; 0.440 at ss_hot, 0.312 at ff_cold |
 | Supply power | tt only | | 1.074 | | mW | at most 1.2 |
 | Power-down current | ff only | | | 0.085 | uA | at most 2 |
-| Largest forward body bias | at rest and during wake-up | 78 (ss_hot) | 97 | 174 (ff_cold) | mV | at most 300 |
+| Largest forward body bias | at rest, during wake-up and in a 1 us supply ramp | 75 (ss_hot) | 94 | 154 (ff) | mV | at most 300 |
 | Bias core start-up | worse of a supply ramp and a pd release | 0.17 (ff) | 0.19 | 0.32 (ss_hot) | us | at most 3 |
-| 1 MHz gain after wake-up | time domain | -0.03 (ff) | 0.04 | 0.16 (ss) | dB | -1 to 1 |
-| 12 MHz below 1 MHz | same time-domain run | 24.3 (ff_cold) | 31.3 | 38.0 (ss) | dB | at least 22 |
-| Input-referred noise | 1 kHz to 4 MHz, from .noise | 136 (ff_cold) | 181 | 245 (ss_hot) | uVrms | at most 250 (stretch) |
-| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -33 | | 36 | mV | none |
-| Common-mode loops, phase margin | worst of the three nodes | 77.3 (ff) | 79.4 | 82.4 (ss_hot) | deg | at least 45 |
+| 1 MHz gain after wake-up | time domain | -0.04 (ff) | 0.01 | 0.12 (ss) | dB | -1 to 1 |
+| 12 MHz below 1 MHz | same time-domain run | 23.8 (ff_cold) | 30.8 | 37.4 (ss_hot) | dB | at least 22 |
+| Input-referred noise | 1 kHz to 4 MHz, from .noise | 135 (ff_cold) | 181 | 243 (ss_hot) | uVrms | at most 250 (stretch) |
+| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -32 | | 35 | mV | none |
+| Common-mode loops, phase margin | worst of the three nodes | 78.1 (ff) | 80.3 | 83.3 (ss_hot) | deg | at least 45 |
 | Body-drive loops, phase margin | worst of the twelve cascodes | 56.0 (ff) | 61.7 | 65.2 (ss_hot) | deg | at least 45 |
 | NMOS body-drive DC loop gain, project row bodydrive_dc_gain | lowest of the six NMOS loops | 34.7 (ff) | 45.9 | 46.4 (ff_cold) | dB | at least 10 |
 | PMOS body-drive DC loop gain, project row pmos_dc_gain | lowest of the six PMOS loops | 15.0 (ss) | 18.1 | 18.2 (ff_cold) | dB | at least 10 |
 | CMFB sum-side share at rest, project rows cmfb_share and cmfb_share_low | largest and smallest of the three amplifiers | 0.470 (ss) | 0.525 to 0.528 | 0.585 (ff) | | 0.25 to 0.75 |
-| CMFB share over mismatch, project rows cmfb_share_mismatch and cmfb_share_mismatch_low | mean and 3 sigma, ff and ff_cold | 0.219 (ff_cold) | | 0.740 (ff_cold) | | 0.25 to 0.75, missed at ff_cold |
-| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.7 (ff) | -45.5 | -33.7 (ss) | dB | at most -40, missed at ss |
-| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 77.4 (ff) | 79.5 | 82.5 (ss_hot) | deg | at least 45 |
+| CMFB share over mismatch, project rows cmfb_share_mismatch and cmfb_share_mismatch_low | mean and 3 sigma, ff and ff_cold | 0.237 (ff_cold) | | 0.738 (ff) | | 0.25 to 0.75, missed at ff_cold |
+| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.9 (ff) | -45.8 | -34.0 (ss) | dB | at most -40, missed at ss |
+| Passband peaking, project row shape_peaking | against the ideal Butterworth at the same -3 dB frequency | 0 (ff) | 0.002 | 0.035 (ss) | dB | at most 0.02, missed at ss |
+| Group delay peak above the ideal's, project row shape_delay_excess | same | 3.0 (ff) | 4.3 | 9.4 (ss) | % | within 5, missed at ss and ff_cold |
+| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 78.2 (ff) | 80.4 | 83.3 (ss_hot) | deg | at least 45 |
 
-The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma in the same run is 1.60% at tt, 2.46% at ss, 1.19% at ff, 1.32% at ss_hot and 2.08% at ff_cold, where the window leaves room for 1.79% at ss, 0.39% at ss_hot and 0.25% at ff_cold. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (the notes Mismatch of the cutoff). The two project rows thd_dc_level and cmfb_share_mismatch_low are missed as well, each out of reach after three recorded attempts.
+Wake-up in each pin order, from the last pin edge that enables the filter (wakeup testbench of the same run). The figure lasts at least until ready and release are high for good, because the preset can put the output in its band before the filter runs.
+
+| Case | tt | ss | ff | ss_hot | ff_cold | Unit |
+|---|---|---|---|---|---|---|
+| pd falls at 0.2 us, en high | 0.48 | 0.72 | 0.37 | 0.59 | 0.42 | us |
+| pd high again for 50 ns at 0.5 us, mid-wake | 0.56 | 0.79 | 0.47 | 0.71 | 0.51 | us |
+| en rises at 0.4 us, 0.2 us after pd falls | 0.48 | 0.72 | 0.37 | 0.60 | 0.42 | us |
+
+The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma in the same run is 1.55% at tt, 2.50% at ss, 1.16% at ff, 1.29% at ss_hot and 2.03% at ff_cold, where the window leaves room for 1.67% at ss, 0.23% at ss_hot and 0.30% at ff_cold. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (the notes Mismatch of the cutoff). The project rows thd_dc_level, cmfb_share_mismatch_low, shape_peaking and shape_delay_excess are missed as well, each out of reach after three recorded attempts. The shape rows trade against the 12 MHz rejection over mismatch at ff_cold, which the excess Q carries (22.25 dB against 22 dB).
 
 ## Characteristics in use
 
@@ -90,23 +100,24 @@ The figures below are quoted from the Characteristics, which `characterise/table
 
 | Characteristic | Condition | Worst figure (corner) | Typical (tt) | Limit |
 |---|---|---|---|---|
-| THD with the tone on a DC level | 100 mVpp at 500 kHz on a 100 mV differential level | -33.7 dB (ss) | -45.5 dB | at most -40 dB, project row thd_dc_level, missed at ss |
-| Second harmonic on that level | same | -33.9 dB (ss) | -45.7 dB | none |
-| Third harmonic on that level | same | -47.0 dB (ss) | -61.2 dB | none |
-| Output level shift with the tone on | 100 mV level, tone on against off | +0.131 mV (ss) | +0.008 mV | none |
-| Largest tone at -40 dB THD | zero level, interpolated between 100 mVpp steps | 222 mVpp (ss) | 380 mVpp | none |
+| THD with the tone on a DC level | 100 mVpp at 500 kHz on a 100 mV differential level | -34.0 dB (ss) | -45.8 dB | at most -40 dB, project row thd_dc_level, missed at ss |
+| Second harmonic on that level | same | -34.2 dB (ss) | -45.9 dB | none |
+| Third harmonic on that level | same | -47.4 dB (ss) | -61.6 dB | none |
+| Output level shift with the tone on | 100 mV level, tone on against off | +0.127 mV (ss) | +0.008 mV | none |
+| Largest tone at -40 dB THD | zero level, interpolated between 100 mVpp steps | 226 mVpp (ss) | 385 mVpp | none |
 | Input common-mode range | DC gain, -3 dB frequency and THD rows all held at the five locked corners | 0.80 to at least 1.20 V | | none |
-| Supply rejection at 10 kHz | differential output, 30 mismatch samples, lowest | 59.7 dB (ss_hot) | mean 71.5 dB | none |
-| Supply rejection at 1 MHz | same | 35.2 dB (ss_hot) | mean 44.5 dB | none |
-| Supply rejection at 4 MHz | same | 20.3 dB (tt) | mean 29.6 dB | none |
-| Supply power over mismatch | tt, nominal plus 3 sigma of 30 samples | | 1.184 mW (nominal 1.074 mW, sigma 0.0368 mW) | 1.2 mW on the nominal part |
-| Passband peaking | against the ideal Butterworth at the same -3 dB frequency | 0.124 dB (ss) | 0.059 dB | none |
-| Gain above the ideal at 0.8 fc | same | 0.292 dB (ss) | 0.171 dB | none |
-| Group delay peak above the ideal's | same | 16.5% (ss) | 11.0% | none |
-| Acquisition time of a switched 1 pF load | differential to 0.1%, capacitor precharged to either rail | 201 ns (ss, from vdd) | 146 ns | none |
-| Same, common mode in the same band | | 294 ns (ss, from vdd) | 207 ns | none |
+| Supply rejection at 10 kHz | differential output, 30 mismatch samples, lowest | 59.4 dB (ss_hot) | mean 71.6 dB | none |
+| Supply rejection at 1 MHz | same | 36.0 dB (ss_hot) | mean 45.3 dB | none |
+| Supply rejection at 4 MHz | same | 21.5 dB (tt) | mean 32.4 dB | none |
+| Supply power over mismatch | tt, nominal plus 3 sigma of 30 samples | | 1.183 mW (nominal 1.074 mW, sigma 0.0365 mW) | 1.2 mW on the nominal part |
+| Passband peaking | against the ideal Butterworth at the same -3 dB frequency | 0.035 dB (ss) | 0.002 dB | at most 0.02 dB, project row shape_peaking, missed at ss |
+| Gain above the ideal at 0.8 fc | same | 0.133 dB (ss) | 0.029 dB | none |
+| Group delay peak above the ideal's | same | 9.4% (ss) | 4.3% | within 5%, project row shape_delay_excess, missed at ss and ff_cold |
+| Acquisition time of a switched 1 pF load | differential to 0.1%, capacitor precharged to either rail | 198 ns (ss, from vdd) | 144 ns | none |
+| Same, common mode in the same band | | 291 ns (ss, from vdd) | 206 ns | none |
+| Largest noise share | input-referred noise power, 1 kHz to 4 MHz, by device group | node 3 fold sources, 16.9% (ff_rc_high_hot) | node 3 fold sources and sinks, 11.6 and 11.7% | none |
 
-The input common-mode range ends below 0.80 V because the cutoff at ss_hot falls under 3.0 MHz there (2.934 MHz at 0.75 V), and at 0.70 V the DC gain falls under -1 dB at every corner. The supply rejection of a balanced circuit comes from its mismatch alone, and near the cutoff the output common mode moves more than the supply, so the lowest sample at 4 MHz reads only 20.3 dB. A sampling capacitor precharged to vdd turns the buffer's follower off, and only the buffer's sink current, halved for the supply power, pulls it back down, so that case sets the acquisition time.
+The input common-mode range ends below 0.80 V because the cutoff at ss_hot falls under 3.0 MHz there (2.933 MHz at 0.75 V), and at 0.70 V the DC gain falls under -1 dB at every corner but ff_cold. The supply rejection of a balanced circuit comes from its mismatch alone, and near the cutoff the output common mode moves more than the supply, so the lowest sample at 4 MHz reads only 21.5 dB. A sampling capacitor precharged to vdd turns the buffer's follower off, and only the buffer's sink current, halved for the supply power, pulls it back down, so that case sets the acquisition time.
 
 ## Supply current budget
 
@@ -123,7 +134,7 @@ The supply current at tt by block, from the block_currents testbench of `make ch
 | buffer | 38.8 | 6.5 | 44.2 | 7.4 |
 | total | 596.6 | 100.0 | 596.6 | 100.0 |
 
-The total is 1.0738 mW at 1.8 V. Every current copies the bias core's unit, so over mismatch the supply power spreads by 3.4% (1 sigma), and nominal plus 3 sigma of 30 samples is 1.184 mW.
+The total is 1.0738 mW at 1.8 V. Every current copies the bias core's unit, so over mismatch the supply power spreads by 3.4% (1 sigma), and nominal plus 3 sigma of 30 samples is 1.183 mW.
 
 ## Response plots
 
@@ -131,7 +142,7 @@ The plots are drawn by `doc/plots.py` from the raw files of `make plots`, which 
 
 ![Differential response at the five corners](response.png)
 
-![Wake-up at tt and ss](wakeup.png)
+![Wake-up at tt and ss in the three pin orders](wakeup.png)
 
 ![Output spectrum at the worst THD corner](thd.png)
 
@@ -139,15 +150,15 @@ The plots are drawn by `doc/plots.py` from the raw files of `make plots`, which 
 
 ## Model
 
-`model/lpf3.va` is a Verilog-A description of the three node equations, compiled by OpenVAF. Each pair's current passes through one pole, which stands for the fold stage and the body-drive loop. The model testbench of the sign-off (`model`, `benches/model.py`) simulates a testbench of each node with its real loads, fits the parameters at 10 kHz and 4 MHz, simulates the model, and compares its -3 dB frequency with the transistor filter's at the same corner. The figures below come from the release run named above (node1 extracted); `make records` runs the same testbench for the long records.
+`model/lpf3.va` is a Verilog-A description of the three node equations, compiled by OpenVAF. Each pair's current passes through one pole, which stands for the fold stage and the body-drive loop, and each node's capacitor sits behind its series resistor, so its plate lags the node by tau = Rs C. The model testbench of the sign-off (`model`, `benches/model.py`) simulates a testbench of each node with its real loads, fits the transconductances at 10 kHz and the poles, the plate lag and the node admittance at 4 MHz, simulates the model, and compares its -3 dB frequency with the transistor filter's at the same corner. The figures below come from the release run named above (node1 extracted); `make records` runs the same testbench for the long records.
 
 | Corner | Model -3 dB (MHz) | Transistors -3 dB (MHz) | Error (%) | Model DC gain (dB) |
 |---|---|---|---|---|
-| tt | 3.846 | 3.847 | 0.01 | 0.04 |
-| ss | 3.223 | 3.199 | 0.77 | 0.26 |
-| ff | 4.688 | 4.698 | 0.22 | -0.04 |
-| ss_hot | 3.043 | 3.040 | 0.10 | 0.00 |
-| ff_cold | 4.970 | 4.973 | 0.06 | 0.14 |
+| tt | 3.831 | 3.833 | 0.04 | 0.06 |
+| ss | 3.212 | 3.188 | 0.75 | 0.28 |
+| ff | 4.675 | 4.688 | 0.28 | -0.03 |
+| ss_hot | 3.028 | 3.025 | 0.08 | 0.02 |
+| ff_cold | 4.958 | 4.963 | 0.10 | 0.15 |
 
 The limit of the error is 5%. Parameters per side of the half circuit, as the node testbenches gave them (node1 extracted):
 
@@ -155,38 +166,39 @@ The limit of the error is 5%. Parameters per side of the half circuit, as the no
 |---|---|---|---|---|---|---|
 | gin1 | uS | 153.6 | 141.2 | 167.2 | 135.0 | 177.9 |
 | g12 | uS | -75.38 | -68.52 | -82.57 | -66.57 | -86.33 |
-| go1 (with the termination) | uS | 75.11 | 66.54 | 82.71 | 66.25 | 85.98 |
-| c1 | pF | 3.171 | 3.463 | 2.852 | 3.548 | 2.809 |
+| go1 (with the termination) | uS | 75.05 | 66.52 | 82.65 | 66.18 | 85.93 |
+| c1 | pF | 3.070 | 3.352 | 2.760 | 3.435 | 2.717 |
 | g21 | uS | 75.67 | 69.11 | 82.78 | 66.86 | 86.72 |
 | g23 | uS | -75.67 | -69.11 | -82.78 | -66.86 | -86.72 |
-| go2 | uS | 0.0151 | 0.0225 | 0.0149 | 0.0270 | 0.0093 |
-| c2 | pF | 6.481 | 7.235 | 5.766 | 7.236 | 5.766 |
+| go2 | uS | -0.117 | -0.142 | -0.088 | -0.147 | -0.088 |
+| c2 | pF | 6.292 | 7.024 | 5.598 | 7.025 | 5.598 |
 | g32 | uS | 75.67 | 69.11 | 82.78 | 66.86 | 86.72 |
-| go3 (with the termination) | uS | 75.62 | 68.68 | 82.83 | 66.72 | 86.73 |
-| c3 | pF | 3.207 | 3.546 | 2.864 | 3.579 | 2.852 |
-| pin1, p12 | MHz | 98.5, 98.0 | 50.0, 49.9 | 158.7, 157.0 | 84.3, 83.7 | 108.8, 108.4 |
+| go3 (with the termination) | uS | 75.58 | 68.65 | 82.78 | 66.66 | 86.69 |
+| c3 | pF | 3.112 | 3.440 | 2.780 | 3.473 | 2.768 |
+| tau1, tau2, tau3 | ns | 0.907 | 1.125 | 0.708 | 1.183 | 0.674 |
+| pin1, p12 | MHz | 98.9, 98.1 | 50.4, 50.2 | 158.8, 156.6 | 84.8, 84.0 | 108.9, 108.3 |
 | p21, p23 | MHz | 190.2 | 107.1 | 273.5 | 151.6 | 230.9 |
 | p32 | MHz | 189.7 | 107.0 | 272.7 | 151.2 | 230.4 |
 | abuf |  | 0.984 | 0.983 | 0.985 | 0.984 | 0.985 |
 | pbuf | MHz | 58.3 | 45.7 | 72.5 | 52.4 | 62.5 |
 
-The poles stand for the fold stage and the body-drive loops together. Node 1's, from its extraction, sit 16 (ss) to 34 times (ff) the cutoff, and those of nodes 2 and 3, schematics, 33 to 58 times, against the plan's 40. The schematic node 1 gives 66 MHz at ss, so its drawn wiring takes about a quarter off its fold pole (the notes Loop stability give the schematic figures).
+The poles stand for the fold stage and the body-drive loops together. Node 1's, from its extraction, sit 16 (ss) to 34 times (ff) the cutoff, and those of nodes 2 and 3, schematics, 33 to 58 times, against the plan's 40. The schematic node 1 gives 66 MHz at ss, so its drawn wiring takes about a quarter off its fold pole (the notes Loop stability give the schematic figures). go2 fits slightly negative because about 0.2 pF of node 2's capacitance sits at the node itself, ahead of the resistors, and the fit puts it all behind them; node 2's conductance at 10 kHz is about 0.006 uS.
 
-The node-1 and node-3 terminations are pairs driven by their own node, so they appear in go1 and go3. The records that are too long for the sign-off (step response, group delay and a 200 us pilot tone on a monitor ramp) are in doc/records.md. At tt the model gives 9.35% step overshoot, 0.41 us settling to 1% and 89 ns of group delay at 100 kHz.
+The node-1 and node-3 terminations are pairs driven by their own node, so they appear in go1 and go3. The records that are too long for the sign-off (step response, group delay and a 200 us pilot tone on a monitor ramp) are in doc/records.md. At tt the model gives 8.37% step overshoot, 0.40 us settling to 1% and 87 ns of group delay at 100 kHz.
 
 ## Crossings
 
-Beyond the five locked corners, `make crossings` runs every testbench at ss with 1.98 V and ff with 1.62 V at both temperature ends, and at passives against transistors (the Crossings). On the present design every binding row holds there except the cutoff at passives against transistors: 2.88 to 2.99 MHz with ff devices and resistors and capacitors high, and 5.12 to 5.30 MHz with ss devices and resistors and capacitors low. The noise stretch row reads 250.6 uVrms with ff devices and resistors high at 85 C, and the wake-up stretch row up to 1.27 us (ss devices at 1.98 V, -40 C). The cutoff tracks G/C, and G tracks 1/R, so it moves with 1/(RC). The kit's resistor and MIM spreads alone span about 1.7 to 1 in RC, and the 3 to 5 MHz window is 1.67 to 1, so no cutoff that tracks 1/(RC) can hold the window there.
+Beyond the five locked corners, `make crossings` runs every testbench at ss with 1.98 V and ff with 1.62 V at both temperature ends, and at passives against transistors (the Crossings). On the present design every binding row holds there except the cutoff at passives against transistors: 2.87 to 2.98 MHz with ff devices and resistors and capacitors high, and 5.10 to 5.28 MHz with ss devices and resistors and capacitors low. Both stretch rows hold at every crossing, with at most 247.7 uVrms of noise (ff devices and resistors high at 85 C) and 0.86 us of wake-up (ss devices at 1.98 V, -40 C). The project row pmos_dc_gain misses at one crossing, 6.7 dB with ss devices and resistors low at 27 C, and stands in the pending list. The cutoff tracks G/C, and G tracks 1/R, so it moves with 1/(RC). The kit's resistor and MIM spreads alone span about 1.7 to 1 in RC, and the 3 to 5 MHz window is 1.67 to 1, so no cutoff that tracks 1/(RC) can hold the window there.
 
 ## Area
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| node1 with its CMFB | 6,309 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` (6308.5) |
-| MIM array, 8 units of 39.375 um with 1.5 um spacing | 13,400 | estimate |
+| node1 with its CMFB | 6,179 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` (6178.9) |
+| MIM array, 8 units of 38.75 um with 1.5 um spacing, and their series strips | 13,300 | estimate |
 | node2 and node3 | 6,600 | estimate |
-| bias core, bias cascodes, control and buffer | 27,200 | estimate |
-| Whole block | about 53,500 | estimate |
+| bias core, bias cascodes, control, preset switches and buffer | 27,500 | estimate |
+| Whole block | about 53,600 | estimate |
 
 The estimates scale each block's device area (W times L plus 0.6 um, resistors at their strip area) by node1's ratio of drawn area to device area at its earlier drawing (11.2, at 4,952 um2); they were not redone for the present drawing, whose ratio is larger, so node2, node3 and the bias cells are probably underestimated. That ratio comes from a cell of small devices in guard rings, so it probably overstates the bias core, whose long matched devices fill most of its device area. Only node1 is drawn.
 
@@ -198,7 +210,7 @@ The estimates scale each block's device area (W times L plus 0.6 um, resistors a
 | node1 extracted | `signoff extract signoff/node1.toml node1` writes build/extracted/node1.spice from the GDS that `make layout` draws |
 | Model | `model/lpf3.va`, compiled with `openvaf model/lpf3.va`; load the .osdi with `pre_osdi` and give the parameters of the table above for the corner |
 
-`make test` installs the Python package and runs the measurement tests. `make signoff` runs the whole sign-off of both configurations. Only `SIGNOFF PASS` is a sign-off. The release run named above ended `SIGNOFF OPEN` for lpf3, with only the three rows below that are recorded as out of reach open, and `signoff run signoff/node1.toml` ended `SIGNOFF PASS`.
+`make test` installs the Python package and runs the measurement tests. `make signoff` runs the whole sign-off of both configurations. Only `SIGNOFF PASS` is a sign-off. The release run named above ended `SIGNOFF OPEN` for lpf3, with only the five rows below that are recorded as out of reach open, and `signoff run signoff/node1.toml` ended `SIGNOFF PASS`.
 
 ## Open items
 
@@ -206,9 +218,12 @@ These are the rows of `signoff/pending` as this datasheet was written.
 
 | Item | Status |
 |---|---|
-| Cutoff over mismatch | 3 sigma band 2.92 to 5.27 MHz (sigma 1.32% at ss_hot, 2.08% at ff_cold and 2.46% at ss), locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz |
+| Cutoff over mismatch | 3 sigma band 2.90 to 5.26 MHz (sigma 1.29% at ss_hot, 2.03% at ff_cold and 2.50% at ss), locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz |
 | Crossings at passives against transistors | the cutoff leaves the window, out of reach for a cutoff that tracks 1/(RC) |
-| THD on a DC level (project row) | -33.7 dB at ss against -40 dB, met at the other four corners; the 1.6 tail units that ss needs exceed the supply budget, the noise row and the cutoff window; out of reach after three recorded attempts |
-| CMFB share over mismatch, low end (project row) | 0.219 at ff_cold against 0.25; node 1's fold sources against its tails in weak inversion set the spread; out of reach after three recorded attempts |
+| THD on a DC level (project row) | -34.0 dB at ss against -40 dB, met at the other four corners; the 1.6 tail units that ss needs exceed the supply budget, the noise row and the cutoff window; out of reach after three recorded attempts |
+| CMFB share over mismatch, low end (project row) | 0.237 at ff_cold against 0.25; node 1's fold sources against its tails in weak inversion set the spread; out of reach after three recorded attempts |
+| Passband peaking (project row) | 0.035 dB at ss against 0.02 dB; the excess Q left there also carries the 12 MHz rejection over mismatch at ff_cold; out of reach after three recorded attempts |
+| Group delay peak (project row) | 9.4% above the ideal at ss and 6.1% at ff_cold against 5%; the same trade; out of reach after three recorded attempts |
+| PMOS body-drive DC loop gain at a crossing (project row) | 6.7 dB with ss devices and resistors and capacitors low at 27 C against 10 dB, met at the five locked corners; not yet worked on |
 
-The wake-up stretch row is missed at ss (1.10 us) and ss_hot (1.12 us). The noise stretch row holds at every corner.
+Both stretch rows, wake-up and noise, hold at every locked corner and crossing.

@@ -6,10 +6,10 @@ The step is 100 mV differential with a 1 ns edge. The pilot record is 200 us of 
 
 | Record | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Group delay at 100 kHz (ns) | 89.0 | 109.1 | 72.4 | 112.1 | 69.6 |
-| Group delay at 3 MHz (ns) | 125.2 | 150.8 | 94.5 | 144.2 | 89.1 |
-| Step overshoot (%) | 9.35 | 10.22 | 9.11 | 9.33 | 9.47 |
-| Step settling to 1% (us) | 0.412 | 0.506 | 0.335 | 0.520 | 0.321 |
-| Pilot at 1 MHz, gain (dB) | 0.072 | 0.331 | -0.023 | 0.046 | 0.160 |
-| Ramp gain | 1.0050 | 1.0308 | 0.9956 | 1.0005 | 1.0164 |
-| Ramp lag (ns) | 89.0 | 109.1 | 72.4 | 112.0 | 69.6 |
+| Group delay at 100 kHz (ns) | 86.5 | 106.0 | 70.3 | 108.9 | 67.6 |
+| Group delay at 3 MHz (ns) | 118.0 | 142.8 | 89.7 | 137.1 | 84.8 |
+| Step overshoot (%) | 8.37 | 9.15 | 8.18 | 8.33 | 8.51 |
+| Step settling to 1% (us) | 0.398 | 0.490 | 0.324 | 0.503 | 0.310 |
+| Pilot at 1 MHz, gain (dB) | 0.058 | 0.302 | -0.029 | 0.021 | 0.154 |
+| Ramp gain | 1.0066 | 1.0325 | 0.9969 | 1.0027 | 1.0175 |
+| Ramp lag (ns) | 86.4 | 105.9 | 70.3 | 108.8 | 67.6 |

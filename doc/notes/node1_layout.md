@@ -95,9 +95,9 @@ The block was built with `make layout` and checked with `signoff run signoff/nod
 |---|---|
 | DRC, the kit's KLayout deck with FEOL, BEOL and off-grid rules, one thread | no violation |
 | DRC, Magic's full rules | no violation |
-| LVS | 110 devices and 28 ports match as signoff counts them |
-| area (figure node1.area_um2) | 6308.5 um2, 51.86 x 121.64 um |
-| wiring capacitance, capacitance only (figure node1.wiring_fF) | 709.3 fF |
+| LVS | 108 devices and 28 ports match as signoff counts them |
+| area (figure node1.area_um2) | 6178.9 um2, 51.86 x 119.14 um |
+| wiring capacitance, capacitance only (figure node1.wiring_fF) | 684.7 fF |
 | planted fault, merged cascode n-wells (tests/faults/merged_nwells.patch) | caught by LVS: the ports wellp and welln are shorted |
 
 `make picture` redraws `doc/node1_layout.png` from this build. It shows the rows of the floorplan above, with the resistor group at the top.
@@ -116,28 +116,28 @@ Wiring loads on the main nets are the sums of the wiring capacitors on each net 
 
 | Net | Wiring load |
 |---|---|
-| v1p, v1n | 28.6 fF, 27.5 fF |
-| foldp, foldn | 28.6 fF, 29.3 fF |
-| vsink_drive, vsink | 31.6 fF, 10.0 fF |
-| xcm.sum, xcm.ref | 11.4 fF, 14.2 fF |
-| xap.x, xbnp.y, xbnp.d2 | 9.8 fF, 23.0 fF, 11.3 fF |
-| xin tails (tailb, taila) | 24.0 fF, 24.8 fF |
-| xterm tails (tailb, taila) | 15.3 fF, 15.3 fF |
-| xgyr tails (tailb, taila) | 7.9 fF, 7.9 fF |
+| v1p, v1n | 26.0 fF, 25.9 fF |
+| foldp, foldn | 32.0 fF, 32.6 fF |
+| vsink_drive, vsink | 21.6 fF, 16.7 fF |
+| xcm.sum, xcm.ref | 14.7 fF, 14.8 fF |
+| xap.x, xbnp.y, xbnp.d2 | 12.0 fF, 19.7 fF, 11.1 fF |
+| xin tails (tailb, taila) | 23.4 fF, 24.3 fF |
+| xterm tails (tailb, taila) | 12.8 fF, 12.8 fF |
+| xgyr tails (tailb, taila) | 8.5 fF, 8.5 fF |
 
-The sink drive and the xin tails carry the most wiring after the node and fold nets, the tails because each of their nets has fingers in both halves of the widest pair row. xbnp.y, the output of aux_n's second stage, comes next, because it reaches the follower in the deep n-well row, the second stage in the sinks row, the clamp and the source in the cascodes row, and the Miller capacitor. The two differ by 0.9 fF, since those rows hold fingers of both sides in each half and their metal is not a mirror image.
+The xin tails and the sink drive carry the most wiring after the node and fold nets, the tails because each of their nets has fingers in both halves of the widest pair row. xbnp.y, the output of aux_n's second stage, comes next, because it reaches the follower in the deep n-well row, the second stage in the sinks row, the clamp and the source in the cascodes row, and the Miller capacitor. The xin tails differ by 0.9 fF, since that row holds fingers of both sides in each half and its metal is not a mirror image.
 
 The common-mode loop row holds on the extracted node1 in the same run, with node 2's pair in the testbench as a schematic.
 
 | Corner | Phase margin | Unity gain | Gain margin |
 |---|---|---|---|
-| tt | 77.4 deg | 3.70 MHz | 25.5 dB |
-| ss | 78.6 deg | 2.59 MHz | 26.1 dB |
-| ff | 75.8 deg | 4.88 MHz | 24.8 dB |
-| ss_hot | 76.4 deg | 3.25 MHz | 25.1 dB |
-| ff_cold | 80.9 deg | 3.65 MHz | 27.8 dB |
+| tt | 80.4 deg | 3.48 MHz | 24.8 dB |
+| ss | 83.0 deg | 2.55 MHz | 26.0 dB |
+| ff | 78.2 deg | 4.57 MHz | 23.7 dB |
+| ss_hot | 83.3 deg | 2.53 MHz | 27.8 dB |
+| ff_cold | 78.9 deg | 4.21 MHz | 22.8 dB |
 
-The schematic gives 81.7 deg and 3.75 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic -j 1 --out build/layout_a`). The margins are about 10 degrees below those of the former CMFB at a third of a tail unit.
+The schematic gives 83.2 deg and 3.56 MHz at tt with the same testbench (`signoff sim signoff/node1.toml cmfb --corner tt --samples 0 --schematic`). The margins are about 10 degrees below those of the former CMFB at a third of a tail unit.
 
 With node1 extracted, `signoff sim signoff/lpf3.toml offset --corner tt,ss,ff,ss_hot,ff_cold --samples 0 -j 3 --out build/layout_a` gives an output offset below 1e-5 mV at every corner, the same as with the mirrored tails. Neither the extraction nor the kit's mismatch model carries a gradient, so the tail arrangement shows in the gate positions above and not in a simulated figure. The filter rows of the same five corners (`ac thd offset power wakeup` in that command) moved by at most 0.04% in the -3 dB frequency.
 
