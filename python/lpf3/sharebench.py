@@ -13,8 +13,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, modelbench, post, rawfile
-from .netlist import logical_lines
+from . import measure, modelbench, netlist, post, rawfile
 from .modelbench import BenchError
 
 DECK = modelbench.BENCHES / "share.sp"
@@ -55,52 +54,24 @@ class Amplifier:
     tails: list
 
 
-def subcircuits(text):
-    cells, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            ports = [word.lower() for word in words[2:] if "=" not in word]
-            current = cells.setdefault(words[1].lower(), {"ports": ports, "instances": []})
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            current["instances"].append((keyword, nodes[:-1], nodes[-1], params))
-    return cells
+def _size(device, key):
+    value = device.size(key)
+    if value is None:
+        raise BenchError(f"{device.path}: gives no {key}")
+    return value
 
 
-def _size(params, key, where):
-    text = params.get(key)
-    match = re.fullmatch(r"([-+0-9.e]+)(u?)", text or "")
-    if not match:
-        raise BenchError(f"{where}: cannot read {key}={text!r}")
-    return float(match.group(1))
-
-
-def flatten(cells, cell, path, nets):
-    """Kit devices of CELL under instance PATH, with their nets in the caller's names."""
-    if cell not in cells:
-        raise BenchError(f"no .subckt {cell} in the netlist")
-    definition = cells[cell]
-    if len(definition["ports"]) != len(nets):
-        raise BenchError(f"{path}: {cell} has {len(definition['ports'])} ports, given {len(nets)} nets")
-    local = dict(zip(definition["ports"], nets))
-    devices = []
-    for name, nodes, child, params in definition["instances"]:
-        resolved = [local.get(node, f"{path}.{node}") for node in nodes]
-        where = f"{path}.{name}"
-        if child.startswith(KIT):
-            model = child[len(KIT):]
-            if model.startswith(("nfet", "pfet")):
-                if len(resolved) != 4:
-                    raise BenchError(f"{where}: a transistor needs four nets, has {len(resolved)}")
-                devices.append(Device(where, model, *resolved[:3], _size(params, "w", where), _size(params, "l", where)))
-        else:
-            devices += flatten(cells, child, where, resolved)
-    return devices
+def transistors(devices):
+    """The kit transistors among flattened netlist devices, with their channel and gate nets."""
+    found = []
+    for device in devices:
+        if not device.is_transistor:
+            continue
+        if len(device.nets) != 4:
+            raise BenchError(f"{device.path}: a transistor needs four nets, has {len(device.nets)}")
+        drain, gate, source, _ = device.nets
+        found.append(Device(device.path, device.model, drain, gate, source, _size(device, "w"), _size(device, "l")))
+    return found
 
 
 def _other(device, net):
@@ -131,20 +102,20 @@ def amplifier(devices, node, ports):
 
 
 def find_amplifiers(text):
-    cells = subcircuits(text)
+    cells = netlist.cells(text)
     top = cells.get("lpf3")
     if top is None:
         raise BenchError("no .subckt lpf3 in the netlist")
     amplifiers = []
     for node, instance in NODES.items():
-        match = [entry for entry in top["instances"] if entry[0] == instance]
+        match = [entry for entry in top.instances if entry[0] == instance]
         if len(match) != 1:
             raise BenchError(f"lpf3 has no instance {instance}")
         _, nets, child, _ = match[0]
         path = f"xdut.{instance}"
         outer = [f"xdut.{net}" for net in nets]
-        devices = flatten(cells, child, path, outer)
-        ports = dict(zip(cells[child]["ports"], outer))
+        devices = transistors(netlist.flatten(cells, child, path, outer))
+        ports = dict(zip(cells[child].ports, outer))
         amplifiers.append(amplifier(devices, node, ports))
     return amplifiers
 
