@@ -15,7 +15,6 @@ xan vdd vss foldn vrefp welln_drive vbn vbp release release_b aux_p
 xbnp vdd vss sinkp vrefn pwellp_drive vbn vbp release release_b aux_n
 xbnn vdd vss sinkn vrefn pwelln_drive vbn vbp release release_b aux_n
 
-
 * well junctions (estimate): p-wells of 7 x 6 um to the deep n-well on vdd, n-wells of
 * 10 x 6 um to substrate; the kit's pw2dn diode carries a picohm series resistance in the
 * combined models, which upsets ngspice
