@@ -1,13 +1,8 @@
 """Sections on distortion and the input common-mode range, from a characterise/distortion.toml run."""
 
 import re
-import tomllib
-from pathlib import Path
 
-from runs import RunError, bench_runs, figure
-
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "lpf3.limits.toml"
+from runs import RunError, bench_runs, figure, spec_bounds
 
 CORNERS = ("tt", "ss", "ff", "ss_hot", "ff_cold")
 LEVELS = (0.0, 0.05, 0.1)
@@ -16,18 +11,6 @@ CM_CORNERS = CORNERS
 COMMON_MODES = tuple(round(0.6 + 0.05 * step, 2) for step in range(13))
 
 PARAMETER = re.compile(r"([a-z]+)_([-+0-9.e]+)")
-
-
-def limits():
-    if not LIMITS.is_file():
-        raise RunError(f"{LIMITS} is missing")
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    found = {}
-    for name in ("f3db", "dc_gain", "thd"):
-        if name not in rows:
-            raise RunError(f"{LIMITS} has no row {name}")
-        found[name] = (rows[name].get("min", float("-inf")), rows[name].get("max", float("inf")))
-    return found
 
 
 def parameters(name, corner):
@@ -211,7 +194,7 @@ def common_mode_summary(missed_at):
 
 
 def section(spec_folder, command):
-    bounds = limits()
+    bounds = spec_bounds(("f3db", "dc_gain", "thd"))
     runs = bench_runs(spec_folder, "thd_level")
     return "\n".join((
         level_section(runs, command),

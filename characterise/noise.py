@@ -1,13 +1,9 @@
 """Section on the input-referred noise by device group, from a characterise/noise.toml run."""
 
 import csv
-import tomllib
 from pathlib import Path
 
-from runs import RunError, bench_runs, figure
-
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "lpf3.limits.toml"
+from runs import LIMITS, RunError, bench_runs, figure, spec_bounds
 
 CORNERS = ("tt", "ss", "ff", "ss_hot", "ff_cold", "ff_rc_high_hot")
 LARGEST = 12
@@ -40,12 +36,10 @@ GROUPS = (
 
 
 def noise_limit():
-    if not LIMITS.is_file():
-        raise RunError(f"{LIMITS} is missing")
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-    if "max" not in rows.get("noise", {}):
+    limit = spec_bounds(("noise",))["noise"][1]
+    if limit == float("inf"):
         raise RunError(f"{LIMITS} has no noise row with a max")
-    return rows["noise"]["max"]
+    return limit
 
 
 def share_text(value):

@@ -2,7 +2,10 @@
 
 import math
 import re
+import tomllib
 from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "lpf3.limits.toml"
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -56,3 +59,16 @@ def samples(runs, corner, name, count):
     """A figure over the mismatch samples of one corner, all of them present."""
     values = [figure(runs, f"{corner}_sample_{index}", name) for index in range(1, count + 1)]
     return values
+
+
+def spec_bounds(names):
+    """name -> (min, max) of rows of the specification's limits, an open end as an infinity."""
+    if not LIMITS.is_file():
+        raise RunError(f"{LIMITS} is missing")
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    found = {}
+    for name in names:
+        if name not in rows:
+            raise RunError(f"{LIMITS} has no row {name}")
+        found[name] = (rows[name].get("min", float("-inf")), rows[name].get("max", float("inf")))
+    return found
