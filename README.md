@@ -90,7 +90,7 @@ The project needs the tools of the machine image: ngspice 45, the SKY130 kit und
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
-The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails until a release timer has run 0.23 to 0.51 us after that. During that hold each ladder node is joined to inp or inn, so the inputs see about 12 to 13 pF a side and the filter starts close to its settled state.
+The filter runs when en is high and pd is low. Hold pd high (or en low) while the supply ramps, and release it only once vdd has settled within 1.62 to 1.98 V. A slow supply ramp with the filter enabled releases the wells below the supply range and fails the body-bias row. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. The bias lines stay clamped until the core reports ready, and the cascode wells stay at their rails until a release timer has run 0.23 to 0.51 us after that. During that hold each ladder node is joined to inp or inn, so the inputs see about 12 to 13 pF a side and the filter starts close to its settled state.
 
 ## Layout of the repository
 

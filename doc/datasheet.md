@@ -36,7 +36,7 @@ where Gi = 2 G / Abuf cancels the ladder's 6 dB loss and the buffer's gain. Each
 | en | input | 1.8 V CMOS, high enables the filter |
 | pd | input | 1.8 V CMOS, high powers the block down and overrides en |
 
-The filter runs when en is high and pd is low. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. After pd falls (or en rises), the bias core starts, the bias lines are released when the core reports ready, and a release timer holds the cascode wells at their rails for a further 0.23 (ff) to 0.51 us (ss). During that hold a transmission gate joins each ladder node to inp or inn, so the filter starts within a few mV of its settled state, and the inputs see the ladder capacitors, about 12 to 13 pF a side. A pd pulse during the wake restarts the sequence.
+The filter runs when en is high and pd is low. Hold pd high (or en low) while the supply ramps, and release it only once vdd has settled within 1.62 to 1.98 V. A slow supply ramp with the filter enabled releases the wells below the supply range and fails the body-bias row. In power-down every current-source gate is clamped off, the follower drains are opened and the node and output nets are pulled to vss. After pd falls (or en rises), the bias core starts, the bias lines are released when the core reports ready, and a release timer holds the cascode wells at their rails for a further 0.23 (ff) to 0.51 us (ss). During that hold a transmission gate joins each ladder node to inp or inn, so the filter starts within a few mV of its settled state, and the inputs see the ladder capacitors, about 12 to 13 pF a side. A pd pulse during the wake restarts the sequence.
 
 ## Operating conditions
 
