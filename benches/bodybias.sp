@@ -1,82 +1,178 @@
-lpf3 largest forward body bias: wake-up from discharged nodes and a supply ramp
+lpf3 largest forward body bias, in five cases of supply and pin order
 .include benches/levels.spice
-.param ramp=1u
-
-* wake-up: pd released at 0.2 us, nodes discharged in power-down
-vddw vddw 0 {vdd}
-venw enw 0 {vdd}
-vpdw pdw 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
-vswp swp 0 dc 0.95
-vswn swn 0 dc 0.85
-rswp swp inwp 1k
-rswn swn inwn 1k
-xwake vddw 0 inwp inwn outwp outwn enw pdw lpf3
-clwp outwp 0 1p
-clwn outwn 0 1p
-
-* supply ramp from 0 V with en high and pd low
-vddr vddr 0 pwl(0 0 {ramp} {vdd})
-venr enr 0 pwl(0 0 {ramp} {vdd})
-vpdr pdr 0 0
-vsrp srp 0 pwl(0 0 {ramp} 0.95)
-vsrn srn 0 pwl(0 0 {ramp} 0.85)
-rsrp srp inrp 1k
-rsrn srn inrn 1k
-xramp vddr 0 inrp inrn outrp outrn enr pdr lpf3
-clrp outrp 0 1p
-clrn outrn 0 1p
+* The figure is the largest forward voltage of each cascode's source and drain against its
+* own well, over the whole transient of every case. en is high in each case.
+*   1 wake: pd falls at 0.2 us, the nodes discharged in power-down
+*   2 ramp: vdd, en and the inputs rise from 0 V in 1 us, pd low
+*   3 cycle_short: woken as in 1 and settled, then pd high for 50 ns at 3 us and released
+*   4 cycle_long: as 3, with pd high for 5 us
+*   5 pd_pulse: as 1, with pd high again for 50 ns at 0.5 us, mid-wake (the wake-up
+*     testbench's order)
+* Cases 3 to 5 take steps of at most 0.25 ns, because the sink nodes fall within about 1 ns
+* of pd rising while their p-wells still hold the running level.
+.param ramp=0 pd0=1 pd1=0 t1=3u t2=3.05u
+vdd vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+ven en 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+vpd pd 0 pwl(0 {vdd*pd0} 0.2u {vdd*pd0} 0.201u 0 {t1} 0 {t1+1n} {vdd*pd1} {t2} {vdd*pd1} {t2+1n} 0)
+vsp sp 0 pwl(0 {0.95*(1-ramp)} 1u 0.95)
+vsn sn 0 pwl(0 {0.85*(1-ramp)} 1u 0.85)
+rsp sp inp 1k
+rsn sn inn 1k
+xdut vdd 0 inp inn outp outn en pd lpf3
+clp outp 0 1p
+cln outn 0 1p
 
 .control
 set num_threads=1
+set appendwrite
+save v(xdut.xn1.foldp) v(xdut.wellp1) v(xdut.v1p) v(xdut.pwellp1) v(xdut.xn1.sinkp) v(xdut.xn1.foldn) v(xdut.welln1) v(xdut.v1n) v(xdut.pwelln1) v(xdut.xn1.sinkn) v(xdut.xn2.foldp) v(xdut.wellp2) v(xdut.v2p) v(xdut.pwellp2) v(xdut.xn2.sinkp) v(xdut.xn2.foldn) v(xdut.welln2) v(xdut.v2n) v(xdut.pwelln2) v(xdut.xn2.sinkn) v(xdut.xn3.foldp) v(xdut.wellp3) v(xdut.v3p) v(xdut.pwellp3) v(xdut.xn3.sinkp) v(xdut.xn3.foldn) v(xdut.welln3) v(xdut.v3n) v(xdut.pwelln3) v(xdut.xn3.sinkn) v(vdd) v(pd) v(xdut.ready) v(xdut.release)
+* 1 wake
+reset
 tran 2n 6u 0 2n
-let fwd_xwake_n1p_pmos_source = v(xwake.xn1.foldp) - v(xwake.wellp1)
-let fwd_xwake_n1p_pmos_drain = v(xwake.v1p) - v(xwake.wellp1)
-let fwd_xwake_n1p_nmos_source = v(xwake.pwellp1) - v(xwake.xn1.sinkp)
-let fwd_xwake_n1p_nmos_drain = v(xwake.pwellp1) - v(xwake.v1p)
-let fwd_xwake_n1n_pmos_source = v(xwake.xn1.foldn) - v(xwake.welln1)
-let fwd_xwake_n1n_pmos_drain = v(xwake.v1n) - v(xwake.welln1)
-let fwd_xwake_n1n_nmos_source = v(xwake.pwelln1) - v(xwake.xn1.sinkn)
-let fwd_xwake_n1n_nmos_drain = v(xwake.pwelln1) - v(xwake.v1n)
-let fwd_xwake_n2p_pmos_source = v(xwake.xn2.foldp) - v(xwake.wellp2)
-let fwd_xwake_n2p_pmos_drain = v(xwake.v2p) - v(xwake.wellp2)
-let fwd_xwake_n2p_nmos_source = v(xwake.pwellp2) - v(xwake.xn2.sinkp)
-let fwd_xwake_n2p_nmos_drain = v(xwake.pwellp2) - v(xwake.v2p)
-let fwd_xwake_n2n_pmos_source = v(xwake.xn2.foldn) - v(xwake.welln2)
-let fwd_xwake_n2n_pmos_drain = v(xwake.v2n) - v(xwake.welln2)
-let fwd_xwake_n2n_nmos_source = v(xwake.pwelln2) - v(xwake.xn2.sinkn)
-let fwd_xwake_n2n_nmos_drain = v(xwake.pwelln2) - v(xwake.v2n)
-let fwd_xwake_n3p_pmos_source = v(xwake.xn3.foldp) - v(xwake.wellp3)
-let fwd_xwake_n3p_pmos_drain = v(xwake.v3p) - v(xwake.wellp3)
-let fwd_xwake_n3p_nmos_source = v(xwake.pwellp3) - v(xwake.xn3.sinkp)
-let fwd_xwake_n3p_nmos_drain = v(xwake.pwellp3) - v(xwake.v3p)
-let fwd_xwake_n3n_pmos_source = v(xwake.xn3.foldn) - v(xwake.welln3)
-let fwd_xwake_n3n_pmos_drain = v(xwake.v3n) - v(xwake.welln3)
-let fwd_xwake_n3n_nmos_source = v(xwake.pwelln3) - v(xwake.xn3.sinkn)
-let fwd_xwake_n3n_nmos_drain = v(xwake.pwelln3) - v(xwake.v3n)
-let fwd_xramp_n1p_pmos_source = v(xramp.xn1.foldp) - v(xramp.wellp1)
-let fwd_xramp_n1p_pmos_drain = v(xramp.v1p) - v(xramp.wellp1)
-let fwd_xramp_n1p_nmos_source = v(xramp.pwellp1) - v(xramp.xn1.sinkp)
-let fwd_xramp_n1p_nmos_drain = v(xramp.pwellp1) - v(xramp.v1p)
-let fwd_xramp_n1n_pmos_source = v(xramp.xn1.foldn) - v(xramp.welln1)
-let fwd_xramp_n1n_pmos_drain = v(xramp.v1n) - v(xramp.welln1)
-let fwd_xramp_n1n_nmos_source = v(xramp.pwelln1) - v(xramp.xn1.sinkn)
-let fwd_xramp_n1n_nmos_drain = v(xramp.pwelln1) - v(xramp.v1n)
-let fwd_xramp_n2p_pmos_source = v(xramp.xn2.foldp) - v(xramp.wellp2)
-let fwd_xramp_n2p_pmos_drain = v(xramp.v2p) - v(xramp.wellp2)
-let fwd_xramp_n2p_nmos_source = v(xramp.pwellp2) - v(xramp.xn2.sinkp)
-let fwd_xramp_n2p_nmos_drain = v(xramp.pwellp2) - v(xramp.v2p)
-let fwd_xramp_n2n_pmos_source = v(xramp.xn2.foldn) - v(xramp.welln2)
-let fwd_xramp_n2n_pmos_drain = v(xramp.v2n) - v(xramp.welln2)
-let fwd_xramp_n2n_nmos_source = v(xramp.pwelln2) - v(xramp.xn2.sinkn)
-let fwd_xramp_n2n_nmos_drain = v(xramp.pwelln2) - v(xramp.v2n)
-let fwd_xramp_n3p_pmos_source = v(xramp.xn3.foldp) - v(xramp.wellp3)
-let fwd_xramp_n3p_pmos_drain = v(xramp.v3p) - v(xramp.wellp3)
-let fwd_xramp_n3p_nmos_source = v(xramp.pwellp3) - v(xramp.xn3.sinkp)
-let fwd_xramp_n3p_nmos_drain = v(xramp.pwellp3) - v(xramp.v3p)
-let fwd_xramp_n3n_pmos_source = v(xramp.xn3.foldn) - v(xramp.welln3)
-let fwd_xramp_n3n_pmos_drain = v(xramp.v3n) - v(xramp.welln3)
-let fwd_xramp_n3n_nmos_source = v(xramp.pwelln3) - v(xramp.xn3.sinkn)
-let fwd_xramp_n3n_nmos_drain = v(xramp.pwelln3) - v(xramp.v3n)
-write bodybias.raw v(vddw) v(xwake.ready) v(xwake.release) v(vddr) v(xramp.ready) v(xramp.release) fwd_xwake_n1p_pmos_source fwd_xwake_n1p_pmos_drain fwd_xwake_n1p_nmos_source fwd_xwake_n1p_nmos_drain fwd_xwake_n1n_pmos_source fwd_xwake_n1n_pmos_drain fwd_xwake_n1n_nmos_source fwd_xwake_n1n_nmos_drain fwd_xwake_n2p_pmos_source fwd_xwake_n2p_pmos_drain fwd_xwake_n2p_nmos_source fwd_xwake_n2p_nmos_drain fwd_xwake_n2n_pmos_source fwd_xwake_n2n_pmos_drain fwd_xwake_n2n_nmos_source fwd_xwake_n2n_nmos_drain fwd_xwake_n3p_pmos_source fwd_xwake_n3p_pmos_drain fwd_xwake_n3p_nmos_source fwd_xwake_n3p_nmos_drain fwd_xwake_n3n_pmos_source fwd_xwake_n3n_pmos_drain fwd_xwake_n3n_nmos_source fwd_xwake_n3n_nmos_drain fwd_xramp_n1p_pmos_source fwd_xramp_n1p_pmos_drain fwd_xramp_n1p_nmos_source fwd_xramp_n1p_nmos_drain fwd_xramp_n1n_pmos_source fwd_xramp_n1n_pmos_drain fwd_xramp_n1n_nmos_source fwd_xramp_n1n_nmos_drain fwd_xramp_n2p_pmos_source fwd_xramp_n2p_pmos_drain fwd_xramp_n2p_nmos_source fwd_xramp_n2p_nmos_drain fwd_xramp_n2n_pmos_source fwd_xramp_n2n_pmos_drain fwd_xramp_n2n_nmos_source fwd_xramp_n2n_nmos_drain fwd_xramp_n3p_pmos_source fwd_xramp_n3p_pmos_drain fwd_xramp_n3p_nmos_source fwd_xramp_n3p_nmos_drain fwd_xramp_n3n_pmos_source fwd_xramp_n3n_pmos_drain fwd_xramp_n3n_nmos_source fwd_xramp_n3n_nmos_drain
+let fwd_n1p_pmos_source = v(xdut.xn1.foldp) - v(xdut.wellp1)
+let fwd_n1p_pmos_drain = v(xdut.v1p) - v(xdut.wellp1)
+let fwd_n1p_nmos_source = v(xdut.pwellp1) - v(xdut.xn1.sinkp)
+let fwd_n1p_nmos_drain = v(xdut.pwellp1) - v(xdut.v1p)
+let fwd_n1n_pmos_source = v(xdut.xn1.foldn) - v(xdut.welln1)
+let fwd_n1n_pmos_drain = v(xdut.v1n) - v(xdut.welln1)
+let fwd_n1n_nmos_source = v(xdut.pwelln1) - v(xdut.xn1.sinkn)
+let fwd_n1n_nmos_drain = v(xdut.pwelln1) - v(xdut.v1n)
+let fwd_n2p_pmos_source = v(xdut.xn2.foldp) - v(xdut.wellp2)
+let fwd_n2p_pmos_drain = v(xdut.v2p) - v(xdut.wellp2)
+let fwd_n2p_nmos_source = v(xdut.pwellp2) - v(xdut.xn2.sinkp)
+let fwd_n2p_nmos_drain = v(xdut.pwellp2) - v(xdut.v2p)
+let fwd_n2n_pmos_source = v(xdut.xn2.foldn) - v(xdut.welln2)
+let fwd_n2n_pmos_drain = v(xdut.v2n) - v(xdut.welln2)
+let fwd_n2n_nmos_source = v(xdut.pwelln2) - v(xdut.xn2.sinkn)
+let fwd_n2n_nmos_drain = v(xdut.pwelln2) - v(xdut.v2n)
+let fwd_n3p_pmos_source = v(xdut.xn3.foldp) - v(xdut.wellp3)
+let fwd_n3p_pmos_drain = v(xdut.v3p) - v(xdut.wellp3)
+let fwd_n3p_nmos_source = v(xdut.pwellp3) - v(xdut.xn3.sinkp)
+let fwd_n3p_nmos_drain = v(xdut.pwellp3) - v(xdut.v3p)
+let fwd_n3n_pmos_source = v(xdut.xn3.foldn) - v(xdut.welln3)
+let fwd_n3n_pmos_drain = v(xdut.v3n) - v(xdut.welln3)
+let fwd_n3n_nmos_source = v(xdut.pwelln3) - v(xdut.xn3.sinkn)
+let fwd_n3n_nmos_drain = v(xdut.pwelln3) - v(xdut.v3n)
+write bodybias.raw v(vdd) v(pd) v(xdut.ready) v(xdut.release) fwd_n1p_pmos_source fwd_n1p_pmos_drain fwd_n1p_nmos_source fwd_n1p_nmos_drain fwd_n1n_pmos_source fwd_n1n_pmos_drain fwd_n1n_nmos_source fwd_n1n_nmos_drain fwd_n2p_pmos_source fwd_n2p_pmos_drain fwd_n2p_nmos_source fwd_n2p_nmos_drain fwd_n2n_pmos_source fwd_n2n_pmos_drain fwd_n2n_nmos_source fwd_n2n_nmos_drain fwd_n3p_pmos_source fwd_n3p_pmos_drain fwd_n3p_nmos_source fwd_n3p_nmos_drain fwd_n3n_pmos_source fwd_n3n_pmos_drain fwd_n3n_nmos_source fwd_n3n_nmos_drain
+* 2 ramp
+alterparam ramp=1
+alterparam pd0=0
+reset
+tran 2n 6u 0 2n
+let fwd_n1p_pmos_source = v(xdut.xn1.foldp) - v(xdut.wellp1)
+let fwd_n1p_pmos_drain = v(xdut.v1p) - v(xdut.wellp1)
+let fwd_n1p_nmos_source = v(xdut.pwellp1) - v(xdut.xn1.sinkp)
+let fwd_n1p_nmos_drain = v(xdut.pwellp1) - v(xdut.v1p)
+let fwd_n1n_pmos_source = v(xdut.xn1.foldn) - v(xdut.welln1)
+let fwd_n1n_pmos_drain = v(xdut.v1n) - v(xdut.welln1)
+let fwd_n1n_nmos_source = v(xdut.pwelln1) - v(xdut.xn1.sinkn)
+let fwd_n1n_nmos_drain = v(xdut.pwelln1) - v(xdut.v1n)
+let fwd_n2p_pmos_source = v(xdut.xn2.foldp) - v(xdut.wellp2)
+let fwd_n2p_pmos_drain = v(xdut.v2p) - v(xdut.wellp2)
+let fwd_n2p_nmos_source = v(xdut.pwellp2) - v(xdut.xn2.sinkp)
+let fwd_n2p_nmos_drain = v(xdut.pwellp2) - v(xdut.v2p)
+let fwd_n2n_pmos_source = v(xdut.xn2.foldn) - v(xdut.welln2)
+let fwd_n2n_pmos_drain = v(xdut.v2n) - v(xdut.welln2)
+let fwd_n2n_nmos_source = v(xdut.pwelln2) - v(xdut.xn2.sinkn)
+let fwd_n2n_nmos_drain = v(xdut.pwelln2) - v(xdut.v2n)
+let fwd_n3p_pmos_source = v(xdut.xn3.foldp) - v(xdut.wellp3)
+let fwd_n3p_pmos_drain = v(xdut.v3p) - v(xdut.wellp3)
+let fwd_n3p_nmos_source = v(xdut.pwellp3) - v(xdut.xn3.sinkp)
+let fwd_n3p_nmos_drain = v(xdut.pwellp3) - v(xdut.v3p)
+let fwd_n3n_pmos_source = v(xdut.xn3.foldn) - v(xdut.welln3)
+let fwd_n3n_pmos_drain = v(xdut.v3n) - v(xdut.welln3)
+let fwd_n3n_nmos_source = v(xdut.pwelln3) - v(xdut.xn3.sinkn)
+let fwd_n3n_nmos_drain = v(xdut.pwelln3) - v(xdut.v3n)
+write bodybias.raw v(vdd) v(pd) v(xdut.ready) v(xdut.release) fwd_n1p_pmos_source fwd_n1p_pmos_drain fwd_n1p_nmos_source fwd_n1p_nmos_drain fwd_n1n_pmos_source fwd_n1n_pmos_drain fwd_n1n_nmos_source fwd_n1n_nmos_drain fwd_n2p_pmos_source fwd_n2p_pmos_drain fwd_n2p_nmos_source fwd_n2p_nmos_drain fwd_n2n_pmos_source fwd_n2n_pmos_drain fwd_n2n_nmos_source fwd_n2n_nmos_drain fwd_n3p_pmos_source fwd_n3p_pmos_drain fwd_n3p_nmos_source fwd_n3p_nmos_drain fwd_n3n_pmos_source fwd_n3n_pmos_drain fwd_n3n_nmos_source fwd_n3n_nmos_drain
+* 3 cycle_short
+alterparam ramp=0
+alterparam pd0=1
+alterparam pd1=1
+reset
+tran 0.25n 5.5u 0 0.25n
+let fwd_n1p_pmos_source = v(xdut.xn1.foldp) - v(xdut.wellp1)
+let fwd_n1p_pmos_drain = v(xdut.v1p) - v(xdut.wellp1)
+let fwd_n1p_nmos_source = v(xdut.pwellp1) - v(xdut.xn1.sinkp)
+let fwd_n1p_nmos_drain = v(xdut.pwellp1) - v(xdut.v1p)
+let fwd_n1n_pmos_source = v(xdut.xn1.foldn) - v(xdut.welln1)
+let fwd_n1n_pmos_drain = v(xdut.v1n) - v(xdut.welln1)
+let fwd_n1n_nmos_source = v(xdut.pwelln1) - v(xdut.xn1.sinkn)
+let fwd_n1n_nmos_drain = v(xdut.pwelln1) - v(xdut.v1n)
+let fwd_n2p_pmos_source = v(xdut.xn2.foldp) - v(xdut.wellp2)
+let fwd_n2p_pmos_drain = v(xdut.v2p) - v(xdut.wellp2)
+let fwd_n2p_nmos_source = v(xdut.pwellp2) - v(xdut.xn2.sinkp)
+let fwd_n2p_nmos_drain = v(xdut.pwellp2) - v(xdut.v2p)
+let fwd_n2n_pmos_source = v(xdut.xn2.foldn) - v(xdut.welln2)
+let fwd_n2n_pmos_drain = v(xdut.v2n) - v(xdut.welln2)
+let fwd_n2n_nmos_source = v(xdut.pwelln2) - v(xdut.xn2.sinkn)
+let fwd_n2n_nmos_drain = v(xdut.pwelln2) - v(xdut.v2n)
+let fwd_n3p_pmos_source = v(xdut.xn3.foldp) - v(xdut.wellp3)
+let fwd_n3p_pmos_drain = v(xdut.v3p) - v(xdut.wellp3)
+let fwd_n3p_nmos_source = v(xdut.pwellp3) - v(xdut.xn3.sinkp)
+let fwd_n3p_nmos_drain = v(xdut.pwellp3) - v(xdut.v3p)
+let fwd_n3n_pmos_source = v(xdut.xn3.foldn) - v(xdut.welln3)
+let fwd_n3n_pmos_drain = v(xdut.v3n) - v(xdut.welln3)
+let fwd_n3n_nmos_source = v(xdut.pwelln3) - v(xdut.xn3.sinkn)
+let fwd_n3n_nmos_drain = v(xdut.pwelln3) - v(xdut.v3n)
+write bodybias.raw v(vdd) v(pd) v(xdut.ready) v(xdut.release) fwd_n1p_pmos_source fwd_n1p_pmos_drain fwd_n1p_nmos_source fwd_n1p_nmos_drain fwd_n1n_pmos_source fwd_n1n_pmos_drain fwd_n1n_nmos_source fwd_n1n_nmos_drain fwd_n2p_pmos_source fwd_n2p_pmos_drain fwd_n2p_nmos_source fwd_n2p_nmos_drain fwd_n2n_pmos_source fwd_n2n_pmos_drain fwd_n2n_nmos_source fwd_n2n_nmos_drain fwd_n3p_pmos_source fwd_n3p_pmos_drain fwd_n3p_nmos_source fwd_n3p_nmos_drain fwd_n3n_pmos_source fwd_n3n_pmos_drain fwd_n3n_nmos_source fwd_n3n_nmos_drain
+* 4 cycle_long
+alterparam t2=8u
+reset
+tran 0.25n 10.5u 0 0.25n
+let fwd_n1p_pmos_source = v(xdut.xn1.foldp) - v(xdut.wellp1)
+let fwd_n1p_pmos_drain = v(xdut.v1p) - v(xdut.wellp1)
+let fwd_n1p_nmos_source = v(xdut.pwellp1) - v(xdut.xn1.sinkp)
+let fwd_n1p_nmos_drain = v(xdut.pwellp1) - v(xdut.v1p)
+let fwd_n1n_pmos_source = v(xdut.xn1.foldn) - v(xdut.welln1)
+let fwd_n1n_pmos_drain = v(xdut.v1n) - v(xdut.welln1)
+let fwd_n1n_nmos_source = v(xdut.pwelln1) - v(xdut.xn1.sinkn)
+let fwd_n1n_nmos_drain = v(xdut.pwelln1) - v(xdut.v1n)
+let fwd_n2p_pmos_source = v(xdut.xn2.foldp) - v(xdut.wellp2)
+let fwd_n2p_pmos_drain = v(xdut.v2p) - v(xdut.wellp2)
+let fwd_n2p_nmos_source = v(xdut.pwellp2) - v(xdut.xn2.sinkp)
+let fwd_n2p_nmos_drain = v(xdut.pwellp2) - v(xdut.v2p)
+let fwd_n2n_pmos_source = v(xdut.xn2.foldn) - v(xdut.welln2)
+let fwd_n2n_pmos_drain = v(xdut.v2n) - v(xdut.welln2)
+let fwd_n2n_nmos_source = v(xdut.pwelln2) - v(xdut.xn2.sinkn)
+let fwd_n2n_nmos_drain = v(xdut.pwelln2) - v(xdut.v2n)
+let fwd_n3p_pmos_source = v(xdut.xn3.foldp) - v(xdut.wellp3)
+let fwd_n3p_pmos_drain = v(xdut.v3p) - v(xdut.wellp3)
+let fwd_n3p_nmos_source = v(xdut.pwellp3) - v(xdut.xn3.sinkp)
+let fwd_n3p_nmos_drain = v(xdut.pwellp3) - v(xdut.v3p)
+let fwd_n3n_pmos_source = v(xdut.xn3.foldn) - v(xdut.welln3)
+let fwd_n3n_pmos_drain = v(xdut.v3n) - v(xdut.welln3)
+let fwd_n3n_nmos_source = v(xdut.pwelln3) - v(xdut.xn3.sinkn)
+let fwd_n3n_nmos_drain = v(xdut.pwelln3) - v(xdut.v3n)
+write bodybias.raw v(vdd) v(pd) v(xdut.ready) v(xdut.release) fwd_n1p_pmos_source fwd_n1p_pmos_drain fwd_n1p_nmos_source fwd_n1p_nmos_drain fwd_n1n_pmos_source fwd_n1n_pmos_drain fwd_n1n_nmos_source fwd_n1n_nmos_drain fwd_n2p_pmos_source fwd_n2p_pmos_drain fwd_n2p_nmos_source fwd_n2p_nmos_drain fwd_n2n_pmos_source fwd_n2n_pmos_drain fwd_n2n_nmos_source fwd_n2n_nmos_drain fwd_n3p_pmos_source fwd_n3p_pmos_drain fwd_n3p_nmos_source fwd_n3p_nmos_drain fwd_n3n_pmos_source fwd_n3n_pmos_drain fwd_n3n_nmos_source fwd_n3n_nmos_drain
+* 5 pd_pulse
+alterparam t1=0.5u
+alterparam t2=0.55u
+reset
+tran 0.25n 3u 0 0.25n
+let fwd_n1p_pmos_source = v(xdut.xn1.foldp) - v(xdut.wellp1)
+let fwd_n1p_pmos_drain = v(xdut.v1p) - v(xdut.wellp1)
+let fwd_n1p_nmos_source = v(xdut.pwellp1) - v(xdut.xn1.sinkp)
+let fwd_n1p_nmos_drain = v(xdut.pwellp1) - v(xdut.v1p)
+let fwd_n1n_pmos_source = v(xdut.xn1.foldn) - v(xdut.welln1)
+let fwd_n1n_pmos_drain = v(xdut.v1n) - v(xdut.welln1)
+let fwd_n1n_nmos_source = v(xdut.pwelln1) - v(xdut.xn1.sinkn)
+let fwd_n1n_nmos_drain = v(xdut.pwelln1) - v(xdut.v1n)
+let fwd_n2p_pmos_source = v(xdut.xn2.foldp) - v(xdut.wellp2)
+let fwd_n2p_pmos_drain = v(xdut.v2p) - v(xdut.wellp2)
+let fwd_n2p_nmos_source = v(xdut.pwellp2) - v(xdut.xn2.sinkp)
+let fwd_n2p_nmos_drain = v(xdut.pwellp2) - v(xdut.v2p)
+let fwd_n2n_pmos_source = v(xdut.xn2.foldn) - v(xdut.welln2)
+let fwd_n2n_pmos_drain = v(xdut.v2n) - v(xdut.welln2)
+let fwd_n2n_nmos_source = v(xdut.pwelln2) - v(xdut.xn2.sinkn)
+let fwd_n2n_nmos_drain = v(xdut.pwelln2) - v(xdut.v2n)
+let fwd_n3p_pmos_source = v(xdut.xn3.foldp) - v(xdut.wellp3)
+let fwd_n3p_pmos_drain = v(xdut.v3p) - v(xdut.wellp3)
+let fwd_n3p_nmos_source = v(xdut.pwellp3) - v(xdut.xn3.sinkp)
+let fwd_n3p_nmos_drain = v(xdut.pwellp3) - v(xdut.v3p)
+let fwd_n3n_pmos_source = v(xdut.xn3.foldn) - v(xdut.welln3)
+let fwd_n3n_pmos_drain = v(xdut.v3n) - v(xdut.welln3)
+let fwd_n3n_nmos_source = v(xdut.pwelln3) - v(xdut.xn3.sinkn)
+let fwd_n3n_nmos_drain = v(xdut.pwelln3) - v(xdut.v3n)
+write bodybias.raw v(vdd) v(pd) v(xdut.ready) v(xdut.release) fwd_n1p_pmos_source fwd_n1p_pmos_drain fwd_n1p_nmos_source fwd_n1p_nmos_drain fwd_n1n_pmos_source fwd_n1n_pmos_drain fwd_n1n_nmos_source fwd_n1n_nmos_drain fwd_n2p_pmos_source fwd_n2p_pmos_drain fwd_n2p_nmos_source fwd_n2p_nmos_drain fwd_n2n_pmos_source fwd_n2n_pmos_drain fwd_n2n_nmos_source fwd_n2n_nmos_drain fwd_n3p_pmos_source fwd_n3p_pmos_drain fwd_n3p_nmos_source fwd_n3p_nmos_drain fwd_n3n_pmos_source fwd_n3n_pmos_drain fwd_n3n_nmos_source fwd_n3n_nmos_drain
 .endc
 .end

@@ -365,6 +365,8 @@ def bodybias(plots, options):
         found = {name: values for name, values in plot.vectors.items() if name.startswith("fwd_")}
         if not found:
             raise rawfile.RawFileError(f"{plot.source}: plot '{plot.name}' has no fwd_ vectors")
+        body, bias = measure.largest(found)
+        print(f"case {number}: largest {body} at {bias * 1e3:.2f} mV", file=sys.stderr)
         bodies.update({f"case {number} {name}": values for name, values in found.items()})
     worst, bias = measure.largest(bodies)
     print(f"worst body: {worst} at {bias * 1e3:.2f} mV", file=sys.stderr)
