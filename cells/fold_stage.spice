@@ -36,4 +36,14 @@ xcvn welln vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * outputs pulled low in power-down
 xpdp outp run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdn outn run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Fold nodes pulled low in power-down. Nothing else drives them there, and the bias clamps
+* couple them up through the sources' and cascodes' gates, above their n-wells on vdd.
+xpfp foldp run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpfn foldn run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Each sink node joined to its cascode's p-well in power-down: the cascode gate's clamp pulls
+* the undriven sink node down within a nanosecond, faster than any hold can move the p-well's
+* 0.1 pF, so the two fall together and the well's hold takes both to vss.
+xeqp sinkp run_b pwellp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeqn sinkn run_b pwelln vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends fold_stage

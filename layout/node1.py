@@ -422,10 +422,12 @@ def floorplan(devices):
         tap(("pwellp_drive", "pwelln_drive"), "p", follower_pwell),
         mos("xbnp.xf", "xbnn.xf", well=follower_pwell)]))
 
-    # sinks and output pull-downs
+    # sinks, the output and fold pull-downs and the sink-to-p-well switches of power-down
     rows.append(Row("sinks", "n", tap("vss", "p")[0], [
         mos("xfold.xsp*", "xfold.xsn*"),
         mos("xfold.xpdp", "xfold.xpdn"),
+        mos("xfold.xpfp", "xfold.xpfn"),
+        mos("xfold.xeqp", "xfold.xeqn"),
         tap("vss", "p")]))
 
     # nmos of the p-well drivers
