@@ -5,7 +5,7 @@ The plan of lpf3 was reviewed before any circuit was drawn, by reading and by ar
 kit's model files. A second reading of the plan and the specification added one more case.
 Findings 11 to 22 come from a second round, after the first whole circuit had run at the
 corners, at the crossings and over mismatch with `signoff sim`. Findings 23 to 33 come from a
-third round on the landed filter with node1 extracted, and findings 34 to 42 from a fourth round on the wider pairs, the power cut and the characterisation. Each row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
+third round on the landed filter with node1 extracted, and findings 34 to 42 from a fourth round on the wider pairs, the power cut and the characterisation. Later findings come from testbenches added since. Each row gives the failing case, its severity, the fix (or the reason for none) and the testbench or
 run that covers it. Where a row says a part is not built yet, it stands in the pending list of
 the sign-off configuration.
 
@@ -389,3 +389,8 @@ the sign-off configuration.
      - The datasheet's electrical table gives it per corner from the wake-up testbench's settled
        output (release run).
      - wake-up testbench, figure output_cm_v
+   * - 43
+     - Power-down entered from a running filter forward-biased the cascode bodies by up to 0.41 V.
+     - major
+     - Fold nodes pulled to vss and sink nodes joined to their p-wells while run_b is high.
+     - bodybias testbench, pd cycle cases 3 to 5

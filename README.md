@@ -29,7 +29,7 @@ The figures below come from `signoff run signoff/lpf3.toml --release` on the pre
 | Rejection at 12 MHz (dB) | at least 22 | 30.7 | 37.2 | 24.8 | 37.4 | 23.7 |
 | THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.2 | -55.1 | -73.8 | -66.7 | -61.8 |
 | Wake-up, worst of three pin orders (us) | at most 3 (stretch 1) | 0.56 | 0.79 | 0.47 | 0.71 | 0.51 |
-| Largest forward body bias (mV) | at most 300 | 94 | 118 | 154 | 75 | 122 |
+| Largest forward body bias, wake-up, supply ramp and pd cycles (mV) | at most 300 | 94 | 118 | 154 | 75 | 121 |
 | Bias core start-up (us) | at most 3 | 0.19 | 0.29 | 0.17 | 0.32 | 0.17 |
 | 1 MHz gain after wake-up (dB) | -1 to 1 | 0.01 | 0.12 | -0.04 | -0.04 | 0.11 |
 | 12 MHz below 1 MHz, same run (dB) | at least 22 | 30.8 | 37.4 | 24.8 | 37.4 | 23.8 |

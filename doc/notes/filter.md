@@ -88,6 +88,15 @@ The first preset closed on release_b alone, so in power-down it joined each inpu
 
 With the preset and a 6 um timer MIM the wake-up fell to 0.47 to 0.74 us at the five corners, but the body bias testbench read 498 mV of forward bias at ff on node 1's pmos wells. In its 1 us supply ramp the timer charged fast while vbp sat below its final value, the release came 0.1 us before the ramp ended, and the body drivers pulled the wells toward vrefp, which still lagged the supply by 0.3 V. An 8 um MIM (0.13 pF) releases after the ramp at every corner, with at most 221 mV at ff_cold and 0.95 us of wake-up at ss_hot (`signoff sim signoff/lpf3.toml bodybias wakeup --corner ff,tt,ss,ss_hot,ff_cold --samples 0` for 7, 8 and 9 um). The ramp case still depends on the timer outlasting the ramp, as it did before.
 
+## Power-down entered from a running filter
+
+The body bias testbench woke the filter only from the DC power-down state, where the operating point leaves the undriven nodes at a benign level. With pd raised on the settled filter (50 ns and 5 us high) and with the wake-up testbench's mid-wake pd pulse added as cases, with steps of at most 0.25 ns, it read 330 mV at tt, 409 mV at ff and 374 mV at ff_cold (`signoff sim signoff/lpf3.toml bodybias --corner tt,ff,ff_cold --samples 0`). Two causes, seen in a probe of node 2 through the pd edge (`signoff sim build/x23/explore.toml pdcyc --corner ff,ff_cold --samples 0 --schematic`, a copy of the testbench that saves the nodes):
+
+- ready falls within 0.5 ns of run_b rising, and the clamp of vcn pulls the nmos cascode gates to vss in about 1 ns. Each undriven sink node followed the gate down within a nanosecond (0.50 to 0.02 V at ff) while its p-well, with 0.1 pF on it, kept its running 0.37 V until the hold closed 2 ns later. The sink nodes then stayed up to 0.2 V under vss through the power-down at ff_cold.
+- vbp and vcp rise to vdd within 10 to 20 ns and couple the undriven fold nodes up through the gates of the fold sources and cascodes, to 0.3 to 0.37 V above their n-wells on vdd. At -40 C the junctions leak too little to bring them back.
+
+Each fold stage now pulls its fold nodes to vss while run_b is high, and joins each sink node to its cascode's p-well through an nfet on run_b, so the two fall together and the well's hold takes both to vss. The three pd cases then read at most 69 mV (ff) and the row's worst stays the supply ramp's 154 mV at ff; the wake-up, the power-down current (0.087 uA at ff) and every other row are as before (`signoff run signoff/lpf3.toml --release`, node1 redrawn and extracted). In that run the smallest CMFB share over mismatch at ff_cold reads 0.206 against 0.237 before. The share testbench at ff_cold over the same 30 seeds gives 0.237 on the former cells, 0.241 with the four devices per node added to nodes 2 and 3 with their terminals all on vss, the same 0.241 with either the fold pull-downs or the sink switches connected, and 0.193 on the former and 0.213 on the present schematic of node 1; the draw of node 1's extracted devices moved with the new devices, and the figure moves with it.
+
 ## Series resistors and the 12 MHz rejection
 
 A 600 ohm res_high_po strip in series with each ladder unit cancelled the fold-pole lag and brought peaking to 0 and the group delay peak within 3% of the ideal at every corner, but the rejection_mismatch row fell to 21.73 dB at ff_cold (`signoff run signoff/lpf3.toml`). The excess Q had steepened the response above the cutoff. The strip is now 4 um (about 300 ohm), which keeps 22.3 dB over mismatch, and the shape rows stay open (the attempts Butterworth shape 1 to 3).
