@@ -394,3 +394,8 @@ the sign-off configuration.
      - major
      - Fold nodes pulled to vss and sink nodes joined to their p-wells while run_b is high.
      - bodybias testbench, pd cycle cases 3 to 5
+   * - 44
+     - With ss devices, resistors low, 1.62 V and 85 C node 1's CMFB stuck out of range; DC gain -3.0 dB.
+     - major
+     - node 1's input pair twice as wide with its degeneration doubled; lvt CMFB loads.
+     - crossing ss_rc_low_hot of `make crossings`: ac, auxloop and cmfb

@@ -24,32 +24,32 @@ The figures below come from `signoff run signoff/lpf3.toml --release` on the pre
 
 | Row | Limit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.833 | 3.188 | 4.688 | 3.025 | 4.963 |
-| DC gain (dB) | -1 to 1 | 0.02 | 0.11 | -0.04 | -0.03 | 0.12 |
-| Rejection at 12 MHz (dB) | at least 22 | 30.7 | 37.2 | 24.8 | 37.4 | 23.7 |
-| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.2 | -55.1 | -73.8 | -66.7 | -61.8 |
-| Wake-up, worst of three pin orders (us) | at most 3 (stretch 1) | 0.56 | 0.79 | 0.47 | 0.71 | 0.51 |
-| Largest forward body bias, wake-up, supply ramp and pd cycles (mV) | at most 300 | 94 | 118 | 154 | 75 | 121 |
+| -3 dB frequency (MHz) | 3.0 to 5.0 | 3.835 | 3.191 | 4.690 | 3.028 | 4.964 |
+| DC gain (dB) | -1 to 1 | 0.00 | -0.12 | 0.16 | 0.07 | -0.05 |
+| Rejection at 12 MHz (dB) | at least 22 | 30.7 | 37.3 | 24.8 | 37.4 | 23.8 |
+| THD, 100 mVpp at 500 kHz (dB) | at most -40 | -65.0 | -55.4 | -73.3 | -66.3 | -61.6 |
+| Wake-up, worst of three pin orders (us) | at most 3 (stretch 1) | 0.57 | 0.80 | 0.46 | 0.68 | 0.51 |
+| Largest forward body bias, wake-up, supply ramp and pd cycles (mV) | at most 300 | 94 | 118 | 127 | 75 | 121 |
 | Bias core start-up (us) | at most 3 | 0.19 | 0.29 | 0.17 | 0.32 | 0.17 |
-| 1 MHz gain after wake-up (dB) | -1 to 1 | 0.01 | 0.12 | -0.04 | -0.04 | 0.11 |
-| 12 MHz below 1 MHz, same run (dB) | at least 22 | 30.8 | 37.4 | 24.8 | 37.4 | 23.8 |
-| Common-mode loops, worst phase margin (deg) | at least 45 | 80.3 | 82.9 | 78.1 | 83.3 | 78.8 |
-| Body-drive loops, worst phase margin (deg) | at least 45 | 61.7 | 63.5 | 56.0 | 65.2 | 58.8 |
-| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 181 | 174 | 191 | 243 | 135 |
-| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.8 | -34.0 | -54.9 | -47.8 | -41.1 |
-| Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 45.9 | 45.7 | 34.7 | 45.1 | 46.4 |
-| Lowest DC loop gain of the PMOS body-drive loops (dB), project row | at least 10 | 18.1 | 15.0 | 18.1 | 16.9 | 18.2 |
-| Largest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.528 | 0.513 | 0.585 | 0.552 | 0.526 |
-| Smallest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.525 | 0.470 | 0.541 | 0.525 | 0.487 |
-| Passband peaking against the ideal Butterworth (dB), project row | at most 0.02 | 0.002 | 0.035 | 0 | 0.001 | 0.008 |
-| Group delay peak above the ideal's (%), project row | within 5 | 4.3 | 9.4 | 3.0 | 3.4 | 6.1 |
-| Output common mode (V), settled after wake-up | none | 0.385 | 0.276 | 0.503 | 0.440 | 0.312 |
+| 1 MHz gain after wake-up (dB) | -1 to 1 | 0.00 | -0.10 | 0.15 | 0.06 | -0.05 |
+| 12 MHz below 1 MHz, same run (dB) | at least 22 | 30.8 | 37.4 | 24.8 | 37.4 | 23.9 |
+| Common-mode loops, worst phase margin (deg) | at least 45 | 79.2 | 83.2 | 75.6 | 81.0 | 77.7 |
+| Body-drive loops, worst phase margin (deg) | at least 45 | 61.6 | 63.6 | 55.9 | 65.2 | 58.7 |
+| Input-referred noise, 1 kHz to 4 MHz (uVrms) | at most 250 (stretch) | 181 | 178 | 186 | 240 | 138 |
+| THD, same tone on a 100 mV differential level (dB), project row | at most -40 | -45.3 | -34.1 | -54.4 | -47.2 | -40.6 |
+| Lowest DC loop gain of the NMOS body-drive loops (dB), project row | at least 10 | 45.9 | 45.6 | 37.8 | 45.3 | 46.3 |
+| Lowest DC loop gain of the PMOS body-drive loops (dB), project row | at least 10 | 17.7 | 14.9 | 18.0 | 16.9 | 17.8 |
+| Largest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.519 | 0.510 | 0.528 | 0.520 | 0.511 |
+| Smallest CMFB sum-side share at rest, project row | 0.25 to 0.75 | 0.486 | 0.443 | 0.522 | 0.504 | 0.451 |
+| Passband peaking against the ideal Butterworth (dB), project row | at most 0.02 | 0.003 | 0.038 | 0 | 0.001 | 0.009 |
+| Group delay peak above the ideal's (%), project row | within 5 | 4.5 | 9.8 | 3.2 | 3.7 | 6.2 |
+| Output common mode (V), settled after wake-up | none | 0.382 | 0.275 | 0.497 | 0.437 | 0.308 |
 
-The supply power is 1.074 mW at tt (limit 1.2 mW) and the power-down current 0.087 uA at ff (limit 2 uA). The noise and wake-up stretch rows hold at every corner (243 uVrms at ss_hot, 0.79 us at ss). The wake-up testbench runs three pin orders: pd released, pd pulsed high for 50 ns mid-wake, and en raised after pd, and the row takes the worst. The ladder nodes are preset from the input until the release, so the filter starts close to its settled state. The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-34.0 dB), where the signal takes most of the pairs' tail current, and it is out of reach after three recorded attempts. The project rows bodydrive_dc_gain and pmos_dc_gain ask at least 10 dB of DC loop gain of every body-drive loop. The cmfb_share rows hold each common-mode amplifier's share of its tail current on the sum side between 0.25 and 0.75, so that mismatch cannot saturate it. The shape rows ask for at most 0.02 dB of passband peaking and a group delay peak within 5% of the ideal Butterworth's at the same -3 dB frequency. A resistor of about 300 ohm in series with each ladder unit takes out most of the fold poles' excess Q, and the rest carries the 12 MHz rejection over mismatch at ff_cold, so both rows miss at ss and are out of reach after three recorded attempts. `make tt` leaves the model testbench out, because `signoff sim` exits with an error on a missed row.
+The supply power is 1.073 mW at tt (limit 1.2 mW) and the power-down current 0.097 uA at ff (limit 2 uA). The noise and wake-up stretch rows hold at every corner (240 uVrms at ss_hot, 0.80 us at ss). The wake-up testbench runs three pin orders: pd released, pd pulsed high for 50 ns mid-wake, and en raised after pd, and the row takes the worst. The ladder nodes are preset from the input until the release, so the filter starts close to its settled state. The project row thd_dc_level puts the THD row's tone on the wake-up row's 100 mV level, as the pilot tone rides on the monitor level in use. It holds at four corners and misses at ss (-34.1 dB), where the signal takes most of the pairs' tail current, and it is out of reach after three recorded attempts. The project rows bodydrive_dc_gain and pmos_dc_gain ask at least 10 dB of DC loop gain of every body-drive loop. The cmfb_share rows hold each common-mode amplifier's share of its tail current on the sum side between 0.25 and 0.75, so that mismatch cannot saturate it. The shape rows ask for at most 0.02 dB of passband peaking and a group delay peak within 5% of the ideal Butterworth's at the same -3 dB frequency. A resistor of about 300 ohm in series with each ladder unit takes out most of the fold poles' excess Q, and the rest carries the 12 MHz rejection over mismatch at ff_cold, so both rows miss at ss and are out of reach after three recorded attempts. `make tt` leaves the model testbench out, because `signoff sim` exits with an error on a missed row.
 
-Over 30 fixed-seed mismatch samples of the same run the mean plus and minus 3 sigma of the cutoff runs from 3.65 to 4.01 MHz at tt (sigma 1.55%), 2.92 to 3.40 MHz at ss (2.50%), 4.52 to 4.85 MHz at ff (1.16%), 2.90 to 3.14 MHz at ss_hot (1.29%) and 4.65 to 5.26 MHz at ff_cold (2.03%). That row is locked as out of reach after three recorded attempts and stands in the pending list; the notes Mismatch of the cutoff give the shares of each device group. The same samples keep the 12 MHz rejection at 22.25 dB or more and the DC gain within -0.34 to 0.50 dB. The output offset over 30 samples at tt runs from -32 to 35 mV (mean and 3 sigma). The largest CMFB share reaches 0.738 at ff at its mean plus 3 sigma, inside 0.75, but the smallest falls to 0.237 at ff_cold at its mean less 3 sigma, against 0.25: node 1's fold sources against its tails, in weak inversion at -40 C, set that spread, and the row is out of reach after three recorded attempts (the notes Common-mode amplifiers and fold currents).
+Over 30 fixed-seed mismatch samples of the same run the mean plus and minus 3 sigma of the cutoff runs from 3.66 to 3.99 MHz at tt (sigma 1.46%), 2.95 to 3.36 MHz at ss (2.20%), 4.52 to 4.83 MHz at ff (1.09%), 2.91 to 3.13 MHz at ss_hot (1.22%) and 4.66 to 5.23 MHz at ff_cold (1.91%). That row is locked as out of reach after three recorded attempts and stands in the pending list; the notes Mismatch of the cutoff give the shares of each device group. The same samples keep the 12 MHz rejection at 22.34 dB or more and the DC gain within -0.58 to 0.53 dB. The output offset over 30 samples at tt runs from -40 to 45 mV (mean and 3 sigma); node 1's input pair carries twice its former degeneration per unit of gm, so more of its tails' mismatch reaches the output. The largest CMFB share reaches 0.696 at ff_cold at its mean plus 3 sigma, inside 0.75, but the smallest falls to 0.198 at ff_cold at its mean less 3 sigma, against 0.25: node 1's fold sources against its tails, in weak inversion at -40 C, set that spread, and the row is out of reach after three recorded attempts (the notes Common-mode amplifiers and fold currents).
 
-The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance, the lag of its capacitor plate behind the series resistor and the fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.04% (tt), 0.75% (ss), 0.28% (ff), 0.08% (ss_hot) and 0.10% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.55 to 2.85 dB over the five corners, outside its 1 dB bounds, and the planted gyrator sign error moves the time-domain gain at tt to 11.0 dB. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
+The Verilog-A model (`model/lpf3.va`) takes each node's pair transconductances, output conductance, capacitance, the lag of its capacitor plate behind the series resistor and the fold poles from node testbenches at the same corner. In the release run above its -3 dB frequency lies within 0.05% (tt), 0.86% (ss), 0.19% (ff), 0.17% (ss_hot) and 0.03% (ff_cold) of the transistor filter's, against a limit of 5%. The planted halved termination at node 3 moves the model's DC gain to 2.56 to 2.74 dB over the five corners, outside its 1 dB bounds, and the planted gyrator sign error moves the time-domain gain at tt to 11.0 dB. Step response, group delay and a pilot tone on a monitor ramp come from the model in doc/records.md.
 
 The filter as a user meets it (THD on a DC level and against amplitude, input common-mode range, supply rejection and power over mismatch, supply current by block, shape against the ideal Butterworth, a switched sampling load and the noise by device group) is in the Characteristics, generated by `make characterise`. The worst figures are -34.0 dB THD on a 100 mV level at ss, 226 mVpp as the largest tone at -40 dB THD (ss), an input common-mode range of 0.80 to at least 1.20 V at all five corners, 21.5 dB of supply rejection at 4 MHz in the lowest of 30 samples at tt, 1.183 mW of supply power at nominal plus 3 sigma at tt, 0.035 dB of passband peaking and a group delay peak 9.4% above the ideal Butterworth's at ss, 198 ns of acquisition time for a switched 1 pF load at ss, and 247.7 uVrms of noise with ff devices and resistors and capacitors high at 85 C, where node 3's fold sources give the largest share (16.9%).
 
@@ -59,7 +59,7 @@ The crossings beyond the locked corners are in the Crossings, written by `make c
 
 ![node1](doc/node1_layout.png)
 
-node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 51.86 x 119.14 um (6,179 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 78.2 degrees at ff and 78.9 to 83.3 degrees elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes node1 layout give the floorplan.
+node1 (the first-node transconductor with its CMFB) is drawn by `layout/node1.py` from the device sizes of the cell netlists, with the kit's devices placed directly in klayout.db. It is 51.86 x 119.31 um (6,188 um2, figure node1.area_um2 of `signoff run signoff/node1.toml`) and passes the kit's KLayout DRC, Magic's full DRC and netgen LVS. pair_in's tails are drawn common-centroid with its inputs, and the unit pairs' single tails stand on the axis. Its common-mode loop alone, extracted and loaded by the next stage's input pair as kit devices, holds 75.7 degrees at ff and 77.8 to 83.3 degrees elsewhere, and node1's configuration ends `SIGNOFF PASS`. The notes node1 layout give the floorplan.
 
 ## Set-up and use
 

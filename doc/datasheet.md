@@ -56,43 +56,43 @@ Unless a row says otherwise, the figures below come from `signoff run signoff/lp
 
 | Parameter | Condition | Min | Typical (tt) | Max | Unit | Limit |
 |---|---|---|---|---|---|---|
-| -3 dB frequency | | 3.025 (ss_hot) | 3.833 | 4.963 (ff_cold) | MHz | 3.0 to 5.0 |
-| -3 dB frequency over mismatch | mean and 3 sigma | 2.904 (ss_hot) | 3.65 to 4.01 | 5.257 (ff_cold) | MHz | 3.0 to 5.0, missed |
-| DC gain | | -0.04 (ff) | 0.02 | 0.12 (ff_cold) | dB | -1 to 1 |
-| DC gain over mismatch | mean and 3 sigma | -0.34 (ss) | -0.31 to 0.30 | 0.50 (ss) | dB | -1 to 1 |
-| Rejection at 12 MHz | below DC gain | 23.7 (ff_cold) | 30.7 | 37.4 (ss_hot) | dB | at least 22 |
-| Rejection at 12 MHz over mismatch | mean and 3 sigma | 22.25 (ff_cold) | 29.5 to 32.2 | 39.5 (ss) | dB | at least 22 |
-| THD | 100 mVpp differential at 500 kHz | -73.8 (ff) | -65.2 | -55.1 (ss) | dB | at most -40 |
-| Wake-up | worst of three pin orders (table below), 100 mV differential DC input, to 1% and 10 mV common mode | 0.47 (ff) | 0.56 | 0.79 (ss) | us | at most 3 (stretch 1) |
-| Output common mode | settled after the wake-up, 100 mV differential input, figure output_cm_v of the wake-up testbench | 0.276 (ss) | 0.385 | 0.503 (ff) | V | none; 0.440 at ss_hot, 0.312 at ff_cold |
-| Supply power | tt only | | 1.074 | | mW | at most 1.2 |
-| Power-down current | ff only | | | 0.085 | uA | at most 2 |
-| Largest forward body bias | at rest, during wake-up, in a 1 us supply ramp, and through pd cycles from the running filter (50 ns and 5 us high, and 50 ns mid-wake); steps of at most 0.25 ns around the pd edges | 75 (ss_hot) | 94 | 154 (ff) | mV | at most 300; the pd cycles at most 69 (ff) |
+| -3 dB frequency | | 3.028 (ss_hot) | 3.835 | 4.964 (ff_cold) | MHz | 3.0 to 5.0 |
+| -3 dB frequency over mismatch | mean and 3 sigma | 2.908 (ss_hot) | 3.66 to 3.99 | 5.226 (ff_cold) | MHz | 3.0 to 5.0, missed |
+| DC gain | | -0.12 (ss) | 0.00 | 0.16 (ff) | dB | -1 to 1 |
+| DC gain over mismatch | mean and 3 sigma | -0.58 (ss) | -0.39 to 0.41 | 0.53 (ff) | dB | -1 to 1 |
+| Rejection at 12 MHz | below DC gain | 23.8 (ff_cold) | 30.7 | 37.4 (ss_hot) | dB | at least 22 |
+| Rejection at 12 MHz over mismatch | mean and 3 sigma | 22.34 (ff_cold) | 29.6 to 32.3 | 39.6 (ss) | dB | at least 22 |
+| THD | 100 mVpp differential at 500 kHz | -73.3 (ff) | -65.0 | -55.4 (ss) | dB | at most -40 |
+| Wake-up | worst of three pin orders (table below), 100 mV differential DC input, to 1% and 10 mV common mode | 0.46 (ff) | 0.57 | 0.80 (ss) | us | at most 3 (stretch 1) |
+| Output common mode | settled after the wake-up, 100 mV differential input, figure output_cm_v of the wake-up testbench | 0.275 (ss) | 0.382 | 0.497 (ff) | V | none; 0.437 at ss_hot, 0.308 at ff_cold |
+| Supply power | tt only | | 1.073 | | mW | at most 1.2 |
+| Power-down current | ff only | | | 0.097 | uA | at most 2 |
+| Largest forward body bias | at rest, during wake-up, in a 1 us supply ramp, and through pd cycles from the running filter (50 ns and 5 us high, and 50 ns mid-wake); steps of at most 0.25 ns around the pd edges | 75 (ss_hot) | 94 | 127 (ff) | mV | at most 300 |
 | Bias core start-up | worse of a supply ramp and a pd release | 0.17 (ff) | 0.19 | 0.32 (ss_hot) | us | at most 3 |
-| 1 MHz gain after wake-up | time domain | -0.04 (ff) | 0.01 | 0.12 (ss) | dB | -1 to 1 |
-| 12 MHz below 1 MHz | same time-domain run | 23.8 (ff_cold) | 30.8 | 37.4 (ss_hot) | dB | at least 22 |
-| Input-referred noise | 1 kHz to 4 MHz, from .noise | 135 (ff_cold) | 181 | 243 (ss_hot) | uVrms | at most 250 (stretch) |
-| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -32 | | 35 | mV | none |
-| Common-mode loops, phase margin | worst of the three nodes | 78.1 (ff) | 80.3 | 83.3 (ss_hot) | deg | at least 45 |
-| Body-drive loops, phase margin | worst of the twelve cascodes | 56.0 (ff) | 61.7 | 65.2 (ss_hot) | deg | at least 45 |
-| NMOS body-drive DC loop gain, project row bodydrive_dc_gain | lowest of the six NMOS loops | 34.7 (ff) | 45.9 | 46.4 (ff_cold) | dB | at least 10 |
-| PMOS body-drive DC loop gain, project row pmos_dc_gain | lowest of the six PMOS loops | 15.0 (ss) | 18.1 | 18.2 (ff_cold) | dB | at least 10 |
-| CMFB sum-side share at rest, project rows cmfb_share and cmfb_share_low | largest and smallest of the three amplifiers | 0.470 (ss) | 0.525 to 0.528 | 0.585 (ff) | | 0.25 to 0.75 |
-| CMFB share over mismatch, project rows cmfb_share_mismatch and cmfb_share_mismatch_low | mean and 3 sigma, ff and ff_cold | 0.237 (ff_cold) | | 0.738 (ff) | | 0.25 to 0.75, missed at ff_cold |
-| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.9 (ff) | -45.8 | -34.0 (ss) | dB | at most -40, missed at ss |
-| Passband peaking, project row shape_peaking | against the ideal Butterworth at the same -3 dB frequency | 0 (ff) | 0.002 | 0.035 (ss) | dB | at most 0.02, missed at ss |
-| Group delay peak above the ideal's, project row shape_delay_excess | same | 3.0 (ff) | 4.3 | 9.4 (ss) | % | within 5, missed at ss and ff_cold |
-| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 78.2 (ff) | 80.4 | 83.3 (ss_hot) | deg | at least 45 |
+| 1 MHz gain after wake-up | time domain | -0.10 (ss) | 0.00 | 0.15 (ff) | dB | -1 to 1 |
+| 12 MHz below 1 MHz | same time-domain run | 23.9 (ff_cold) | 30.8 | 37.4 (ss_hot) | dB | at least 22 |
+| Input-referred noise | 1 kHz to 4 MHz, from .noise | 138 (ff_cold) | 181 | 240 (ss_hot) | uVrms | at most 250 (stretch) |
+| Output offset | untrimmed, tt, mean and 3 sigma of 30 samples | -40 | | 45 | mV | none |
+| Common-mode loops, phase margin | worst of the three nodes | 75.6 (ff) | 79.2 | 83.2 (ss) | deg | at least 45 |
+| Body-drive loops, phase margin | worst of the twelve cascodes | 55.9 (ff) | 61.6 | 65.2 (ss_hot) | deg | at least 45 |
+| NMOS body-drive DC loop gain, project row bodydrive_dc_gain | lowest of the six NMOS loops | 37.8 (ff) | 45.9 | 46.3 (ff_cold) | dB | at least 10 |
+| PMOS body-drive DC loop gain, project row pmos_dc_gain | lowest of the six PMOS loops | 14.9 (ss) | 17.7 | 18.0 (ff) | dB | at least 10 |
+| CMFB sum-side share at rest, project rows cmfb_share and cmfb_share_low | largest and smallest of the three amplifiers | 0.443 (ss) | 0.486 to 0.519 | 0.528 (ff) | | 0.25 to 0.75 |
+| CMFB share over mismatch, project rows cmfb_share_mismatch and cmfb_share_mismatch_low | mean and 3 sigma, ff and ff_cold | 0.198 (ff_cold) | | 0.696 (ff_cold) | | 0.25 to 0.75, missed at ff_cold |
+| THD on a DC level, project row thd_dc_level | the THD row's tone on a 100 mV differential level | -54.4 (ff) | -45.3 | -34.1 (ss) | dB | at most -40, missed at ss |
+| Passband peaking, project row shape_peaking | against the ideal Butterworth at the same -3 dB frequency | 0 (ff) | 0.003 | 0.038 (ss) | dB | at most 0.02, missed at ss |
+| Group delay peak above the ideal's, project row shape_delay_excess | same | 3.2 (ff) | 4.5 | 9.8 (ss) | % | within 5, missed at ss and ff_cold |
+| node1 common-mode loop alone | node1 extracted, next stage's input pair as kit devices, `signoff run signoff/node1.toml` | 75.7 (ff) | 79.3 | 83.3 (ss) | deg | at least 45 |
 
 Wake-up in each pin order, from the last pin edge that enables the filter (wakeup testbench of the same run). The figure lasts at least until ready and release are high for good, because the preset can put the output in its band before the filter runs.
 
 | Case | tt | ss | ff | ss_hot | ff_cold | Unit |
 |---|---|---|---|---|---|---|
-| pd falls at 0.2 us, en high | 0.48 | 0.72 | 0.37 | 0.59 | 0.42 | us |
-| pd high again for 50 ns at 0.5 us, mid-wake | 0.56 | 0.79 | 0.47 | 0.71 | 0.51 | us |
-| en rises at 0.4 us, 0.2 us after pd falls | 0.48 | 0.72 | 0.37 | 0.60 | 0.42 | us |
+| pd falls at 0.2 us, en high | 0.57 | 0.73 | 0.37 | 0.67 | 0.42 | us |
+| pd high again for 50 ns at 0.5 us, mid-wake | 0.54 | 0.80 | 0.46 | 0.68 | 0.51 | us |
+| en rises at 0.4 us, 0.2 us after pd falls | 0.57 | 0.73 | 0.37 | 0.67 | 0.42 | us |
 
-The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma in the same run is 1.55% at tt, 2.50% at ss, 1.16% at ff, 1.29% at ss_hot and 2.03% at ff_cold, where the window leaves room for 1.67% at ss, 0.23% at ss_hot and 0.30% at ff_cold. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (the notes Mismatch of the cutoff). The project rows thd_dc_level, cmfb_share_mismatch_low, shape_peaking and shape_delay_excess are missed as well, each out of reach after three recorded attempts. The shape rows trade against the 12 MHz rejection over mismatch at ff_cold, which the excess Q carries (22.25 dB against 22 dB).
+The cutoff over mismatch is the one binding row that is missed, locked as out of reach. Its sigma in the same run is 1.46% at tt, 2.20% at ss, 1.09% at ff, 1.22% at ss_hot and 1.91% at ff_cold, where the window leaves room for 1.63% at ss, 0.20% at ss_hot and 0.38% at ff_cold. The remaining share sits in the bias core's M1 against M2, the tail diode and the pair tails (the notes Mismatch of the cutoff). The project rows thd_dc_level, cmfb_share_mismatch_low, shape_peaking and shape_delay_excess are missed as well, each out of reach after three recorded attempts. The shape rows trade against the 12 MHz rejection over mismatch at ff_cold, which the excess Q carries (22.34 dB against 22 dB).
 
 ## Characteristics in use
 
@@ -154,35 +154,35 @@ The plots are drawn by `doc/plots.py` from the raw files of `make plots`, which 
 
 | Corner | Model -3 dB (MHz) | Transistors -3 dB (MHz) | Error (%) | Model DC gain (dB) |
 |---|---|---|---|---|
-| tt | 3.831 | 3.833 | 0.04 | 0.06 |
-| ss | 3.212 | 3.188 | 0.75 | 0.28 |
-| ff | 4.675 | 4.688 | 0.28 | -0.03 |
-| ss_hot | 3.028 | 3.025 | 0.08 | 0.02 |
-| ff_cold | 4.958 | 4.963 | 0.10 | 0.15 |
+| tt | 3.837 | 3.835 | 0.05 | 0.05 |
+| ss | 3.218 | 3.191 | 0.86 | 0.07 |
+| ff | 4.681 | 4.690 | 0.19 | 0.17 |
+| ss_hot | 3.034 | 3.028 | 0.17 | 0.13 |
+| ff_cold | 4.966 | 4.964 | 0.03 | -0.01 |
 
 The limit of the error is 5%. Parameters per side of the half circuit, as the node testbenches gave them (node1 extracted):
 
 | Parameter | Unit | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| gin1 | uS | 153.6 | 141.2 | 167.2 | 135.0 | 177.9 |
-| g12 | uS | -75.38 | -68.52 | -82.57 | -66.57 | -86.33 |
-| go1 (with the termination) | uS | 75.05 | 66.52 | 82.65 | 66.18 | 85.93 |
-| c1 | pF | 3.070 | 3.352 | 2.760 | 3.435 | 2.717 |
+| gin1 | uS | 153.2 | 137.4 | 170.8 | 136.5 | 174.4 |
+| g12 | uS | -75.34 | -68.47 | -82.51 | -66.55 | -86.28 |
+| go1 (with the termination) | uS | 74.88 | 66.20 | 82.45 | 65.98 | 85.73 |
+| c1 | pF | 3.062 | 3.341 | 2.753 | 3.423 | 2.711 |
 | g21 | uS | 75.67 | 69.11 | 82.78 | 66.86 | 86.72 |
 | g23 | uS | -75.67 | -69.11 | -82.78 | -66.86 | -86.72 |
 | go2 | uS | -0.117 | -0.142 | -0.088 | -0.147 | -0.088 |
-| c2 | pF | 6.292 | 7.024 | 5.598 | 7.025 | 5.598 |
+| c2 | pF | 6.292 | 7.024 | 5.598 | 7.024 | 5.598 |
 | g32 | uS | 75.67 | 69.11 | 82.78 | 66.86 | 86.72 |
-| go3 (with the termination) | uS | 75.58 | 68.65 | 82.78 | 66.66 | 86.69 |
-| c3 | pF | 3.112 | 3.440 | 2.780 | 3.473 | 2.768 |
+| go3 (with the termination) | uS | 75.55 | 68.64 | 82.75 | 66.65 | 86.63 |
+| c3 | pF | 3.112 | 3.440 | 2.780 | 3.472 | 2.768 |
 | tau1, tau2, tau3 | ns | 0.907 | 1.125 | 0.708 | 1.183 | 0.674 |
-| pin1, p12 | MHz | 98.9, 98.1 | 50.4, 50.2 | 158.8, 156.6 | 84.8, 84.0 | 108.9, 108.3 |
-| p21, p23 | MHz | 190.2 | 107.1 | 273.5 | 151.6 | 230.9 |
-| p32 | MHz | 189.7 | 107.0 | 272.7 | 151.2 | 230.4 |
+| pin1, p12 | MHz | 95.9, 92.1 | 48.5, 47.5 | 153.5, 144.9 | 80.9, 77.2 | 106.0, 102.9 |
+| p21, p23 | MHz | 190.2 | 107.1 | 273.5 | 151.6 | 230.8 |
+| p32 | MHz | 189.9 | 107.0 | 273.0 | 151.3 | 230.7 |
 | abuf |  | 0.984 | 0.983 | 0.985 | 0.984 | 0.985 |
-| pbuf | MHz | 58.3 | 45.7 | 72.5 | 52.4 | 62.5 |
+| pbuf | MHz | 58.3 | 45.6 | 72.5 | 52.4 | 62.4 |
 
-The poles stand for the fold stage and the body-drive loops together. Node 1's, from its extraction, sit 16 (ss) to 34 times (ff) the cutoff, and those of nodes 2 and 3, schematics, 33 to 58 times, against the plan's 40. The schematic node 1 gives 66 MHz at ss, so its drawn wiring takes about a quarter off its fold pole (the notes Loop stability give the schematic figures). go2 fits slightly negative because about 0.2 pF of node 2's capacitance sits at the node itself, ahead of the resistors, and the fit puts it all behind them; node 2's conductance at 10 kHz is about 0.006 uS.
+The poles stand for the fold stage and the body-drive loops together. Node 1's, from its extraction, sit 15 (ss) to 33 times (ff) the cutoff, and those of nodes 2 and 3, schematics, 33 to 58 times, against the plan's 40. The schematic node 1 gives 66 MHz at ss, so its drawn wiring takes about a quarter off its fold pole (the notes Loop stability give the schematic figures). go2 fits slightly negative because about 0.2 pF of node 2's capacitance sits at the node itself, ahead of the resistors, and the fit puts it all behind them; node 2's conductance at 10 kHz is about 0.006 uS.
 
 The node-1 and node-3 terminations are pairs driven by their own node, so they appear in go1 and go3. The records that are too long for the sign-off (step response, group delay and a 200 us pilot tone on a monitor ramp) are in doc/records.md. At tt the model gives 8.37% step overshoot, 0.40 us settling to 1% and 87 ns of group delay at 100 kHz.
 
@@ -194,7 +194,7 @@ Beyond the five locked corners, `make crossings` runs every testbench at ss with
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| node1 with its CMFB | 6,179 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` (6178.9) |
+| node1 with its CMFB | 6,188 | drawn, figure node1.area_um2 of `signoff run signoff/node1.toml` (6187.7) |
 | MIM array, 8 units of 38.75 um with 1.5 um spacing, and their series strips | 13,300 | estimate |
 | node2 and node3 | 6,600 | estimate |
 | bias core, bias cascodes, control, preset switches and buffer | 27,500 | estimate |
@@ -218,12 +218,12 @@ These are the rows of `signoff/pending` as this datasheet was written.
 
 | Item | Status |
 |---|---|
-| Cutoff over mismatch | 3 sigma band 2.90 to 5.26 MHz (sigma 1.29% at ss_hot, 2.03% at ff_cold and 2.50% at ss), locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz |
+| Cutoff over mismatch | 3 sigma band 2.91 to 5.23 MHz (sigma 1.22% at ss_hot, 1.91% at ff_cold and 2.20% at ss), locked as out of reach after three recorded attempts, limit 3.0 to 5.0 MHz |
 | Crossings at passives against transistors | the cutoff leaves the window, out of reach for a cutoff that tracks 1/(RC) |
-| THD on a DC level (project row) | -34.0 dB at ss against -40 dB, met at the other four corners; the 1.6 tail units that ss needs exceed the supply budget, the noise row and the cutoff window; out of reach after three recorded attempts |
-| CMFB share over mismatch, low end (project row) | 0.237 at ff_cold against 0.25; node 1's fold sources against its tails in weak inversion set the spread; out of reach after three recorded attempts |
-| Passband peaking (project row) | 0.035 dB at ss against 0.02 dB; the excess Q left there also carries the 12 MHz rejection over mismatch at ff_cold; out of reach after three recorded attempts |
-| Group delay peak (project row) | 9.4% above the ideal at ss and 6.1% at ff_cold against 5%; the same trade; out of reach after three recorded attempts |
+| THD on a DC level (project row) | -34.1 dB at ss against -40 dB, met at the other four corners; the 1.6 tail units that ss needs exceed the supply budget, the noise row and the cutoff window; out of reach after three recorded attempts |
+| CMFB share over mismatch, low end (project row) | 0.198 at ff_cold against 0.25; node 1's fold sources against its tails in weak inversion set the spread; out of reach after three recorded attempts |
+| Passband peaking (project row) | 0.038 dB at ss against 0.02 dB; the excess Q left there also carries the 12 MHz rejection over mismatch at ff_cold; out of reach after three recorded attempts |
+| Group delay peak (project row) | 9.8% above the ideal at ss and 6.2% at ff_cold against 5%; the same trade; out of reach after three recorded attempts |
 | PMOS body-drive DC loop gain at a crossing (project row) | 6.7 dB with ss devices and resistors and capacitors low at 27 C against 10 dB, met at the five locked corners; not yet worked on |
 
 Both stretch rows, wake-up and noise, hold at every locked corner and crossing.

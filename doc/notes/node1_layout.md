@@ -77,12 +77,13 @@ Sizes are w/l in um, as the cells in `cells/` stand.
 
 | Devices | Size |
 |---|---|
-| input devices | 2/1 a side (pair), 2 x 2.04/1 a side (pair_in) |
+| input devices | 2/1 a side (pair), 2 x 4.08/1 a side (pair_in) |
 | tails | 10/1 a side (pair), 2 x 10.2/1 a side (pair_in) |
-| degeneration strips | 1 x 0.35/5.5 (pair), 2 x 0.35/5.38 (pair_in) |
+| degeneration strips | 1 x 0.35/5.5 (pair), 1 x 0.35/4.6 (pair_in) |
 | fold sources of the pairs | 10.2/1 (2 x 10.35/1 a side in pair_in) |
 | branch sources | 8/1 |
 | sinks | four 1/2 units each |
+| power-down devices in the sink row | output and fold pull-downs and the sink-to-p-well switches, 0.42/0.15 each |
 | cascodes | pmos 8/0.5, nmos 4/0.5 |
 | aux_p inputs | nfet_01v8 1/2 |
 | MIM | four 7 x 7 um well capacitors, two 2.8 x 2.8 um on the aux_p x nodes, two 4.5 x 4.5 um Miller capacitors in aux_n |
@@ -95,9 +96,9 @@ The block was built with `make layout` and checked with `signoff run signoff/nod
 |---|---|
 | DRC, the kit's KLayout deck with FEOL, BEOL and off-grid rules, one thread | no violation |
 | DRC, Magic's full rules | no violation |
-| LVS | 108 devices and 28 ports match as signoff counts them |
-| area (figure node1.area_um2) | 6178.9 um2, 51.86 x 119.14 um |
-| wiring capacitance, capacitance only (figure node1.wiring_fF) | 684.7 fF |
+| LVS | 111 devices and 28 ports match as signoff counts them |
+| area (figure node1.area_um2) | 6187.7 um2, 51.86 x 119.31 um |
+| wiring capacitance, capacitance only (figure node1.wiring_fF) | 702.4 fF |
 | planted fault, merged cascode n-wells (tests/faults/merged_nwells.patch) | caught by LVS: the ports wellp and welln are shorted |
 
 `make picture` redraws `doc/node1_layout.png` from this build. It shows the rows of the floorplan above, with the resistor group at the top.
