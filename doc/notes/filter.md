@@ -82,7 +82,7 @@ The wake-up testbench now runs three cases: pd released, pd pulsed high for 50 n
 
 The ladder nodes are now preset from the input between run and the release (cells/preset.spice, a transmission gate from inp or inn to each node). At DC every node carries the input's differential level within a few mV and its common mode within about 50 mV, so the filter leaves the hold near its final state. The output can then sit in its band before the filter runs, so the wake-up figure now lasts at least until ready and release rise for good. During the hold the inputs see the ladder capacitors, about 13 pF a side.
 
-The first preset closed on release_b alone, so in power-down it joined each input to its nodes' pull-downs, a DC path from the input source to vss. It now closes only while run is high and release low. The gates that held each node differential at zero until the release then fought the preset and let only about a third of the input's differential through, so they were removed (node1 redrawn without them, 6178.9 um2). The worst of the three cases fell from 0.95 us at ss_hot to 0.71 us, and the largest is now 0.79 us at ss with the pd pulse (`signoff sim signoff/lpf3.toml wakeup --corner tt,ss,ff,ss_hot,ff_cold --samples 0`, node1 extracted). During the hold the transconductors already run and push the nodes against the switches' resistance, so at tt the output rises to 123 mV before the release brings it back (doc/wakeup.png, `make plots`); the wake-up figure counts until it stays in its band.
+The first preset closed on release_b alone, so in power-down it joined each input to its nodes' pull-downs, a DC path from the input source to vss. It now closes only while run is high and release low. The gates that held each node differential at zero until the release then fought the preset and let only about a third of the input's differential through, so they were removed (node1 redrawn without them, 6178.9 um2). The worst of the three cases fell from 0.95 us at ss_hot to 0.71 us, and the largest is now 0.79 us at ss with the pd pulse (`signoff sim signoff/lpf3.toml wakeup --corner tt,ss,ff,ss_hot,ff_cold --samples 0`, node1 extracted). During the hold the transconductors already run and push the nodes against the switches' resistance, so at tt the output rises to 128 mV before the release brings it back (123 mV before node 1's input pair was widened) (doc/wakeup.png, `make plots`); the wake-up figure counts until it stays in its band.
 
 ## Early release in a supply ramp
 
