@@ -379,8 +379,8 @@ the sign-off configuration.
      - The input common-mode range was swept at tt, ss and ff_cold only, not at ss_hot, where the
        cutoff's low end sits.
      - major
-     - Swept at the five locked corners; every row holds at all five from 0.80 to at least
-       1.20 V, which the datasheet states; at 0.75 V the cutoff at ss_hot falls to 2.934 MHz.
+     - Swept at the five locked corners; every row holds at all five from 0.70 to at least
+       1.20 V, which the datasheet states; at 0.65 V the cutoff at ss_hot falls to 2.964 MHz.
      - the input common-mode sweep at five corners in the characteristics
    * - 42
      - The datasheet gave the output common mode as about 0.39 V; it runs from 0.28 V at ss to

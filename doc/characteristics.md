@@ -16,23 +16,23 @@ the tone on, less the mean with it off. Run: `signoff sim characterise/distortio
 
 | Corner | Level (mV) | THD (dB) | HD2 (dB) | HD3 (dB) | Output level shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -65.2 | -120.8 | -65.2 | +0.000 |
-| tt | 50 | -52.6 | -52.9 | -64.3 | +0.003 |
-| tt | 100 | -45.8 | -45.9 | -61.6 | +0.008 |
-| ss | 0 | -55.1 | -115.1 | -55.1 | +0.000 |
-| ss | 50 | -42.1 | -42.4 | -53.1 | +0.044 |
-| ss | 100 | -34.0 | -34.2 | -47.4 | +0.127 |
-| ff | 0 | -73.8 | -126.5 | -73.8 | +0.000 |
-| ff | 50 | -61.2 | -61.5 | -73.4 | -0.011 |
-| ff | 100 | -54.9 | -55.0 | -71.9 | -0.022 |
-| ss_hot | 0 | -66.7 | -120.6 | -66.7 | +0.000 |
-| ss_hot | 50 | -54.2 | -54.5 | -66.0 | -0.011 |
-| ss_hot | 100 | -47.8 | -47.9 | -64.1 | -0.023 |
-| ff_cold | 0 | -61.8 | -120.1 | -61.8 | +0.000 |
-| ff_cold | 50 | -48.8 | -49.1 | -60.1 | +0.031 |
-| ff_cold | 100 | -41.1 | -41.3 | -55.5 | +0.084 |
+| tt | 0 | -65.0 | -121.7 | -65.0 | +0.000 |
+| tt | 50 | -52.2 | -52.5 | -64.0 | +0.031 |
+| tt | 100 | -45.3 | -45.5 | -61.1 | +0.069 |
+| ss | 0 | -55.4 | -115.7 | -55.4 | +0.000 |
+| ss | 50 | -42.2 | -42.5 | -53.3 | +0.102 |
+| ss | 100 | -34.1 | -34.3 | -47.5 | +0.262 |
+| ff | 0 | -73.3 | -127.9 | -73.3 | +0.000 |
+| ff | 50 | -60.8 | -61.1 | -72.8 | +0.008 |
+| ff | 100 | -54.4 | -54.5 | -71.1 | +0.016 |
+| ss_hot | 0 | -66.2 | -121.8 | -66.2 | +0.000 |
+| ss_hot | 50 | -53.8 | -54.1 | -65.5 | +0.014 |
+| ss_hot | 100 | -47.2 | -47.3 | -63.3 | +0.029 |
+| ff_cold | 0 | -61.6 | -120.8 | -61.6 | +0.000 |
+| ff_cold | 50 | -48.3 | -48.6 | -59.9 | +0.077 |
+| ff_cold | 100 | -40.6 | -40.8 | -55.2 | +0.190 |
 
-The worst THD is -34.0 dB (ss, 100 mV level), where HD2 reads -34.2 dB and HD3 -47.4 dB. The largest output level shift is +0.127 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
+The worst THD is -34.1 dB (ss, 100 mV level), where HD2 reads -34.3 dB and HD3 -47.5 dB. The largest output level shift is +0.262 mV (ss, 100 mV level). The 100 mV case is judged by the thd_dc_level row.
 
 ## THD against amplitude
 
@@ -41,37 +41,37 @@ The same testbench at zero DC level steps the differential amplitude of the 500 
 
 | Corner | Amplitude (mVpp) | THD (dB) | HD2 (dB) | HD3 (dB) |
 |---|---|---|---|---|
-| tt | 100 | -65.2 | -120.8 | -65.2 |
-| tt | 200 | -52.8 | -114.6 | -52.8 |
-| tt | 300 | -45.1 | -110.8 | -45.1 |
-| tt | 400 | -39.1 | -107.8 | -39.2 |
-| ss | 100 | -55.1 | -115.1 | -55.1 |
-| ss | 200 | -42.3 | -108.7 | -42.3 |
-| ss | 300 | -33.7 | -104.5 | -33.8 |
-| ss | 400 | -26.3 | -101.2 | -26.5 |
-| ff | 100 | -73.8 | -126.5 | -73.8 |
-| ff | 200 | -61.6 | -120.4 | -61.6 |
-| ff | 300 | -54.2 | -116.8 | -54.2 |
-| ff | 400 | -48.8 | -114.1 | -48.8 |
-| ss_hot | 100 | -66.7 | -120.6 | -66.7 |
-| ss_hot | 200 | -54.4 | -114.5 | -54.4 |
-| ss_hot | 300 | -46.9 | -110.8 | -46.9 |
-| ss_hot | 400 | -41.2 | -108.0 | -41.2 |
-| ff_cold | 100 | -61.8 | -120.1 | -61.8 |
-| ff_cold | 200 | -49.1 | -113.8 | -49.1 |
-| ff_cold | 300 | -40.8 | -109.6 | -40.9 |
-| ff_cold | 400 | -33.9 | -106.1 | -34.0 |
+| tt | 100 | -65.0 | -121.7 | -65.0 |
+| tt | 200 | -52.6 | -115.5 | -52.6 |
+| tt | 300 | -44.8 | -111.6 | -44.8 |
+| tt | 400 | -38.8 | -108.5 | -38.8 |
+| ss | 100 | -55.4 | -115.7 | -55.4 |
+| ss | 200 | -42.5 | -109.3 | -42.5 |
+| ss | 300 | -33.9 | -105.0 | -34.0 |
+| ss | 400 | -26.4 | -101.6 | -26.7 |
+| ff | 100 | -73.3 | -127.9 | -73.3 |
+| ff | 200 | -61.1 | -121.8 | -61.1 |
+| ff | 300 | -53.7 | -118.1 | -53.7 |
+| ff | 400 | -48.1 | -115.3 | -48.1 |
+| ss_hot | 100 | -66.2 | -121.8 | -66.2 |
+| ss_hot | 200 | -53.9 | -115.6 | -53.9 |
+| ss_hot | 300 | -46.4 | -111.9 | -46.4 |
+| ss_hot | 400 | -40.6 | -109.0 | -40.6 |
+| ff_cold | 100 | -61.6 | -120.8 | -61.6 |
+| ff_cold | 200 | -48.9 | -114.3 | -48.9 |
+| ff_cold | 300 | -40.7 | -110.0 | -40.7 |
+| ff_cold | 400 | -33.6 | -106.3 | -33.7 |
 
 The largest amplitude is interpolated linearly in dB between the two amplitudes that bracket
 -40 dB. A bound such as >400 means that -40 dB was not crossed inside the sweep.
 
 | Corner | Largest amplitude at -40 dB THD (mVpp) |
 |---|---|
-| tt | 385 (interpolated) |
-| ss | 226 (interpolated) |
+| tt | 379 (interpolated) |
+| ss | 229 (interpolated) |
 | ff | >400 |
 | ss_hot | >400 |
-| ff_cold | 312 (interpolated) |
+| ff_cold | 309 (interpolated) |
 
 ## Input common-mode range
 
@@ -80,85 +80,85 @@ to 1.2 V in 50 mV steps, at the five locked corners. A row holds when the -3 dB 
 
 | Input common mode at tt (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 3.178 | -9.386 | -53.5 | missed: dc_gain |
-| 0.65 | 3.428 | -4.688 | -50.2 | missed: dc_gain |
-| 0.70 | 3.814 | -1.081 | -63.4 | missed: dc_gain |
-| 0.75 | 3.820 | -0.400 | -64.4 | held |
-| 0.80 | 3.826 | -0.143 | -65.2 | held |
-| 0.85 | 3.830 | -0.051 | -65.4 | held |
-| 0.90 | 3.833 | +0.016 | -65.2 | held |
-| 0.95 | 3.835 | +0.075 | -65.1 | held |
-| 1.00 | 3.837 | +0.129 | -64.9 | held |
-| 1.05 | 3.838 | +0.179 | -64.8 | held |
-| 1.10 | 3.840 | +0.226 | -64.6 | held |
-| 1.15 | 3.841 | +0.272 | -64.5 | held |
-| 1.20 | 3.842 | +0.316 | -64.3 | held |
+| 0.60 | 3.591 | -2.122 | -52.7 | missed: dc_gain |
+| 0.65 | 3.815 | +0.090 | -58.0 | held |
+| 0.70 | 3.822 | +0.236 | -61.0 | held |
+| 0.75 | 3.827 | +0.028 | -64.9 | held |
+| 0.80 | 3.831 | -0.047 | -65.3 | held |
+| 0.85 | 3.833 | -0.035 | -65.1 | held |
+| 0.90 | 3.835 | +0.001 | -65.0 | held |
+| 0.95 | 3.837 | +0.041 | -64.8 | held |
+| 1.00 | 3.838 | +0.083 | -64.7 | held |
+| 1.05 | 3.840 | +0.124 | -64.5 | held |
+| 1.10 | 3.841 | +0.165 | -64.4 | held |
+| 1.15 | 3.843 | +0.204 | -64.3 | held |
+| 1.20 | 3.844 | +0.243 | -64.1 | held |
 
 | Input common mode at ss (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 2.604 | -12.631 | -47.8 | missed: f3db, dc_gain |
-| 0.65 | 2.793 | -6.175 | -46.6 | missed: f3db, dc_gain |
-| 0.70 | 3.121 | -1.383 | -56.2 | missed: dc_gain |
-| 0.75 | 3.163 | -0.409 | -55.9 | held |
-| 0.80 | 3.179 | -0.119 | -55.7 | held |
-| 0.85 | 3.184 | +0.010 | -55.4 | held |
-| 0.90 | 3.188 | +0.105 | -55.1 | held |
-| 0.95 | 3.190 | +0.187 | -54.9 | held |
-| 1.00 | 3.192 | +0.261 | -54.7 | held |
-| 1.05 | 3.194 | +0.331 | -54.5 | held |
-| 1.10 | 3.196 | +0.397 | -54.3 | held |
-| 1.15 | 3.197 | +0.462 | -54.1 | held |
-| 1.20 | 3.198 | +0.524 | -53.9 | held |
+| 0.60 | 2.841 | -5.229 | -45.4 | missed: f3db, dc_gain |
+| 0.65 | 3.121 | -0.688 | -52.0 | held |
+| 0.70 | 3.166 | -0.154 | -54.1 | held |
+| 0.75 | 3.180 | -0.257 | -56.0 | held |
+| 0.80 | 3.185 | -0.243 | -55.8 | held |
+| 0.85 | 3.189 | -0.186 | -55.6 | held |
+| 0.90 | 3.191 | -0.123 | -55.4 | held |
+| 0.95 | 3.193 | -0.060 | -55.2 | held |
+| 1.00 | 3.195 | +0.001 | -55.0 | held |
+| 1.05 | 3.197 | +0.060 | -54.8 | held |
+| 1.10 | 3.198 | +0.117 | -54.6 | held |
+| 1.15 | 3.199 | +0.173 | -54.4 | held |
+| 1.20 | 3.199 | +0.227 | -54.2 | held |
 
 | Input common mode at ff (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 3.855 | -8.947 | -57.9 | missed: dc_gain |
-| 0.65 | 4.069 | -5.423 | -53.1 | missed: dc_gain |
-| 0.70 | 4.528 | -1.609 | -63.7 | missed: dc_gain |
-| 0.75 | 4.677 | -0.509 | -70.4 | held |
-| 0.80 | 4.680 | -0.196 | -71.8 | held |
-| 0.85 | 4.684 | -0.082 | -73.2 | held |
-| 0.90 | 4.688 | -0.039 | -73.8 | held |
-| 0.95 | 4.690 | +0.000 | -73.8 | held |
-| 1.00 | 4.691 | +0.040 | -73.7 | held |
-| 1.05 | 4.693 | +0.077 | -73.6 | held |
-| 1.10 | 4.694 | +0.112 | -73.5 | held |
-| 1.15 | 4.695 | +0.146 | -73.4 | held |
-| 1.20 | 4.696 | +0.178 | -73.3 | held |
+| 0.60 | 4.358 | -1.670 | -55.3 | missed: dc_gain |
+| 0.65 | 4.675 | +0.463 | -62.6 | held |
+| 0.70 | 4.678 | +0.612 | -64.7 | held |
+| 0.75 | 4.682 | +0.407 | -69.8 | held |
+| 0.80 | 4.686 | +0.214 | -73.2 | held |
+| 0.85 | 4.688 | +0.155 | -73.4 | held |
+| 0.90 | 4.690 | +0.157 | -73.3 | held |
+| 0.95 | 4.691 | +0.178 | -73.2 | held |
+| 1.00 | 4.692 | +0.205 | -73.1 | held |
+| 1.05 | 4.693 | +0.235 | -72.9 | held |
+| 1.10 | 4.694 | +0.264 | -72.8 | held |
+| 1.15 | 4.695 | +0.293 | -72.7 | held |
+| 1.20 | 4.696 | +0.323 | -72.6 | held |
 
 | Input common mode at ss_hot (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 2.416 | -11.450 | -61.5 | missed: f3db, dc_gain |
-| 0.65 | 2.486 | -7.985 | -56.5 | missed: f3db, dc_gain |
-| 0.70 | 2.649 | -4.323 | -52.8 | missed: f3db, dc_gain |
-| 0.75 | 2.933 | -0.931 | -63.7 | missed: f3db |
-| 0.80 | 3.015 | -0.225 | -66.1 | held |
-| 0.85 | 3.022 | -0.088 | -66.6 | held |
-| 0.90 | 3.025 | -0.034 | -66.7 | held |
-| 0.95 | 3.027 | +0.012 | -66.6 | held |
-| 1.00 | 3.029 | +0.056 | -66.4 | held |
-| 1.05 | 3.030 | +0.096 | -66.3 | held |
-| 1.10 | 3.031 | +0.134 | -66.2 | held |
-| 1.15 | 3.032 | +0.169 | -66.1 | held |
-| 1.20 | 3.033 | +0.203 | -66.0 | held |
+| 0.60 | 2.652 | -3.885 | -51.0 | missed: f3db, dc_gain |
+| 0.65 | 2.964 | +0.002 | -58.9 | missed: f3db |
+| 0.70 | 3.009 | +0.455 | -61.0 | held |
+| 0.75 | 3.020 | +0.294 | -64.5 | held |
+| 0.80 | 3.025 | +0.104 | -66.2 | held |
+| 0.85 | 3.027 | +0.056 | -66.3 | held |
+| 0.90 | 3.028 | +0.066 | -66.2 | held |
+| 0.95 | 3.030 | +0.093 | -66.1 | held |
+| 1.00 | 3.031 | +0.124 | -66.0 | held |
+| 1.05 | 3.032 | +0.157 | -65.9 | held |
+| 1.10 | 3.033 | +0.189 | -65.8 | held |
+| 1.15 | 3.034 | +0.221 | -65.7 | held |
+| 1.20 | 3.035 | +0.253 | -65.6 | held |
 
 | Input common mode at ff_cold (V) | -3 dB frequency (MHz) | DC gain (dB) | THD (dB) | Rows |
 |---|---|---|---|---|
-| 0.60 | 4.317 | -7.689 | -47.3 | missed: dc_gain |
-| 0.65 | 4.974 | -2.059 | -58.9 | missed: dc_gain |
-| 0.70 | 4.938 | -0.735 | -60.6 | held |
-| 0.75 | 4.946 | -0.233 | -61.9 | held |
-| 0.80 | 4.955 | -0.068 | -62.3 | held |
-| 0.85 | 4.960 | +0.033 | -62.0 | held |
-| 0.90 | 4.963 | +0.115 | -61.8 | held |
-| 0.95 | 4.966 | +0.189 | -61.5 | held |
-| 1.00 | 4.969 | +0.257 | -61.3 | held |
-| 1.05 | 4.972 | +0.321 | -61.1 | held |
-| 1.10 | 4.975 | +0.383 | -60.9 | held |
-| 1.15 | 4.978 | +0.443 | -60.7 | held |
-| 1.20 | 4.981 | +0.501 | -60.4 | held |
+| 0.60 | 4.967 | -1.236 | -53.9 | missed: dc_gain |
+| 0.65 | 4.936 | -0.094 | -55.3 | held |
+| 0.70 | 4.945 | -0.102 | -60.9 | held |
+| 0.75 | 4.953 | -0.186 | -62.4 | held |
+| 0.80 | 4.957 | -0.158 | -62.2 | held |
+| 0.85 | 4.961 | -0.104 | -61.9 | held |
+| 0.90 | 4.964 | -0.046 | -61.6 | held |
+| 0.95 | 4.967 | +0.011 | -61.4 | held |
+| 1.00 | 4.970 | +0.067 | -61.2 | held |
+| 1.05 | 4.973 | +0.122 | -60.9 | held |
+| 1.10 | 4.976 | +0.175 | -60.7 | held |
+| 1.15 | 4.979 | +0.226 | -60.5 | held |
+| 1.20 | 4.982 | +0.276 | -60.3 | held |
 
-Every row holds at all five corners for an input common mode from 0.80 to 1.20 V, resolved to the 50 mV steps of the sweep. Below it, at 0.75 V, the f3db row misses at ss_hot. The sweep ends at 1.20 V with every row held, so the range reaches at least that far.
+Every row holds at all five corners for an input common mode from 0.70 to 1.20 V, resolved to the 50 mV steps of the sweep. Below it, at 0.65 V, the f3db row misses at ss_hot. The sweep ends at 1.20 V with every row held, so the range reaches at least that far.
 
 ## Supply
 
@@ -177,16 +177,16 @@ refused unless the ready and release flags sit above 0.9 of vdd at the operating
 
 | Corner | Ripple | Nominal (dB) | Mean (dB) | Sigma (dB) | Worst sample (dB) | Common mode, nominal (dB) |
 |---|---|---|---|---|---|---|
-| tt | 10 kHz | 128.8 | 71.6 | 5.9 | 62.5 | 36.8 |
-| tt | 1 MHz | 91.9 | 45.3 | 4.5 | 38.1 | 2.7 |
-| tt | 4 MHz | 75.7 | 32.4 | 7.1 | 21.5 | -7.1 |
-| ss_hot | 10 kHz | 128.0 | 68.7 | 6.8 | 59.4 | 36.3 |
-| ss_hot | 1 MHz | 95.0 | 42.8 | 4.1 | 36.0 | 0.4 |
-| ss_hot | 4 MHz | 75.8 | 34.3 | 6.5 | 23.8 | -6.6 |
+| tt | 10 kHz | 130.2 | 71.0 | 6.9 | 58.8 | 39.1 |
+| tt | 1 MHz | 92.8 | 44.6 | 6.1 | 34.0 | 2.7 |
+| tt | 4 MHz | 76.9 | 30.1 | 7.7 | 19.6 | -7.2 |
+| ss_hot | 10 kHz | 129.3 | 69.4 | 8.2 | 57.5 | 32.8 |
+| ss_hot | 1 MHz | 94.9 | 42.6 | 6.3 | 31.7 | 0.5 |
+| ss_hot | 4 MHz | 77.9 | 31.6 | 6.2 | 23.5 | -7.0 |
 
 On nominal devices only node1's extraction is unbalanced, so the mismatch samples set the
-differential rejection. Near the cutoff the output common mode moves more than the supply (-7.1 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
-differential signal. The lowest sample reads 21.5 dB at tt, with the ripple at
+differential rejection. Near the cutoff the output common mode moves more than the supply (-7.2 dB at 4 MHz at tt), and mismatch turns part of that common-mode ripple into a
+differential signal. The lowest sample reads 19.6 dB at tt, with the ripple at
 4 MHz.
 
 ### Supply power over mismatch
@@ -196,7 +196,7 @@ and its input quiet. The specification limits the supply power to 1.2 mW at the 
 
 | Corner | Nominal (mW) | Mean (mW) | Sigma (mW) | Nominal + 3 sigma (mW) | Lowest (mW) | Highest (mW) | Samples above 1.2 mW |
 |---|---|---|---|---|---|---|---|
-| tt | 1.074 | 1.064 | 0.0365 | 1.183 | 0.987 | 1.142 | 0 of 30 |
+| tt | 1.073 | 1.065 | 0.0365 | 1.183 | 0.985 | 1.144 | 0 of 30 |
 
 The specification's row judges the nominal part only. The nominal figure plus three sigma of the
 samples, 1.183 mW, stays inside the same 1.2 mW.
@@ -215,12 +215,12 @@ count each line in the block that sinks it. The ladder and the wire loads draw n
 | xctl | control | 0.0033 | 0.0 | 0.0033 | 0.0 |
 | xcore | bias_core | 211.9 | 35.5 | 143.8 | 24.1 |
 | xbias | bias_cascode | 33.9 | 5.7 | 96.7 | 16.2 |
-| xn1 | node1 | 136.6 | 22.9 | 136.6 | 22.9 |
+| xn1 | node1 | 136.4 | 22.9 | 136.4 | 22.9 |
 | xn2 | node2 | 87.7 | 14.7 | 87.7 | 14.7 |
 | xn3 | node3 | 87.7 | 14.7 | 87.7 | 14.7 |
 | xbuf | buffer | 38.8 | 6.5 | 44.2 | 7.4 |
-| sum | | 596.6 | 100.0 | 596.6 | 100.0 |
-| vdd source | | 596.6 | 100.0 | 596.6 | 100.0 |
+| sum | | 596.3 | 100.0 | 596.3 | 100.0 |
+| vdd source | | 596.3 | 100.0 | 596.3 | 100.0 |
 
 | Core port | Line | Sunk in | Current (uA) |
 |---|---|---|---|
@@ -232,8 +232,8 @@ count each line in the block that sinks it. The ladder and the wire loads draw n
 | ibias6 | ibuf | buffer | 5.3 |
 | sum | | | 68.1 |
 
-The blocks add up to 596.6 uA, which the testbench reads as 1.0738 mW delivered by
-vdd. The power testbench reads 1.0738 mW at tt.
+The blocks add up to 596.3 uA, which the testbench reads as 1.0734 mW delivered by
+vdd. The power testbench reads 1.0734 mW at tt.
 
 ## Response shape
 
@@ -244,11 +244,11 @@ is compared with the ideal's on the same frequency grid (50 points a decade). Ru
 
 | Corner | -3 dB frequency (MHz) | Deviation at 0.5 fc (dB) | at 0.8 fc (dB) | at fc (dB) | Peaking (dB) | Delay peak (ns) | Ideal's peak (ns) | Excess (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.833 | +0.017 | +0.029 | +0.000 | 0.002 | 118.6 | 113.8 | 4.3 |
-| ss | 3.188 | +0.083 | +0.133 | +0.000 | 0.035 | 149.6 | 136.8 | 9.4 |
-| ff | 4.688 | +0.002 | +0.008 | +0.000 | 0.000 | 95.8 | 93.0 | 3.0 |
-| ss_hot | 3.025 | +0.010 | +0.018 | +0.000 | 0.001 | 149.1 | 144.1 | 3.4 |
-| ff_cold | 4.963 | +0.033 | +0.058 | +0.000 | 0.008 | 93.2 | 87.8 | 6.1 |
+| tt | 3.835 | +0.020 | +0.033 | +0.000 | 0.003 | 118.8 | 113.7 | 4.5 |
+| ss | 3.191 | +0.088 | +0.143 | +0.000 | 0.038 | 150.0 | 136.6 | 9.8 |
+| ff | 4.690 | +0.004 | +0.012 | +0.000 | 0.000 | 95.9 | 93.0 | 3.2 |
+| ss_hot | 3.028 | +0.013 | +0.023 | +0.000 | 0.001 | 149.3 | 144.0 | 3.7 |
+| ff_cold | 4.964 | +0.035 | +0.062 | +0.000 | 0.009 | 93.3 | 87.8 | 6.2 |
 
 The fold and buffer poles add phase lag in every integrator, which raises the Q of the complex
 pole pair above a Butterworth's. A resistor in series with each ladder capacitor leads by about
@@ -266,15 +266,15 @@ volts. Run: `signoff sim characterise/output.toml shape sampling --corner tt,ss,
 
 | Corner | Final differential (mV) | Settling from vss (ns) | from vdd (ns) | Common mode from vss (ns) | from vdd (ns) |
 |---|---|---|---|---|---|
-| tt | 100.20 | 25 | 144 | 32 | 206 |
-| ss | 101.44 | 28 | 198 | 45 | 291 |
-| ff | 99.47 | 23 | 110 | 25 | 147 |
-| ss_hot | 99.55 | 35 | 141 | 40 | 218 |
-| ff_cold | 101.50 | 20 | 150 | 29 | 215 |
+| tt | 100.17 | 25 | 144 | 32 | 204 |
+| ss | 99.13 | 28 | 197 | 45 | 290 |
+| ff | 101.84 | 23 | 110 | 25 | 142 |
+| ss_hot | 100.84 | 35 | 141 | 39 | 202 |
+| ff_cold | 99.88 | 20 | 150 | 29 | 212 |
 
 An ADC that samples this output differentially must allow an acquisition time of at least
-198 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
-mode within the band must allow 291 ns. A capacitor precharged to vdd turns the follower
+197 ns, the slowest case (ss, precharged to vdd). An input that also needs its common
+mode within the band must allow 290 ns. A capacitor precharged to vdd turns the follower
 off, and only the buffer's sink current pulls it back down, so that case is the slow one.
 
 ## Noise by device group
@@ -294,36 +294,36 @@ specification's ranges. Run: `signoff sim characterise/noise.toml noise_shares -
 
 | Group | Instances | tt | ss | ff | ss_hot | ff_cold | ff_rc_high_hot |
 |---|---|---|---|---|---|---|---|
-| Node 1 input pair | xn1.xin: xa1, xa2, xb1, xb2 | 5.0 | 3.8 | 6.1 | 4.0 | 5.4 | 3.6 |
+| Node 1 input pair | xn1.xin: xa1, xa2, xb1, xb2 | 2.8 | 2.1 | 3.2 | 2.2 | 3.0 | 2.1 |
 | Node 1 termination and gyrator pairs | xn1.xterm, xn1.xgyr: xa, xb | 4.9 | 3.6 | 6.1 | 4.0 | 5.3 | 3.5 |
-| Node 1 pair tails | xn1.xin, xn1.xterm, xn1.xgyr: xta, xtb | 1.8 | 1.3 | 2.0 | 1.4 | 1.9 | 1.4 |
-| Node 1 fold sources | xn1.xin, xn1.xterm, xn1.xgyr: xsp, xsn; xn1.xfold: xbp, xbn | 11.1 | 8.7 | 12.4 | 8.6 | 12.5 | 8.1 |
-| Node 1 sinks | xn1.xfold: xsp1 to xsp4, xsn1 to xsn4 | 7.6 | 6.0 | 8.8 | 5.8 | 9.0 | 4.9 |
-| Node 2 pairs | xn2.xfwd, xn2.xback: xa, xb | 6.3 | 5.2 | 7.0 | 5.7 | 6.1 | 5.3 |
+| Node 1 pair tails | xn1.xin, xn1.xterm, xn1.xgyr: xta, xtb | 3.8 | 2.6 | 4.5 | 3.1 | 3.8 | 2.9 |
+| Node 1 fold sources | xn1.xin, xn1.xterm, xn1.xgyr: xsp, xsn; xn1.xfold: xbp, xbn | 11.1 | 8.8 | 12.5 | 8.6 | 12.5 | 8.1 |
+| Node 1 sinks | xn1.xfold: xsp1 to xsp4, xsn1 to xsn4 | 7.3 | 5.7 | 8.3 | 5.4 | 8.6 | 4.8 |
+| Node 2 pairs | xn2.xfwd, xn2.xback: xa, xb | 6.3 | 5.2 | 7.1 | 5.7 | 6.1 | 5.3 |
 | Node 2 pair tails | xn2.xfwd, xn2.xback: xta, xtb | 1.2 | 0.9 | 1.3 | 1.2 | 1.1 | 1.1 |
-| Node 2 fold sources | xn2.xfwd, xn2.xback: xsp, xsn; xn2.xfold: xbp, xbn | 8.4 | 7.5 | 8.7 | 7.6 | 8.6 | 7.4 |
-| Node 2 sinks | xn2.xfold: xsp1 to xsp4, xsn1 to xsn4 | 9.3 | 8.4 | 9.4 | 7.5 | 10.7 | 7.2 |
+| Node 2 fold sources | xn2.xfwd, xn2.xback: xsp, xsn; xn2.xfold: xbp, xbn | 8.4 | 7.5 | 8.7 | 7.6 | 8.6 | 7.3 |
+| Node 2 sinks | xn2.xfold: xsp1 to xsp4, xsn1 to xsn4 | 9.3 | 8.5 | 9.5 | 7.5 | 10.8 | 7.2 |
 | Node 3 pairs | xn3.xfwd, xn3.xterm: xa, xb | 8.3 | 9.7 | 7.7 | 11.0 | 6.5 | 11.7 |
 | Node 3 pair tails | xn3.xfwd, xn3.xterm: xta, xtb | 1.7 | 1.9 | 1.5 | 2.5 | 1.2 | 2.7 |
-| Node 3 fold sources | xn3.xfwd, xn3.xterm: xsp, xsn; xn3.xfold: xbp, xbn | 11.6 | 14.3 | 9.7 | 15.7 | 9.2 | 16.9 |
-| Node 3 sinks | xn3.xfold: xsp1 to xsp4, xsn1 to xsn4 | 11.7 | 13.8 | 10.2 | 13.6 | 11.2 | 14.6 |
-| Pair degeneration resistors | xrd of every pair | 4.4 | 4.9 | 3.7 | 4.4 | 4.4 | 4.8 |
+| Node 3 fold sources | xn3.xfwd, xn3.xterm: xsp, xsn; xn3.xfold: xbp, xbn | 11.6 | 14.3 | 9.7 | 15.6 | 9.2 | 16.9 |
+| Node 3 sinks | xn3.xfold: xsp1 to xsp4, xsn1 to xsn4 | 11.7 | 13.9 | 10.3 | 13.6 | 11.3 | 14.6 |
+| Pair degeneration resistors | xrd of every pair | 5.0 | 5.4 | 4.4 | 4.9 | 5.1 | 5.2 |
 | Fold cascodes | xfold: xcp, xcn, xnp, xnn of every node | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
 | Common-mode amplifiers | xcm of every node | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
-| Body-drive amplifiers | xap, xan, xbnp, xbnn of every node | 2.7 | 5.1 | 2.1 | 2.8 | 2.7 | 1.6 |
+| Body-drive amplifiers | xap, xan, xbnp, xbnn of every node | 2.6 | 5.0 | 2.0 | 2.8 | 2.7 | 1.6 |
 | Ladder series resistors | xladder: xr1p to xr3n | 0.1 | 0.1 | <0.1 | 0.1 | <0.1 | 0.2 |
-| Output buffer | xbuf | 3.4 | 4.5 | 2.7 | 3.9 | 3.6 | 4.8 |
+| Output buffer | xbuf | 3.4 | 4.5 | 2.7 | 3.9 | 3.6 | 4.7 |
 | Bias core, bias lines and control | xcore, xbias, xctl | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
-| Testbench source resistors | rsp, rsn, 1 kohm each | 0.4 | 0.3 | 0.4 | 0.3 | 0.6 | 0.3 |
+| Testbench source resistors | rsp, rsn, 1 kohm each | 0.4 | 0.3 | 0.5 | 0.3 | 0.5 | 0.2 |
 | Off devices | power-down pulls, preset switches and node 1's layout dummies | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 | <0.1 |
 | Sum of the groups (%) | | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
-| Total (uVrms) | | 180.8 | 173.7 | 190.9 | 242.7 | 135.5 | 247.7 |
+| Total (uVrms) | | 181.1 | 178.1 | 186.4 | 239.9 | 137.9 | 252.1 |
 
-The highest total is 247.7 uVrms at ff_rc_high_hot,
-within the limit of 250 uVrms.
+The highest total is 252.1 uVrms at ff_rc_high_hot,
+above the limit of 250 uVrms, which 1.63% less noise power would meet.
 There the largest groups are node 3 fold sources (16.9%), node 3 sinks (14.6%) and node 3 pairs (11.7%).
-Over the three nodes the fold sources carry 32.4% of the power, the sinks
-26.7% and the pairs 24.1%.
+Over the three nodes the fold sources carry 32.3% of the power, the sinks
+26.6% and the pairs 22.5%.
 
 ### Flicker part of each group's noise (%)
 
@@ -332,21 +332,21 @@ rest is thermal noise.
 
 | Group | Instances | tt | ss | ff | ss_hot | ff_cold | ff_rc_high_hot |
 |---|---|---|---|---|---|---|---|
-| Node 1 input pair | xn1.xin: xa1, xa2, xb1, xb2 | 30 | 21 | 38 | 28 | 28 | 23 |
+| Node 1 input pair | xn1.xin: xa1, xa2, xb1, xb2 | 14 | 10 | 18 | 13 | 14 | 10 |
 | Node 1 termination and gyrator pairs | xn1.xterm, xn1.xgyr: xa, xb | 30 | 21 | 39 | 29 | 28 | 23 |
 | Node 1 pair tails | xn1.xin, xn1.xterm, xn1.xgyr: xta, xtb | 5 | 4 | 7 | 5 | 6 | 4 |
 | Node 1 fold sources | xn1.xin, xn1.xterm, xn1.xgyr: xsp, xsn; xn1.xfold: xbp, xbn | 17 | 15 | 20 | 16 | 19 | 15 |
-| Node 1 sinks | xn1.xfold: xsp1 to xsp4, xsn1 to xsn4 | 58 | 56 | 60 | 54 | 61 | 48 |
-| Node 2 pairs | xn2.xfwd, xn2.xback: xa, xb | 24 | 15 | 35 | 21 | 25 | 16 |
+| Node 1 sinks | xn1.xfold: xsp1 to xsp4, xsn1 to xsn4 | 57 | 56 | 59 | 53 | 61 | 47 |
+| Node 2 pairs | xn2.xfwd, xn2.xback: xa, xb | 24 | 15 | 35 | 21 | 24 | 16 |
 | Node 2 pair tails | xn2.xfwd, xn2.xback: xta, xtb | 4 | 3 | 6 | 3 | 5 | 2 |
 | Node 2 fold sources | xn2.xfwd, xn2.xback: xsp, xsn; xn2.xfold: xbp, xbn | 14 | 11 | 17 | 12 | 17 | 11 |
-| Node 2 sinks | xn2.xfold: xsp1 to xsp4, xsn1 to xsn4 | 53 | 51 | 55 | 46 | 59 | 41 |
+| Node 2 sinks | xn2.xfold: xsp1 to xsp4, xsn1 to xsn4 | 53 | 51 | 55 | 46 | 60 | 41 |
 | Node 3 pairs | xn3.xfwd, xn3.xterm: xa, xb | 19 | 9 | 32 | 12 | 23 | 8 |
 | Node 3 pair tails | xn3.xfwd, xn3.xterm: xta, xtb | 3 | 2 | 5 | 2 | 4 | 1 |
 | Node 3 fold sources | xn3.xfwd, xn3.xterm: xsp, xsn; xn3.xfold: xbp, xbn | 11 | 7 | 16 | 7 | 16 | 6 |
 | Node 3 sinks | xn3.xfold: xsp1 to xsp4, xsn1 to xsn4 | 47 | 41 | 53 | 35 | 58 | 30 |
 | Pair degeneration resistors | xrd of every pair | 0 | 0 | 0 | 0 | 0 | 0 |
-| Fold cascodes | xfold: xcp, xcn, xnp, xnn of every node | 7 | 7 | 10 | 5 | 11 | 4 |
+| Fold cascodes | xfold: xcp, xcn, xnp, xnn of every node | 7 | 7 | 9 | 5 | 10 | 4 |
 | Common-mode amplifiers | xcm of every node | 0 | 0 | 0 | 0 | 0 | 0 |
 | Body-drive amplifiers | xap, xan, xbnp, xbnn of every node | 34 | 31 | 37 | 25 | 44 | 24 |
 | Ladder series resistors | xladder: xr1p to xr3n | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -362,15 +362,15 @@ its schematic path, with its name in the extraction in brackets.
 
 | Device | Group | Kit cell | W/L (um) | Noise (uVrms) | Share (%) | Flicker part (%) |
 |---|---|---|---|---|---|---|
-| xdut.xn3.xterm.xsn | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.1 | 3.03 | 6 |
-| xdut.xn3.xfwd.xsn | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.1 | 3.03 | 6 |
-| xdut.xn3.xfwd.xsp | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.1 | 3.03 | 6 |
-| xdut.xn3.xterm.xsp | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.1 | 3.03 | 6 |
-| xdut.xn3.xfwd.xb | Node 3 pairs | nfet_01v8_lvt | 2/1 | 42.4 | 2.93 | 8 |
-| xdut.xn3.xfwd.xa | Node 3 pairs | nfet_01v8_lvt | 2/1 | 42.4 | 2.93 | 8 |
-| xdut.xn3.xterm.xa | Node 3 pairs | nfet_01v8_lvt | 2/1 | 42.4 | 2.92 | 8 |
-| xdut.xn3.xterm.xb | Node 3 pairs | nfet_01v8_lvt | 2/1 | 42.4 | 2.92 | 8 |
-| xdut.xn3.xfold.xbn | Node 3 fold sources | pfet_01v8 | 8/1 | 38.4 | 2.40 | 6 |
-| xdut.xn3.xfold.xbp | Node 3 fold sources | pfet_01v8 | 8/1 | 38.4 | 2.40 | 6 |
-| xdut.xn3.xfold.xsn1 | Node 3 sinks | nfet_01v8 | 1/2 | 33.5 | 1.83 | 30 |
-| xdut.xn3.xfold.xsn2 | Node 3 sinks | nfet_01v8 | 1/2 | 33.5 | 1.83 | 30 |
+| xdut.xn3.xfwd.xsn | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.8 | 3.02 | 6 |
+| xdut.xn3.xterm.xsn | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.8 | 3.02 | 6 |
+| xdut.xn3.xterm.xsp | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.8 | 3.02 | 6 |
+| xdut.xn3.xfwd.xsp | Node 3 fold sources | pfet_01v8 | 10.2/1 | 43.8 | 3.02 | 6 |
+| xdut.xn3.xfwd.xb | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.1 | 2.92 | 8 |
+| xdut.xn3.xfwd.xa | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.1 | 2.92 | 8 |
+| xdut.xn3.xterm.xb | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.0 | 2.92 | 8 |
+| xdut.xn3.xterm.xa | Node 3 pairs | nfet_01v8_lvt | 2/1 | 43.0 | 2.92 | 8 |
+| xdut.xn3.xfold.xbn | Node 3 fold sources | pfet_01v8 | 8/1 | 39.0 | 2.40 | 6 |
+| xdut.xn3.xfold.xbp | Node 3 fold sources | pfet_01v8 | 8/1 | 39.0 | 2.40 | 6 |
+| xdut.xn3.xfold.xsn1 | Node 3 sinks | nfet_01v8 | 1/2 | 34.1 | 1.83 | 30 |
+| xdut.xn3.xfold.xsn2 | Node 3 sinks | nfet_01v8 | 1/2 | 34.1 | 1.83 | 30 |

@@ -100,24 +100,24 @@ The figures below are quoted from the Characteristics, which `characterise/table
 
 | Characteristic | Condition | Worst figure (corner) | Typical (tt) | Limit |
 |---|---|---|---|---|
-| THD with the tone on a DC level | 100 mVpp at 500 kHz on a 100 mV differential level | -34.0 dB (ss) | -45.8 dB | at most -40 dB, project row thd_dc_level, missed at ss |
-| Second harmonic on that level | same | -34.2 dB (ss) | -45.9 dB | none |
-| Third harmonic on that level | same | -47.4 dB (ss) | -61.6 dB | none |
-| Output level shift with the tone on | 100 mV level, tone on against off | +0.127 mV (ss) | +0.008 mV | none |
-| Largest tone at -40 dB THD | zero level, interpolated between 100 mVpp steps | 226 mVpp (ss) | 385 mVpp | none |
-| Input common-mode range | DC gain, -3 dB frequency and THD rows all held at the five locked corners | 0.80 to at least 1.20 V | | none |
-| Supply rejection at 10 kHz | differential output, 30 mismatch samples, lowest | 59.4 dB (ss_hot) | mean 71.6 dB | none |
-| Supply rejection at 1 MHz | same | 36.0 dB (ss_hot) | mean 45.3 dB | none |
-| Supply rejection at 4 MHz | same | 21.5 dB (tt) | mean 32.4 dB | none |
-| Supply power over mismatch | tt, nominal plus 3 sigma of 30 samples | | 1.183 mW (nominal 1.074 mW, sigma 0.0365 mW) | 1.2 mW on the nominal part |
-| Passband peaking | against the ideal Butterworth at the same -3 dB frequency | 0.035 dB (ss) | 0.002 dB | at most 0.02 dB, project row shape_peaking, missed at ss |
-| Gain above the ideal at 0.8 fc | same | 0.133 dB (ss) | 0.029 dB | none |
-| Group delay peak above the ideal's | same | 9.4% (ss) | 4.3% | within 5%, project row shape_delay_excess, missed at ss and ff_cold |
-| Acquisition time of a switched 1 pF load | differential to 0.1%, capacitor precharged to either rail | 198 ns (ss, from vdd) | 144 ns | none |
-| Same, common mode in the same band | | 291 ns (ss, from vdd) | 206 ns | none |
+| THD with the tone on a DC level | 100 mVpp at 500 kHz on a 100 mV differential level | -34.1 dB (ss) | -45.3 dB | at most -40 dB, project row thd_dc_level, missed at ss |
+| Second harmonic on that level | same | -34.3 dB (ss) | -45.5 dB | none |
+| Third harmonic on that level | same | -47.5 dB (ss) | -61.1 dB | none |
+| Output level shift with the tone on | 100 mV level, tone on against off | +0.262 mV (ss) | +0.069 mV | none |
+| Largest tone at -40 dB THD | zero level, interpolated between 100 mVpp steps | 229 mVpp (ss) | 379 mVpp | none |
+| Input common-mode range | DC gain, -3 dB frequency and THD rows all held at the five locked corners | 0.70 to at least 1.20 V | | none |
+| Supply rejection at 10 kHz | differential output, 30 mismatch samples, lowest | 57.5 dB (ss_hot) | mean 71.0 dB | none |
+| Supply rejection at 1 MHz | same | 31.7 dB (ss_hot) | mean 44.6 dB | none |
+| Supply rejection at 4 MHz | same | 19.6 dB (tt) | mean 30.1 dB | none |
+| Supply power over mismatch | tt, nominal plus 3 sigma of 30 samples | | 1.183 mW (nominal 1.073 mW, sigma 0.0365 mW) | 1.2 mW on the nominal part |
+| Passband peaking | against the ideal Butterworth at the same -3 dB frequency | 0.038 dB (ss) | 0.003 dB | at most 0.02 dB, project row shape_peaking, missed at ss |
+| Gain above the ideal at 0.8 fc | same | 0.143 dB (ss) | 0.033 dB | none |
+| Group delay peak above the ideal's | same | 9.8% (ss) | 4.5% | within 5%, project row shape_delay_excess, missed at ss and ff_cold |
+| Acquisition time of a switched 1 pF load | differential to 0.1%, capacitor precharged to either rail | 197 ns (ss, from vdd) | 144 ns | none |
+| Same, common mode in the same band | | 290 ns (ss, from vdd) | 204 ns | none |
 | Largest noise share | input-referred noise power, 1 kHz to 4 MHz, by device group | node 3 fold sources, 16.9% (ff_rc_high_hot) | node 3 fold sources and sinks, 11.6 and 11.7% | none |
 
-The input common-mode range ends below 0.80 V because the cutoff at ss_hot falls under 3.0 MHz there (2.933 MHz at 0.75 V), and at 0.70 V the DC gain falls under -1 dB at every corner but ff_cold. The supply rejection of a balanced circuit comes from its mismatch alone, and near the cutoff the output common mode moves more than the supply, so the lowest sample at 4 MHz reads only 21.5 dB. A sampling capacitor precharged to vdd turns the buffer's follower off, and only the buffer's sink current, halved for the supply power, pulls it back down, so that case sets the acquisition time.
+The input common-mode range ends below 0.70 V because the cutoff at ss_hot falls under 3.0 MHz there (2.964 MHz at 0.65 V). The supply rejection of a balanced circuit comes from its mismatch alone, and near the cutoff the output common mode moves more than the supply, so the lowest sample at 4 MHz reads only 19.6 dB. A sampling capacitor precharged to vdd turns the buffer's follower off, and only the buffer's sink current, halved for the supply power, pulls it back down, so that case sets the acquisition time.
 
 ## Supply current budget
 
@@ -128,11 +128,11 @@ The supply current at tt by block, from the block_currents testbench of `make ch
 | control | 0.003 | 0.0 | 0.003 | 0.0 |
 | bias_core | 211.9 | 35.5 | 143.8 | 24.1 |
 | bias_cascode | 33.9 | 5.7 | 96.7 | 16.2 |
-| node1 | 136.6 | 22.9 | 136.6 | 22.9 |
+| node1 | 136.4 | 22.9 | 136.4 | 22.9 |
 | node2 | 87.7 | 14.7 | 87.7 | 14.7 |
 | node3 | 87.7 | 14.7 | 87.7 | 14.7 |
 | buffer | 38.8 | 6.5 | 44.2 | 7.4 |
-| total | 596.6 | 100.0 | 596.6 | 100.0 |
+| total | 596.3 | 100.0 | 596.3 | 100.0 |
 
 The total is 1.0738 mW at 1.8 V. Every current copies the bias core's unit, so over mismatch the supply power spreads by 3.4% (1 sigma), and nominal plus 3 sigma of 30 samples is 1.183 mW.
 
@@ -184,11 +184,11 @@ The limit of the error is 5%. Parameters per side of the half circuit, as the no
 
 The poles stand for the fold stage and the body-drive loops together. Node 1's, from its extraction, sit 15 (ss) to 33 times (ff) the cutoff, and those of nodes 2 and 3, schematics, 33 to 58 times, against the plan's 40. The schematic node 1 gives 66 MHz at ss, so its drawn wiring takes about a quarter off its fold pole (the notes Loop stability give the schematic figures). go2 fits slightly negative because about 0.2 pF of node 2's capacitance sits at the node itself, ahead of the resistors, and the fit puts it all behind them; node 2's conductance at 10 kHz is about 0.006 uS.
 
-The node-1 and node-3 terminations are pairs driven by their own node, so they appear in go1 and go3. The records that are too long for the sign-off (step response, group delay and a 200 us pilot tone on a monitor ramp) are in doc/records.md. At tt the model gives 8.37% step overshoot, 0.40 us settling to 1% and 87 ns of group delay at 100 kHz.
+The node-1 and node-3 terminations are pairs driven by their own node, so they appear in go1 and go3. The records that are too long for the sign-off (step response, group delay and a 200 us pilot tone on a monitor ramp) are in doc/records.md. At tt the model gives 8.41% step overshoot, 0.40 us settling to 1% and 86 ns of group delay at 100 kHz.
 
 ## Crossings
 
-Beyond the five locked corners, `make crossings` runs every testbench at ss with 1.98 V and ff with 1.62 V at both temperature ends, and at passives against transistors (the Crossings). On the present design every binding row holds there except the cutoff at passives against transistors: 2.87 to 2.98 MHz with ff devices and resistors and capacitors high, and 5.10 to 5.28 MHz with ss devices and resistors and capacitors low. Both stretch rows hold at every crossing, with at most 247.7 uVrms of noise (ff devices and resistors high at 85 C) and 0.86 us of wake-up (ss devices at 1.98 V, -40 C). The project row pmos_dc_gain misses at one crossing, 6.7 dB with ss devices and resistors low at 27 C, and stands in the pending list. The cutoff tracks G/C, and G tracks 1/R, so it moves with 1/(RC). The kit's resistor and MIM spreads alone span about 1.7 to 1 in RC, and the 3 to 5 MHz window is 1.67 to 1, so no cutoff that tracks 1/(RC) can hold the window there.
+Beyond the five locked corners, `make crossings` runs every testbench at ss with 1.98 V and ff with 1.62 V at both temperature ends, and at passives against transistors (the Crossings). The passives against transistors include ss devices with resistors and capacitors low at 1.62 V and 85 C. On the present design every binding row holds at the crossings except the cutoff at passives against transistors: 2.87 to 2.98 MHz with ff devices and resistors and capacitors high, and 5.14 to 5.30 MHz with ss devices and resistors and capacitors low at -40 and 27 C (4.78 MHz at 85 C). The wake-up stretch row holds at every crossing (at most 0.86 us, ss devices at 1.98 V, -40 C). The noise stretch row misses at one crossing, 252.1 uVrms with ff devices and resistors high at 85 C, and the project row pmos_dc_gain at one, 4.5 dB with ss devices, resistors low, 1.62 V and 85 C, where the DC gain holds at +0.22 dB and every common-mode and body-drive loop keeps its range; both stand in the pending list. The cutoff tracks G/C, and G tracks 1/R, so it moves with 1/(RC). The kit's resistor and MIM spreads alone span about 1.7 to 1 in RC, and the 3 to 5 MHz window is 1.67 to 1, so no cutoff that tracks 1/(RC) can hold the window there.
 
 ## Area
 
@@ -224,6 +224,7 @@ These are the rows of `signoff/pending` as this datasheet was written.
 | CMFB share over mismatch, low end (project row) | 0.198 at ff_cold against 0.25; node 1's fold sources against its tails in weak inversion set the spread; out of reach after three recorded attempts |
 | Passband peaking (project row) | 0.038 dB at ss against 0.02 dB; the excess Q left there also carries the 12 MHz rejection over mismatch at ff_cold; out of reach after three recorded attempts |
 | Group delay peak (project row) | 9.8% above the ideal at ss and 6.2% at ff_cold against 5%; the same trade; out of reach after three recorded attempts |
-| PMOS body-drive DC loop gain at a crossing (project row) | 6.7 dB with ss devices and resistors and capacitors low at 27 C against 10 dB, met at the five locked corners; not yet worked on |
+| PMOS body-drive DC loop gain at a crossing (project row) | 4.5 dB with ss devices, resistors and capacitors low, 1.62 V and 85 C against 10 dB, met at the five locked corners and the other crossings; the loops keep their range and the DC gain holds there |
+| Noise at a crossing (stretch row) | 252.1 uVrms with ff devices and resistors and capacitors high at 85 C against 250, met at the five locked corners and the other crossings; node 1's widened input pair adds about 4 uVrms there; not yet worked on |
 
-Both stretch rows, wake-up and noise, hold at every locked corner and crossing.
+Both stretch rows, wake-up and noise, hold at every locked corner; the wake-up holds at every crossing and the noise misses at one.

@@ -6,10 +6,10 @@ The step is 100 mV differential with a 1 ns edge. The pilot record is 200 us of 
 
 | Record | tt | ss | ff | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Group delay at 100 kHz (ns) | 86.5 | 106.0 | 70.3 | 108.9 | 67.6 |
-| Group delay at 3 MHz (ns) | 118.0 | 142.8 | 89.7 | 137.1 | 84.8 |
-| Step overshoot (%) | 8.37 | 9.15 | 8.18 | 8.33 | 8.51 |
-| Step settling to 1% (us) | 0.398 | 0.490 | 0.324 | 0.503 | 0.310 |
-| Pilot at 1 MHz, gain (dB) | 0.058 | 0.302 | -0.029 | 0.021 | 0.154 |
-| Ramp gain | 1.0066 | 1.0325 | 0.9969 | 1.0027 | 1.0175 |
-| Ramp lag (ns) | 86.4 | 105.9 | 70.3 | 108.8 | 67.6 |
+| Group delay at 100 kHz (ns) | 86.4 | 105.9 | 70.3 | 108.8 | 67.6 |
+| Group delay at 3 MHz (ns) | 118.1 | 143.3 | 89.7 | 137.4 | 84.8 |
+| Step overshoot (%) | 8.41 | 9.22 | 8.22 | 8.38 | 8.55 |
+| Step settling to 1% (us) | 0.399 | 0.491 | 0.324 | 0.503 | 0.310 |
+| Pilot at 1 MHz, gain (dB) | 0.049 | 0.093 | 0.173 | 0.133 | -0.002 |
+| Ramp gain | 1.0055 | 1.0076 | 1.0203 | 1.0156 | 0.9994 |
+| Ramp lag (ns) | 86.4 | 105.9 | 70.3 | 108.7 | 67.6 |
