@@ -67,7 +67,7 @@ Unless a row says otherwise, the figures below come from `signoff run signoff/lp
 | Output common mode | settled after the wake-up, 100 mV differential input, figure output_cm_v of the wake-up testbench | 0.275 (ss) | 0.382 | 0.497 (ff) | V | none; 0.437 at ss_hot, 0.308 at ff_cold |
 | Supply power | tt only | | 1.073 | | mW | at most 1.2 |
 | Power-down current | ff only | | | 0.097 | uA | at most 2 |
-| Largest forward body bias | at rest, during wake-up, in a 1 us supply ramp, and through pd cycles from the running filter (50 ns and 5 us high, and 50 ns mid-wake); steps of at most 0.25 ns around the pd edges | 75 (ss_hot) | 94 | 127 (ff) | mV | at most 300 |
+| Largest forward body bias | at rest, during wake-up, in a 1 us supply ramp, and through pd cycles from the running filter (50 ns and 5 us high, and 50 ns mid-wake); steps of at most 0.25 ns around the pd edges | 75 (ss_hot) | 94 | 127 (ff) | mV | at most 300; the pd cycles at most 63 (ff) |
 | Bias core start-up | worse of a supply ramp and a pd release | 0.17 (ff) | 0.19 | 0.32 (ss_hot) | us | at most 3 |
 | 1 MHz gain after wake-up | time domain | -0.10 (ss) | 0.00 | 0.15 (ff) | dB | -1 to 1 |
 | 12 MHz below 1 MHz | same time-domain run | 23.9 (ff_cold) | 30.8 | 37.4 (ss_hot) | dB | at least 22 |

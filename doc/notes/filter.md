@@ -95,7 +95,7 @@ The body bias testbench woke the filter only from the DC power-down state, where
 - ready falls within 0.5 ns of run_b rising, and the clamp of vcn pulls the nmos cascode gates to vss in about 1 ns. Each undriven sink node followed the gate down within a nanosecond (0.50 to 0.02 V at ff) while its p-well, with 0.1 pF on it, kept its running 0.37 V until the hold closed 2 ns later. The sink nodes then stayed up to 0.2 V under vss through the power-down at ff_cold.
 - vbp and vcp rise to vdd within 10 to 20 ns and couple the undriven fold nodes up through the gates of the fold sources and cascodes, to 0.3 to 0.37 V above their n-wells on vdd. At -40 C the junctions leak too little to bring them back.
 
-Each fold stage now pulls its fold nodes to vss while run_b is high, and joins each sink node to its cascode's p-well through an nfet on run_b, so the two fall together and the well's hold takes both to vss. The three pd cases then read at most 69 mV (ff) and the row's worst stays the supply ramp's 154 mV at ff; the wake-up, the power-down current (0.087 uA at ff) and every other row are as before (`signoff run signoff/lpf3.toml --release`, node1 redrawn and extracted). In that run the smallest CMFB share over mismatch at ff_cold reads 0.206 against 0.237 before. The share testbench at ff_cold over the same 30 seeds gives 0.237 on the former cells, 0.241 with the four devices per node added to nodes 2 and 3 with their terminals all on vss, the same 0.241 with either the fold pull-downs or the sink switches connected, and 0.193 on the former and 0.213 on the present schematic of node 1; the draw of node 1's extracted devices moved with the new devices, and the figure moves with it.
+Each fold stage now pulls its fold nodes to vss while run_b is high, and joins each sink node to its cascode's p-well through an nfet on run_b, so the two fall together and the well's hold takes both to vss. The three pd cases then read at most 69 mV (ff) and the row's worst stays the supply ramp's 154 mV at ff; the wake-up, the power-down current (0.087 uA at ff) and every other row were as before (`signoff run signoff/lpf3.toml --release`, node1 redrawn and extracted). With node 1's later input pair and CMFB loads the release run reads at most 63 mV in the pd cases and 127 mV in all (ff). In that run the smallest CMFB share over mismatch at ff_cold reads 0.206 against 0.237 before. The share testbench at ff_cold over the same 30 seeds gives 0.237 on the former cells, 0.241 with the four devices per node added to nodes 2 and 3 with their terminals all on vss, the same 0.241 with either the fold pull-downs or the sink switches connected, and 0.193 on the former and 0.213 on the present schematic of node 1; the draw of node 1's extracted devices moved with the new devices, and the figure moves with it.
 
 ## Series resistors and the 12 MHz rejection
 
